@@ -1,0 +1,34 @@
+import argparse
+from pathlib import Path
+
+from laburnum_gm import design
+from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
+from laburnum_gm.component import new_layout
+
+
+def device_cells():
+    return design.load("devices")
+
+
+def write_gds(name, out_dir):
+    parameters = device_cells()[name]
+    layout = new_layout()
+    dtmos_pfet(layout, name, parameters["w"], parameters["l"], parameters.get("fingers", 1),
+               parameters.get("multiplier", 1), parameters["device"])
+    path = Path(out_dir) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the GDS of laburnum_gm's cells.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("--out", default="build/gds")
+    arguments = parser.parse_args()
+    for name in arguments.cells or device_cells():
+        print(write_gds(name, arguments.out))
+
+
+if __name__ == "__main__":
+    main()

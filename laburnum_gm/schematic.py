@@ -1,0 +1,105 @@
+import argparse
+from pathlib import Path
+
+from laburnum_gm import design, devices
+
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym"}
+# pin offsets of the kit's MOS symbols: d, g, s, b
+MOS_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
+PORTS = ("d", "g", "s", "vss")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def mos_instance(name, device, size, x, y, nets):
+    """One kit MOS symbol with its junction geometry, and a net label on each pin."""
+    junction = devices.junction_geometry(size)
+    attributes = {
+        "name": name,
+        "L": number(size.l),
+        "W": number(size.w),
+        "nf": str(size.fingers),
+        "mult": str(size.multiplier),
+        "ad": number(junction["ad"]),
+        "as": number(junction["as"]),
+        "pd": number(junction["pd"]),
+        "ps": number(junction["ps"]),
+        "nrd": number(devices.SD / size.w),
+        "nrs": number(devices.SD / size.w),
+        "sa": "0",
+        "sb": "0",
+        "sd": "0",
+        "model": device,
+        "spiceprefix": "X",
+    }
+    text = " ".join(f"{key}={value}" for key, value in attributes.items())
+    lines = [f"C {{{KIT_SYMBOLS[device]}}} {x} {y} 0 0 {{{text}}}"]
+    for pin, (dx, dy) in MOS_PINS.items():
+        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}")
+    return lines
+
+
+def port_pins(ports, x=-200, y=-100, step=40):
+    return [f"C {{iopin.sym}} {x} {y + index * step} 0 0 {{name=p{index + 1} lab={port}}}"
+            for index, port in enumerate(ports)]
+
+
+def symbol(ports, width=80, step=40):
+    """A plain box symbol with every port on the left edge."""
+    height = step * len(ports)
+    lines = [
+        "v {xschem version=3.4.5 file_version=1.2}",
+        "G {}",
+        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+        "V {}",
+        "S {}",
+        "E {}",
+        f"L 4 0 0 {width} 0 {{}}",
+        f"L 4 {width} 0 {width} {height} {{}}",
+        f"L 4 {width} {height} 0 {height} {{}}",
+        f"L 4 0 {height} 0 0 {{}}",
+        f"T {{@symname}} 0 -30 0 0 0.25 0.25 {{}}",
+        f"T {{@name}} 0 -15 0 0 0.2 0.2 {{}}",
+    ]
+    for index, port in enumerate(ports):
+        y = step / 2 + index * step
+        lines.append(f"L 4 -20 {y:g} 0 {y:g} {{}}")
+        lines.append(f"B 5 -22.5 {y - 2.5:g} -17.5 {y + 2.5:g} {{name={port} dir=inout}}")
+        lines.append(f"T {{{port}}} 5 {y - 6:g} 0 0 0.15 0.15 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def dtmos_pfet_schematic(parameters):
+    size = devices.Size(parameters["w"], parameters["l"], parameters.get("fingers", 1),
+                        parameters.get("multiplier", 1))
+    # gate and body are one net; vss only reaches the guard ring
+    nets = {"d": "d", "g": "g", "s": "s", "b": "g"}
+    lines = HEADER.splitlines()
+    lines += mos_instance("M1", parameters["device"], size, 0, 0, nets)
+    lines += port_pins(PORTS)
+    return "\n".join(lines) + "\n"
+
+
+def write(name, out_dir):
+    parameters = design.load("devices")[name]
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{name}.sch").write_text(dtmos_pfet_schematic(parameters))
+    (out / f"{name}.sym").write_text(symbol(PORTS))
+    return out / f"{name}.sch"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write xschem schematics and symbols of laburnum_gm's cells.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("--out", default="build/xschem")
+    arguments = parser.parse_args()
+    for name in arguments.cells or design.load("devices"):
+        print(write(name, arguments.out))
+
+
+if __name__ == "__main__":
+    main()

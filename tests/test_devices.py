@@ -1,0 +1,124 @@
+import pytest
+
+from laburnum_gm import devices, tech
+from laburnum_gm.component import new_layout
+from conftest import region, um
+
+
+def gates(layout, cell):
+    return region(layout, cell, "poly") & region(layout, cell, "diff")
+
+
+def test_gate_size_read_back_from_gds(device_cells):
+    for name, (parameters, (layout, top)) in device_cells.items():
+        fingers = parameters.get("fingers", 1) * parameters.get("multiplier", 1)
+        boxes = [polygon.bbox() for polygon in gates(layout, top).each()]
+        assert len(boxes) == fingers, name
+        for gate in boxes:
+            assert gate.width() == um(parameters["l"]), name
+            assert gate.height() == um(parameters["w"] / parameters.get("fingers", 1)), name
+
+
+def test_well_encloses_diffusion_and_tap(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        well = region(layout, top, "nwell")
+        pdiff = region(layout, top, "diff") & region(layout, top, "psdm")
+        ntap = region(layout, top, "tap") & region(layout, top, "nsdm")
+        assert not pdiff.is_empty() and not ntap.is_empty()
+        assert (pdiff - well.sized(-um(tech.NWELL_ENCLOSE_PDIFF))).is_empty(), name
+        assert (ntap - well.sized(-um(tech.NWELL_ENCLOSE_NTAP))).is_empty(), name
+        # one step further in must cut the diffusion, so the margin is the drawn one and no more
+        assert (pdiff - well.sized(-um(devices.WELL_MARGIN) - 1)).count() > 0, name
+
+
+def test_one_well_and_two_taps_per_device(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        assert region(layout, top, "nwell").count() == 1, name
+        ntap = region(layout, top, "tap") & region(layout, top, "nsdm")
+        assert ntap.count() == 2, name
+
+
+def test_no_diffusion_farther_than_latchup_distance_from_a_tap(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        pdiff = region(layout, top, "diff") & region(layout, top, "psdm")
+        ntap = region(layout, top, "tap") & region(layout, top, "nsdm")
+        assert (pdiff - ntap.sized(um(15.0))).is_empty(), name
+
+
+@pytest.mark.parametrize("length, drawn", [(0.345, False), (0.35, True)])
+def test_shortest_dtmos_pfet(length, drawn):
+    layout = new_layout()
+    if drawn:
+        devices.mos_array(layout, "pfet_01v8_lvt", 1.0, length)
+    else:
+        with pytest.raises(ValueError, match="under 0.35 um, the shortest pfet_01v8_lvt"):
+            devices.mos_array(layout, "pfet_01v8_lvt", 1.0, length)
+
+
+@pytest.mark.parametrize("width, drawn", [(0.415, False), (0.42, True)])
+def test_narrowest_finger(width, drawn):
+    layout = new_layout()
+    if drawn:
+        devices.mos_array(layout, "pfet_01v8_lvt", width, 1.0)
+    else:
+        with pytest.raises(ValueError, match="finger width 0.415 um is under 0.42 um"):
+            devices.mos_array(layout, "pfet_01v8_lvt", width, 1.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"w": 5.002, "l": 2.0}, "W = 5.002 um is off the 0.005 um grid"),
+    ({"w": 5.0, "l": 2.001}, "L = 2.001 um is off the 0.005 um grid"),
+    ({"w": 5.0, "l": 2.0, "fingers": 3}, "finger width = 1.666667 um is off the 0.005 um grid"),
+    ({"w": 5.0, "l": 2.0, "fingers": 0}, "fingers must be a whole number of 1 or more"),
+    ({"w": 5.0, "l": 2.0, "multiplier": 1.5}, "multiplier must be a whole number of 1 or more"),
+    ({"w": 5.0, "l": 2.0, "well": "twin"}, "unknown well style 'twin'"),
+    ({"w": 5.0, "l": 2.0, "well": "dnw"}, "well style 'dnw' does not apply to pfet_01v8_lvt"),
+    ({"w": 5.0, "l": 2.0, "kit": "nokit"}, "unknown kit 'nokit'"),
+    ({"w": 5.0, "l": 2.0, "device": "pfet_01v8_nokit"}, "unknown device 'pfet_01v8_nokit'"),
+])
+def test_refused_inputs(arguments, message):
+    arguments = dict(arguments)
+    device = arguments.pop("device", "pfet_01v8_lvt")
+    with pytest.raises(ValueError, match=message):
+        devices.mos_array(new_layout(), device, **arguments)
+
+
+def test_shared_well_draws_no_well_and_no_tap():
+    layout = new_layout()
+    array = devices.mos_array(layout, "pfet_01v8_lvt", 5.0, 2.0, well="shared")
+    assert region(layout, array.cell, "nwell").is_empty()
+    assert region(layout, array.cell, "tap").is_empty()
+    assert set(array.ports) == {"d", "g", "g_right", "s"}
+
+
+def test_multiplier_repeats_the_fingers():
+    layout = new_layout()
+    array = devices.mos_array(layout, "pfet_01v8_lvt", 10.0, 1.0, fingers=2, multiplier=3)
+    boxes = [polygon.bbox() for polygon in gates(layout, array.cell).each()]
+    assert len(boxes) == 6
+    assert {gate.height() for gate in boxes} == {um(5.0)}
+
+
+def test_junction_geometry_of_one_finger():
+    # a 5 um finger with 0.29 um of contacted diffusion each side
+    junction = devices.junction_geometry(devices.Size(5.0, 2.0))
+    assert junction == {"as": pytest.approx(1.45), "ad": pytest.approx(1.45),
+                        "ps": pytest.approx(10.58), "pd": pytest.approx(10.58)}
+
+
+@pytest.mark.parametrize("fingers, sources, drains", [(1, 1, 1), (2, 2, 1), (3, 2, 2), (4, 3, 2)])
+def test_junction_geometry_counts_outer_strips_as_sources(fingers, sources, drains):
+    junction = devices.junction_geometry(devices.Size(2.0 * fingers, 1.0, fingers))
+    assert junction["as"] == pytest.approx(sources * 2.0 * 0.29)
+    assert junction["ad"] == pytest.approx(drains * 2.0 * 0.29)
+    assert junction["ps"] == pytest.approx(sources * 2 * (2.0 + 0.29))
+    assert junction["pd"] == pytest.approx(drains * 2 * (2.0 + 0.29))
+
+
+def test_junction_geometry_matches_drawn_diffusion():
+    layout = new_layout()
+    size = devices.Size(20.0, 8.0, 2)
+    array = devices.mos_array(layout, "pfet_01v8_lvt", size.w, size.l, size.fingers)
+    diffusion = region(layout, array.cell, "diff") - region(layout, array.cell, "poly")
+    junction = devices.junction_geometry(size)
+    assert diffusion.area() == um(junction["as"] + junction["ad"]) * 1000

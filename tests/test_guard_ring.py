@@ -1,0 +1,56 @@
+import klayout.db as db
+import pytest
+
+from laburnum_gm import guard_ring, tech
+from laburnum_gm.component import new_layout
+from laburnum_gm.tech import box
+from conftest import region, um
+
+
+def ring_tap(layout, cell):
+    return region(layout, cell, "tap") & region(layout, cell, "psdm")
+
+
+def test_ring_is_one_closed_loop(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        ring = ring_tap(layout, top)
+        assert ring.count() == 1, name
+        loop = next(ring.each())
+        assert loop.holes() == 1, name
+        hole = db.Region(loop.bbox().enlarged(-um(guard_ring.RING_WIDTH), -um(guard_ring.RING_WIDTH)))
+        for guarded in ("nwell", "diff", "poly", "npc", "lvtn", "nsdm"):
+            assert (region(layout, top, guarded) - hole).is_empty(), (name, guarded)
+
+
+def test_ring_keeps_clear_of_the_well(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        ring = ring_tap(layout, top)
+        well = region(layout, top, "nwell")
+        assert well.separation_check(ring, um(tech.PTAP_SPACE_NWELL)).is_empty(), name
+
+
+def test_ring_is_contacted_on_li1_and_met1():
+    layout = new_layout()
+    ring = guard_ring.guard_ring(layout, box(0, 0, 10, 6))
+    licons = region(layout, ring.cell, "licon")
+    mcons = region(layout, ring.cell, "mcon")
+    assert licons.count() > 40 and mcons.count() > 40
+    assert region(layout, ring.cell, "li").count() == 1
+    assert region(layout, ring.cell, "met1").count() == 1
+    assert next(region(layout, ring.cell, "met1").each()).holes() == 1
+    assert licons.space_check(um(tech.LICON_SPACE)).is_empty()
+    assert mcons.space_check(um(tech.MCON_SPACE)).is_empty()
+    # cuts along the bottom side sit at the kit's pitch
+    bottom = sorted(shape.bbox().left for shape in licons.each() if shape.bbox().bottom < um(-0.2))
+    steps = {right - left for left, right in zip(bottom, bottom[1:])}
+    assert steps == {um(tech.CONTACT_PITCH)}
+
+
+def test_ring_refuses_a_box_too_small():
+    with pytest.raises(ValueError, match="too small"):
+        guard_ring.guard_ring(new_layout(), box(0, 0, 0.5, 3))
+
+
+def test_unknown_ring_kind():
+    with pytest.raises(ValueError, match="unknown ring kind"):
+        guard_ring.guard_ring(new_layout(), box(0, 0, 5, 5), kind="q")

@@ -1,0 +1,61 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from laburnum_gm import schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+W5_L2 = {"device": "pfet_01v8_lvt", "w": 5.0, "l": 2.0, "fingers": 1}
+
+
+def attributes(line):
+    return dict(re.findall(r"(\w+)=(\S+)", line.split("{", 2)[2]))
+
+
+def test_device_carries_junction_geometry():
+    text = schematic.dtmos_pfet_schematic(W5_L2)
+    devices = [line for line in text.splitlines() if "pfet_01v8_lvt.sym" in line]
+    assert len(devices) == 1
+    values = attributes(devices[0])
+    assert values["W"] == "5" and values["L"] == "2" and values["nf"] == "1"
+    for key, expected in (("as", 1.45), ("ad", 1.45), ("ps", 10.58), ("pd", 10.58)):
+        assert float(values[key]) == pytest.approx(expected), key
+
+
+def test_body_is_tied_to_gate_and_vss_is_a_port():
+    text = schematic.dtmos_pfet_schematic(W5_L2)
+    labels = dict(re.findall(r"name=l_M1_(\w) lab=(\w+)", text))
+    assert labels == {"d": "d", "g": "g", "s": "s", "b": "g"}
+    ports = re.findall(r"iopin.sym.*lab=(\w+)", text)
+    assert ports == ["d", "g", "s", "vss"]
+
+
+def test_symbol_has_one_pin_per_port():
+    pins = re.findall(r"^B 5 .*name=(\w+) dir=inout", schematic.symbol(schematic.PORTS), re.M)
+    assert pins == ["d", "g", "s", "vss"]
+
+
+def test_xschem_netlist_keeps_junction_geometry(tmp_path):
+    assert shutil.which("xschem"), "xschem is not installed"
+    sheets = tmp_path / "xschem"
+    sheets.mkdir()
+    (sheets / "cell.sch").write_text(schematic.dtmos_pfet_schematic({**W5_L2, "w": 20.0, "l": 8.0, "fingers": 2}))
+    (sheets / "cell.sym").write_text(schematic.symbol(schematic.PORTS))
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = {**os.environ, "HOME": str(home), "PDK": os.environ.get("PDK", "sky130A")}
+    subprocess.run(["xschem", "--rcfile", str(ROOT / "xschem" / "xschemrc"), "-n", "-s", "-q", "-x",
+                    "--tcl", "set undo_type memory", "-o", str(tmp_path), "-N", "cell.spice",
+                    str(sheets / "cell.sch")], check=True, env=environment, capture_output=True, timeout=60)
+    netlist = (tmp_path / "cell.spice").read_text()
+    assert re.search(r"^\.subckt cell d g s vss$", netlist, re.M)
+    device = re.search(r"^XM1 d g s g sky130_fd_pr__pfet_01v8_lvt (.*)$", netlist, re.M)
+    assert device
+    values = dict(re.findall(r"(\w+)=(\S+)", device.group(1)))
+    assert values["W"] == "20" and values["L"] == "8" and values["nf"] == "2"
+    assert float(values["as"]) == pytest.approx(5.8) and float(values["ps"]) == pytest.approx(41.16)
+    assert float(values["ad"]) == pytest.approx(2.9) and float(values["pd"]) == pytest.approx(20.58)

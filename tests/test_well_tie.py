@@ -1,0 +1,68 @@
+import klayout.db as db
+import pytest
+
+from laburnum_gm import tech, well_tie
+from laburnum_gm.component import Port, new_component, new_layout
+from laburnum_gm.tech import box
+from conftest import region
+
+
+def test_tap_strip_needs_room_for_one_contact():
+    component = new_component(new_layout(), "strip")
+    with pytest.raises(ValueError, match="too short for one contact"):
+        well_tie.tap_strip(component, 0, 0, 0.4, "n")
+    well_tie.tap_strip(component, 0, 0, 0.41, "n")
+
+
+@pytest.mark.parametrize("margin, drawn", [(0.12, False), (0.125, True)])
+def test_tap_implant_margin(margin, drawn):
+    component = new_component(new_layout(), "strip")
+    if drawn:
+        well_tie.tap_strip(component, 0, 0, 2.0, "p", implant_margin=margin)
+    else:
+        with pytest.raises(ValueError, match="under 0.125 um"):
+            well_tie.tap_strip(component, 0, 0, 2.0, "p", implant_margin=margin)
+
+
+def test_unknown_tap_kind():
+    with pytest.raises(ValueError, match="unknown tap kind 'x'"):
+        well_tie.tap_strip(new_component(new_layout(), "strip"), 0, 0, 2.0, "x")
+
+
+def test_tie_joins_gate_and_body_on_met1():
+    component = new_component(new_layout(), "tie")
+    gate = Port("g", "met1", component.draw("met1", box(0, 3.0, 0.32, 3.32)))
+    body = Port("b", "met1", component.draw("met1", box(0.045, 0, 0.275, 2.7)))
+    strap = well_tie.gate_body_tie(component, gate, body)
+    assert strap == box(0.045, 2.7, 0.275, 3.0)
+    assert region(component.layout, component.cell, "met1").count() == 1
+
+
+def test_tie_refuses_ports_that_do_not_line_up():
+    component = new_component(new_layout(), "tie")
+    gate = Port("g", "met1", box(0, 3.0, 0.32, 3.32))
+    body = Port("b", "met1", box(0.3, 0, 0.53, 2.7))
+    with pytest.raises(ValueError, match="do not line up"):
+        well_tie.gate_body_tie(component, gate, body)
+
+
+def test_tie_refuses_other_layers():
+    component = new_component(new_layout(), "tie")
+    with pytest.raises(ValueError, match="two met1 ports"):
+        well_tie.gate_body_tie(component, Port("g", "li", box(0, 3, 0.3, 3.3)), Port("b", "met1", box(0, 0, 0.3, 2)))
+
+
+def test_each_well_tap_is_strapped_to_the_gate_on_met1(device_cells):
+    for name, (_, (layout, top)) in device_cells.items():
+        ntap = region(layout, top, "tap") & region(layout, top, "nsdm")
+        mcons = region(layout, top, "mcon")
+        gate_li = region(layout, top, "li").interacting(region(layout, top, "licon") & region(layout, top, "poly"))
+        gate_mcons = mcons.inside(gate_li) - mcons.inside(ntap)
+        tap_metal = region(layout, top, "met1").interacting(mcons.inside(ntap))
+        assert tap_metal.count() == 2, name
+        for polygon in tap_metal.each():
+            assert not (db.Region(polygon) & gate_mcons).is_empty(), name
+
+        labels = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
+        gate = [text for text in labels if text.string == "g"][0].trans.disp
+        assert tap_metal.interacting(db.Region(db.Box(gate.x - 1, gate.y - 1, gate.x + 1, gate.y + 1))).count() == 1

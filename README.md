@@ -1,0 +1,40 @@
+# laburnum-gm
+
+laburnum-gm is a Python library of SKY130 layout primitives for analog circuits that run from a 0.4 V supply. It draws MOS finger arrays, well and substrate taps, DTMOS gate-to-body ties and guard rings with `klayout.db`, and writes a matching xschem schematic for every cell by a separate code path, so that LVS compares two independent descriptions. The library is proved on the DTMOS VDTA of Uygur and Kuntman ("DTMOS based 0.4V Ultra Low Voltage Low Power VDTA Design and Its Application to EEG Data Processing", Section 3) with its own nanoamp bias generator and its EEG band-pass filter (same paper, Section 4).
+
+Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the n-well tap and the p+ guard ring. Two stand-alone cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (the widened 20/8 um source), pass the kit's DRC, LVS and extraction in the sign-off run.
+
+## Use
+
+```
+make          # sets up .venv and builds every view under build/
+make test     # runs pytest, then the sign-off run
+```
+
+`make` creates a virtual environment in `.venv` with `python3 -m venv`, installs the package there with `pip install -e .` (numpy, scipy, klayout, pytest from PyPI), and runs the layout code with `.venv/bin/python`. It then writes one GDS per cell to `build/gds`, the xschem schematics and symbols to `build/xschem`, and netlists them with xschem in batch mode to `build/spice`. Cells and their sizes are listed in `design/devices.toml`.
+
+The machine must have the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice and `signoff` on the PATH. `.ci/run` installs the Debian packages it uses (make) and runs `make test`.
+
+## Sign-off
+
+`signoff` is the sign-off tool this project needs. `make test` runs `signoff run signoff/vdta.toml` over everything that make built, and only a last line of `SIGNOFF PASS` is signed off. The configuration includes the locked specification `signoff/vdta.limits.toml`.
+
+Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`) and from the project's own (`laburnum:`), is listed in `signoff/pending`, which CI prints on every run.
+
+| cell | drc | lvs | pex |
+|---|---|---|---|
+| dtmos_pfet_w5_l2 | pass | pass | pass |
+| dtmos_pfet_w20_l8 | pass | pass | pass |
+
+## Layout
+
+| module | contents |
+|---|---|
+| `tech.py` | layers, the 5 nm grid and the rule values the generators use, each beside the kit's rule name |
+| `devices.py` | MOS finger array from W, L, fingers, multiplier and well style, and its junction geometry |
+| `well_tie.py` | contacted tap strips and the gate-to-body strap of a DTMOS device |
+| `guard_ring.py` | closed, contacted tap ring around a cell |
+| `cells/dtmos_pfet.py` | one DTMOS pfet in its own well, tied, inside its guard ring |
+| `schematic.py` | xschem schematic and symbol of each cell |
+
+The design review of the plan is tabulated in `doc/design_review.rst`.
