@@ -12,7 +12,7 @@ WELL_STYLES = ("own", "shared", "dnw")
 SD = tech.SOURCE_DRAIN_LENGTH
 TAP_GAP = 0.4                      # tap to diffusion, so that psdm and nsdm abut half-way
 WELL_MARGIN = 0.25                 # n-well beyond diffusion and tap
-GATE_BAR_GAP = 0.165               # diffusion to the poly bar that joins the gates
+GATE_BAR_GAP = tech.snap(tech.POLY_LICON_SPACE_PDIFF - tech.POLY_ENCLOSE_LICON_END + 0.01)  # 10 nm over licon.14
 GATE_BAR_HEIGHT = tech.LICON_SIZE + 2 * tech.POLY_ENCLOSE_LICON_END
 GATE_PAD = 0.32                    # met1 pad over the gate mcon, above m1.6
 BUS_GAP = 0.3                      # poly bar or diffusion to a met1 bus
@@ -58,15 +58,15 @@ def check_size(device, size, well, kit):
 
 
 def junction_geometry(size):
-    """AS, AD, PS and PD of one instance of nf fingers, as mos_array draws them (um2 and um).
+    """AS, AD, PS and PD of all fingers of one row together, as mos_array draws them (um2 and um).
 
     Even diffusion strips are sources and odd ones drains, each SD long, and perimeters
     include the gate edge, as the kit's models take them.
     """
-    fingers = size.fingers
+    count = size.total_fingers
     width = size.finger_width
-    sources = fingers // 2 + 1
-    drains = (fingers + 1) // 2
+    sources = count // 2 + 1
+    drains = (count + 1) // 2
     strip_area = width * SD
     strip_perimeter = 2 * (width + SD)
     return {
@@ -106,8 +106,6 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", kit=tec
     component.draw("poly", box(gate_left[0], bar_bottom, gate_left[-1] + l, bar_top))
     contact_bottom = bar_bottom + tech.POLY_ENCLOSE_LICON_END
     contact_top = contact_bottom + tech.LICON_SIZE
-    if contact_bottom - width < tech.POLY_LICON_SPACE_PDIFF:
-        raise AssertionError("gate contact too close to the diffusion")
     gate_licons = []
     for left in gate_left:
         for start in tech.contact_row(left, left + l, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_ENCLOSE_LICON):

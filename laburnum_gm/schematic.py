@@ -11,24 +11,30 @@ PORTS = ("d", "g", "s", "vss")
 
 
 def number(value):
-    return f"{value:.6g}"
+    return f"{value:.9g}"
 
 
 def mos_instance(name, device, size, x, y, nets):
-    """One kit MOS symbol with its junction geometry, and a net label on each pin."""
-    junction = devices.junction_geometry(size)
+    """One kit MOS symbol for a whole finger row, and a net label on each pin.
+
+    The symbol carries one finger's width and the finger count as its multiplier, because
+    ngspice picks the model bin from the instance width and Magic extracts one device per
+    finger. The junction geometry of the row is shared out evenly over the fingers.
+    """
+    count = size.total_fingers
+    junction = {key: value / count for key, value in devices.junction_geometry(size).items()}
     attributes = {
         "name": name,
         "L": number(size.l),
-        "W": number(size.w),
-        "nf": str(size.fingers),
-        "mult": str(size.multiplier),
+        "W": number(size.finger_width),
+        "nf": "1",
+        "mult": str(count),
         "ad": number(junction["ad"]),
         "as": number(junction["as"]),
         "pd": number(junction["pd"]),
         "ps": number(junction["ps"]),
-        "nrd": number(devices.SD / size.w),
-        "nrs": number(devices.SD / size.w),
+        "nrd": number(devices.SD / size.finger_width),
+        "nrs": number(devices.SD / size.finger_width),
         "sa": "0",
         "sb": "0",
         "sd": "0",

@@ -32,32 +32,22 @@ LAYERS = {
 }
 
 # WELLS
-NWELL_WIDTH = 0.84                 # nwell.1
-NWELL_SPACE = 1.27                 # nwell.2a
 NWELL_ENCLOSE_PDIFF = 0.18         # diff/tap.8
 NWELL_ENCLOSE_NTAP = 0.18          # diff/tap.10
 PTAP_SPACE_NWELL = 0.13            # diff/tap.11
 
 # DIFFUSION AND TAP
-DIFF_WIDTH = 0.15                  # diff/tap.1
 GATE_WIDTH_MIN = 0.42              # diff/tap.2
-DIFF_SPACE = 0.27                  # diff/tap.3
-IMPLANT_WIDTH = 0.38               # nsd.1, psd.1
-IMPLANT_SPACE = 0.38               # nsd.2, psd.2
-IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a, psd.5a
+IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a and 5b, psd.5a and 5b
 
 # POLY
-POLY_WIDTH = 0.15                  # poly.1a
 PFET_LVT_LENGTH_MIN = 0.35         # poly.1b
-POLY_SPACE = 0.21                  # poly.2
-POLY_SPACE_DIFF = 0.075            # poly.4
 DIFF_EXTEND_GATE = 0.25            # poly.7
 POLY_EXTEND_GATE = 0.13            # poly.8
 
 # LICON
 LICON_SIZE = 0.17                  # licon.1
 LICON_SPACE = 0.17                 # licon.2
-DIFF_ENCLOSE_LICON = 0.04          # licon.5a
 DIFF_ENCLOSE_LICON_END = 0.06      # licon.5c
 TAP_ENCLOSE_LICON_END = 0.12       # licon.7
 POLY_ENCLOSE_LICON = 0.05          # licon.8
@@ -65,42 +55,24 @@ POLY_ENCLOSE_LICON_END = 0.08      # licon.8a
 NPC_ENCLOSE_POLY_LICON = 0.1       # licon.9
 LICON_SPACE_GATE = 0.055           # licon.11
 POLY_LICON_SPACE_PDIFF = 0.235     # licon.14 (Magic's value for p+ diffusion)
-NPC_SPACE_DIFF_LICON = 0.09        # licon.4
-NPC_WIDTH = 0.27                   # npc.1
 
 # LI1
-LI_WIDTH = 0.17                    # li.1
-LI_SPACE = 0.17                    # li.3
 LI_ENCLOSE_LICON_END = 0.08        # li.5
-LI_AREA = 0.0561                   # li.6
 
 # MCON AND MET1
 MCON_SIZE = 0.17                   # ct.1
 MCON_SPACE = 0.19                  # ct.2
 MET1_WIDTH = 0.14                  # m1.1
-MET1_SPACE = 0.14                  # m1.2
 MET1_ENCLOSE_MCON = 0.03           # m1.4
 MET1_ENCLOSE_MCON_END = 0.06       # m1.5
 MET1_AREA = 0.083                  # m1.6
 
-# VIA AND MET2
-VIA_SIZE = 0.15                    # via.1a
-VIA_SPACE = 0.17                   # via.2
-MET1_ENCLOSE_VIA = 0.055           # via.4a
-MET1_ENCLOSE_VIA_END = 0.085       # via.5a
-MET2_WIDTH = 0.14                  # m2.1
-MET2_SPACE = 0.14                  # m2.2
-MET2_ENCLOSE_VIA = 0.055           # m2.4
-MET2_ENCLOSE_VIA_END = 0.085       # m2.5
-
 # LVTN
-LVTN_WIDTH = 0.38                  # lvtn.1a
 LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b
 
 # PROJECT CHOICES
-SOURCE_DRAIN_LENGTH = 0.29         # contacted diffusion beside a gate, as the kit's AS and PS assume
+SOURCE_DRAIN_LENGTH = 0.29         # licon.11 + licon.1 + licon.5c, rounded up as the kit's AS and PS assume
 CONTACT_PITCH = LICON_SIZE + LICON_SPACE
-MCON_PITCH = MCON_SIZE + MCON_SPACE
 
 
 def check_kit(kit):

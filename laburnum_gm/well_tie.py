@@ -48,7 +48,7 @@ def tap_strip(component, x, y, length, kind, implant_margin=tech.IMPLANT_ENCLOSE
     if kind not in ("n", "p"):
         raise ValueError(f"unknown tap kind '{kind}'")
     if implant_margin < tech.IMPLANT_ENCLOSE_DIFF:
-        raise ValueError(f"implant margin {implant_margin} um is under {tech.IMPLANT_ENCLOSE_DIFF} um (nsd.5a)")
+        raise ValueError(f"implant margin {implant_margin} um is under {tech.IMPLANT_ENCLOSE_DIFF} um (nsd.5b, psd.5b)")
     tap = component.draw("tap", box(x, y, x + TAP_WIDTH, y + length))
     component.draw("nsdm" if kind == "n" else "psdm", tap.enlarged(implant_margin, implant_margin))
     return contacted_strip(component, tap, "y", y, y + length)

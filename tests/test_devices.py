@@ -122,3 +122,11 @@ def test_junction_geometry_matches_drawn_diffusion():
     diffusion = region(layout, array.cell, "diff") - region(layout, array.cell, "poly")
     junction = devices.junction_geometry(size)
     assert diffusion.area() == um(junction["as"] + junction["ad"]) * 1000
+
+
+def test_drawn_dimensions_meet_the_rules_they_come_from():
+    contact_stack = tech.LICON_SPACE_GATE + tech.LICON_SIZE + tech.DIFF_ENCLOSE_LICON_END
+    assert devices.SD >= max(tech.DIFF_EXTEND_GATE, contact_stack)
+    assert devices.GATE_BAR_GAP + tech.POLY_ENCLOSE_LICON_END >= tech.POLY_LICON_SPACE_PDIFF
+    assert devices.GATE_PAD ** 2 >= tech.MET1_AREA
+    assert tech.on_grid(devices.GATE_BAR_GAP)

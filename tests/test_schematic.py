@@ -53,9 +53,20 @@ def test_xschem_netlist_keeps_junction_geometry(tmp_path):
                     str(sheets / "cell.sch")], check=True, env=environment, capture_output=True, timeout=60)
     netlist = (tmp_path / "cell.spice").read_text()
     assert re.search(r"^\.subckt cell d g s vss$", netlist, re.M)
-    device = re.search(r"^XM1 d g s g sky130_fd_pr__pfet_01v8_lvt (.*)$", netlist, re.M)
+    device = re.search(r"^XM1 d g s g sky130_fd_pr__pfet_01v8_lvt (.*\n(\+.*\n)*)", netlist, re.M)
     assert device
     values = dict(re.findall(r"(\w+)=(\S+)", device.group(1)))
-    assert values["W"] == "20" and values["L"] == "8" and values["nf"] == "2"
-    assert float(values["as"]) == pytest.approx(5.8) and float(values["ps"]) == pytest.approx(41.16)
-    assert float(values["ad"]) == pytest.approx(2.9) and float(values["pd"]) == pytest.approx(20.58)
+    assert values["W"] == "10" and values["L"] == "8" and values["nf"] == "1" and values["m"] == "2"
+    # two fingers share three strips: sources 5.8 um2 and 41.16 um, drain 2.9 um2 and 20.58 um
+    assert float(values["as"]) == pytest.approx(2.9) and float(values["ps"]) == pytest.approx(20.58)
+    assert float(values["ad"]) == pytest.approx(1.45) and float(values["pd"]) == pytest.approx(10.29)
+
+
+def test_row_of_fingers_is_one_symbol_with_a_multiplier():
+    text = schematic.dtmos_pfet_schematic({"device": "pfet_01v8_lvt", "w": 20.0, "l": 8.0, "fingers": 2,
+                                            "multiplier": 3})
+    values = attributes([line for line in text.splitlines() if "pfet_01v8_lvt.sym" in line][0])
+    assert (values["W"], values["nf"], values["mult"]) == ("10", "1", "6")
+    # six fingers on one diffusion: four source strips and three drain strips of 10 x 0.29 um
+    assert float(values["as"]) * 6 == pytest.approx(4 * 2.9)
+    assert float(values["ad"]) * 6 == pytest.approx(3 * 2.9)

@@ -1,0 +1,137 @@
+Design review of the plan
+=========================
+
+The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - The reference was computed as n·UT·ln(K)/R, but its nfets have their bodies at vss, so Iref = UT·ln(K)/R. With 25 MΩ ngspice gives 2.05 nA instead of 3 nA, so gm falls to about 34 nA/V and both gm rows fail.
+     - high
+     - Gm = B·M·ln(K)/(4·n·R), with R of 17 to 18 MΩ of xhigh_po. The model's body TC1 is −1.47·10⁻³/K − 5·10⁻⁷/K per Ω/sq of sheet resistance, which is −2.47·10⁻³/K at tt, and 17.5 MΩ takes 6 780 squares of 0.35 um in the model, not 8 300 to 8 900 (see F4).
+     - sizing.py against an ngspice operating point of the reference, and the bias bench. Not yet run.
+   * - O2
+     - Four times the source area gives σ = 3.6 mV (tt_mm, 27 °C, 72 samples) and −12.7 to +9.1 mV at mean ± 3σ, about −14.1 mV at 60 °C, because the tail counts as much as M1.
+     - medium
+     - M1 to M3 and M10 to M12 get 16 times the published gate area at W/L of 2.5 or less (20/8 um), and `make mc` runs 300 samples at every corner.
+     - The mc bench and `make mc`. Not yet run. The 20/8 um DTMOS pfet is drawn and passes DRC, LVS and extraction in the sign-off run of this step.
+   * - O3
+     - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
+     - medium
+     - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
+     - The ac bench at every corner and the sizing table. Not yet run.
+   * - O4
+     - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
+     - medium
+     - The bench reads the record with the XSPICE filesource model.
+     - The eeg bench at tt. Not yet run.
+   * - O5
+     - None. The filter's transfer function, the capacitor values, the ideal-filter peaks over 200 seeds and THD of about 0.7 % held.
+     - none
+     - None needed.
+     - The tests of eeg.py and the thd bench. Not yet run.
+   * - L1
+     - With a fixed analog ground the tail has 14 mV across it at sf, 0 °C (0.97 nA, gm of 19 nA/V), and M4 is in triode at fs, 0 °C (gm of about 11 nA/V). THD reaches 4.3 % at ss, 0 °C.
+     - high
+     - agnd is made on chip from a replica of the tail and one input device, and the sizing study solves the output window at all ten corner and temperature points with the kit's models.
+     - The sizing window table, and the ac, mc and thd benches at sf, 0 °C and fs, 60 °C. Not yet run.
+   * - L2
+     - A pfet diode and an nfet diode in series across 0.4 V set their own current, about 95 nA at tt, 27 °C.
+     - medium
+     - The usual two-branch ΔVGS/R loop. See also R1.
+     - The bias and startup benches. Not yet run.
+   * - L3
+     - Gm and Iq both scale as 1/R. With B = 2, low resistance at 60 °C gives Iq of 25.8 nA with body current, and high resistance at 0 °C gives gm of 40.7 nA/V.
+     - medium
+     - B = 3 if the bandwidth row holds with a shorter mirror L. See also R3.
+     - The corner-crossing study. Not yet run.
+   * - L4
+     - With 1.2 mV of 50 Hz the 4.60 Hz record fails above 67.4 nA/V.
+     - medium
+     - The 50 Hz interference is 0.35 mV, so the tone wins by two even at 75 nA/V.
+     - The tests of eeg.py at 40 and 75 nA/V. Not yet run.
+   * - B1
+     - The same fault as L1. VSD of M4 is −27 to −41 mV at fs, and the VSG window of 38 mV faces a corner spread of 0.298 V.
+     - high
+     - As L1.
+     - As L1. Not yet run.
+   * - B2
+     - A diode-connected pfet for vb sits at 47 mV (ff, 60 °C) and 19 mV (fs, 60 °C), in triode, while M1 to M3 copy it saturated with ratios of 1.34 and 2.33. Iq reaches 29.6 and 51 nA.
+     - high
+     - vb comes from a replica of M1 whose drain is held at agnd by a small loop.
+     - The dc bench at ff and fs, 60 °C, and the bias bench. Not yet run.
+   * - B3
+     - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
+     - high
+     - As O3 and L1.
+     - The ac bench and the sizing table. Not yet run.
+   * - B4
+     - The offset budget left out the tail (the same as O2), with 2.1 mV of systematic offset at sf, 60 °C on top.
+     - medium
+     - As O2, and VSD of M3 is kept at 5·UT or more.
+     - The mc bench. Not yet run.
+   * - B5
+     - About 752 ngspice processes, of which model loading alone takes 25 to 33 minutes on two cores.
+     - medium to high
+     - The plan carries a time table, the EEG records share one deck per point, the Monte Carlo deck is an operating point only, and each step records its CI time.
+     - The CI log of every step. This step's run has no bench yet (see the closing note of its issue).
+   * - F1
+     - With AS, AD, PS and PD at zero the DTMOS body current is about 700 times too large at 0 °C and has the wrong temperature coefficient. One OTA at sf, 0 °C showed 5.8 nA into vb and −41 mV of offset.
+     - high
+     - Every netlist carries the junction geometry of the finger layout. `devices.junction_geometry` gives it from the drawn strips and `schematic.py` writes it on every device.
+     - ``tests/test_schematic.py`` (the xschem netlist keeps non-zero AS, AD, PS and PD) and ``tests/test_devices.py`` (the geometry equals the drawn diffusion). Run in this step. The body bench is not yet run.
+   * - F2
+     - VSG of the DTMOS pfet spreads by 0.32 to 0.40 V between sf, 0 °C and fs, 60 °C at every size tried, so no agnd serves fs or ff, 60 °C with the published pair.
+     - high
+     - The sizing study weighs W/L at fixed area, a replica-nulled vb, margins under 3·UT where the rows hold, and last a DTMOS nfet mirror on deep n-well. A point that still fails stays unmet after three recorded attempts.
+     - The sizing window table, and the ac and mc benches at sf, 0 °C and fs, 60 °C. Not yet run.
+   * - F3
+     - A size outside the kit's model bins stops ngspice with "could not find a valid modelname".
+     - medium
+     - sizing.py reads the bins from the kit's model files and puts every size on them. The combined models under PDK_ROOT bin pfet_01v8_lvt without gaps from 0.42 to 1010 um of width and 0.35 to 20.2 um of length, so only a size outside that range fails there. ngspice picks the bin from the instance W, so W = 40 with nf = 8 takes the bin of a 40 um device while Magic extracts one 5 um device per finger. ``schematic.py`` therefore writes one finger's width with the finger count as m, as the extraction has it.
+     - A sizing test with a size outside the bins is not yet run. The two netlist forms of a 40/4 um diode at 1 nA differ by 1.6 mV of VSG or less at sf, tt and fs (``studies/second_review/dtmos_diode.spice``). ``tests/test_extraction.py`` holds the schematic's junction geometry to Magic's extraction.
+   * - F4
+     - ngspice turns the xhigh_po body resistor into a B source and drops the tc1 and tc2 of its model, so every bench sees R flat from 0 to 60 °C (17.503 MΩ at tt in all three). With the model's own coefficients R would rise by 6.9 % at 0 °C and fall by 7.9 % at 60 °C, so the real Gm moves by about −6.4 % and +8.5 % on top of what the benches show, and Iq by the same factor on top of UT.
+     - high
+     - The sizing budgets carry the model's resistor TC as an explicit factor, since no signed-off bench can show it. With R3, gm simulated with the typical resistor must then lie between about 49.4 and 67.9 nA/V at 0 °C and between 42.2 and 59.0 nA/V at 60 °C (arithmetic on the figures of the study). The corner-crossing study states which figures it leaves out.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh for 0, 27 and 60 °C. Run in this step. The budget is not yet set, and the rule stands in the pending row ``laburnum:sizing:subthreshold``.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification. Where a short simulation could show the case, it was run on one device, and the deck is in ``studies/second_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - MP2, the DTMOS pfet diode of the reference, is sized for sf at 0 °C, but a saturated 40/4 um device at 1 nA needs VSG = −57 mV at fs, 60 °C. As a diode it settles at VSD = 5.1 mV, deep in triode, and a saturated copy carries 6.4 times its current (2.7 times at 3 nA). It already falls below 3·UT at tt, 60 °C and fs, 0 °C. A W/L of 30 at 3 nA behaves the same, and resizing cannot serve both ends, so the reference current and with it gm and Iq run far high at fast, hot points.
+     - high
+     - The reference's pfet gates are driven by a loop that holds both mirror drains equal and saturated, as for vb, with the pfets sized so that the gate stays inside the supply at every corner and temperature.
+     - ``studies/second_review/dtmos_diode.spice`` at sf, tt and fs for 0, 27 and 60 °C, run in this step. The bias bench at every point is not yet run, because the bias generator is not built. The rule stands in the pending row ``laburnum:cell:vdta_bias``.
+   * - R2
+     - A start-up device too weak at ss or sf, 0 °C leaves the reference in its zero-current state. The core then draws only leakage, which is already the final value when the ramp ends, so settle passes at about 0 ms. The other benches start from an operating point that ngspice solves in the running state, and Iq has only a maximum, so a dead block meets every row.
+     - high
+     - The startup bench ramps from discharged nodes and fails unless the final core current lies within 5 % of the running operating point at that corner and temperature. A planted fault removes the start-up device.
+     - The startup bench and its fault. Not yet run, because the bias generator is not built. The rule stands in the pending row ``vdta:spec:startup``.
+   * - R3
+     - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
+     - medium
+     - The dc, ac and bias benches also run at the kit's high and low resistor sections (hh and ll) at 0 and 60 °C as a project study. With the typical resistor, gm must stay between 46.0 and 63.75 nA/V at every transistor corner and temperature, and the gm pole at 2.3 kHz or more, before the resistor TC of F4 is added (about 2.5 kHz with it, at 0 °C).
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The corner-crossing study and the sizing budgets are not yet run, and the rule stands in the pending rows ``laburnum:study:corner_crossings`` and ``laburnum:sizing:subthreshold``.
