@@ -26,7 +26,7 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | dtmos_pfet_w5_l2 | pass | pass | pass |
 | dtmos_pfet_w20_l8 | pass | pass | pass |
 
-## Layout
+## Library
 
 | module | contents |
 |---|---|
@@ -37,4 +37,8 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | `cells/dtmos_pfet.py` | one DTMOS pfet in its own well, tied, inside its guard ring |
 | `schematic.py` | xschem schematic and symbol of each cell |
 
-The design review of the plan is tabulated in `doc/design_review.rst`.
+Each schematic places one kit symbol per finger row, with the width of one finger and the finger count as its multiplier, because ngspice picks the model bin from the instance width and Magic extracts one device per finger. The junction geometry (AS, AD, PS, PD) of the drawn strips is written on every device, since the kit's wrapper defaults it to zero.
+
+## Notes
+
+The design review of the plan, with the test or run that covers each finding, is tabulated in `doc/design_review.rst`. Short single-device studies and their decks are kept under `studies/`.
