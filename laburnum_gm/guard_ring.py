@@ -5,6 +5,8 @@ from laburnum_gm.tech import box
 RING_WIDTH = well_tie.TAP_WIDTH
 CLEARANCE = 0.5                    # inside edge of the ring to the guarded shapes
 CORNER_CUT_END = 0.14              # cuts stay 0.08 inside li1 and 0.06 inside met1 where the ring turns
+SIDE_MCON_END = 0.05               # top and bottom: met1 reaches 0.06 past the corner mcon (m1.5)
+END_MCON_END = 0.1                 # left and right: 0.19 from the mcons of the top and bottom (ct.2)
 
 
 def guard_ring(layout, inner, kind="p", port="vss"):
@@ -34,11 +36,11 @@ def guard_ring(layout, inner, kind="p", port="vss"):
         if name in ("bottom", "top"):
             component.draw(implant, side.enlarged(margin, margin))
             metal = well_tie.contacted_strip(component, side, "x", side.left, side.right,
-                                             licon_end=CORNER_CUT_END, mcon_end=0.05)
+                                             licon_end=CORNER_CUT_END, mcon_end=SIDE_MCON_END)
         else:
             component.draw(implant, box(side.left - margin, side.bottom, side.right + margin, side.top))
             metal = well_tie.contacted_strip(component, side, "y", side.bottom, side.top,
-                                             licon_end=CORNER_CUT_END, mcon_end=0.1)
+                                             licon_end=CORNER_CUT_END, mcon_end=END_MCON_END)
         metals[name] = metal
 
     # CLOSE LI1 AND MET1 AT THE CORNERS

@@ -61,6 +61,6 @@ def gate_body_tie(component, gate, body):
     lower, upper = sorted((gate.box, body.box), key=lambda shape: shape.bottom)
     left = max(lower.left, upper.left)
     right = min(lower.right, upper.right)
-    if right - left < tech.MET1_WIDTH:
+    if right - left < tech.MET1_WIDTH - 1e-9:
         raise ValueError("gate and body ports do not line up for a straight strap")
     return component.draw("met1", box(left, lower.top, right, upper.bottom))

@@ -41,9 +41,10 @@ def test_ring_is_contacted_on_li1_and_met1():
     assert licons.space_check(um(tech.LICON_SPACE)).is_empty()
     assert mcons.space_check(um(tech.MCON_SPACE)).is_empty()
     # cuts along the bottom side sit at the kit's pitch
-    bottom = sorted(shape.bbox().left for shape in licons.each() if shape.bbox().bottom < um(-0.2))
-    steps = {right - left for left, right in zip(bottom, bottom[1:])}
-    assert steps == {um(tech.CONTACT_PITCH)}
+    for cuts, pitch in ((licons, tech.LICON_SIZE + tech.LICON_SPACE), (mcons, tech.MCON_SIZE + tech.MCON_SPACE)):
+        bottom = sorted(shape.bbox().left for shape in cuts.each() if shape.bbox().bottom < um(-0.2))
+        assert len(bottom) > 20
+        assert {right - left for left, right in zip(bottom, bottom[1:])} == {um(pitch)}
 
 
 def test_ring_refuses_a_box_too_small():

@@ -29,21 +29,34 @@ def test_unknown_tap_kind():
         well_tie.tap_strip(new_component(new_layout(), "strip"), 0, 0, 2.0, "x")
 
 
-def test_tie_joins_gate_and_body_on_met1():
+@pytest.mark.parametrize("gate_above", [True, False])
+def test_tie_joins_gate_and_body_on_met1(gate_above):
     component = new_component(new_layout(), "tie")
-    gate = Port("g", "met1", component.draw("met1", box(0, 3.0, 0.32, 3.32)))
-    body = Port("b", "met1", component.draw("met1", box(0.045, 0, 0.275, 2.7)))
+    upper = box(0, 3.0, 0.32, 3.32)
+    lower = box(0.045, 0, 0.275, 2.7)
+    gate_box, body_box = (upper, lower) if gate_above else (lower, upper)
+    gate = Port("g", "met1", component.draw("met1", gate_box))
+    body = Port("b", "met1", component.draw("met1", body_box))
     strap = well_tie.gate_body_tie(component, gate, body)
     assert strap == box(0.045, 2.7, 0.275, 3.0)
     assert region(component.layout, component.cell, "met1").count() == 1
 
 
-def test_tie_refuses_ports_that_do_not_line_up():
+@pytest.mark.parametrize("body_left", [0.2, -0.11])
+def test_tie_refuses_ports_that_do_not_line_up(body_left):
+    # an overlap of 0.12 um is under the met1 width, to either side
     component = new_component(new_layout(), "tie")
     gate = Port("g", "met1", box(0, 3.0, 0.32, 3.32))
-    body = Port("b", "met1", box(0.3, 0, 0.53, 2.7))
+    body = Port("b", "met1", box(body_left, 0, body_left + 0.23, 2.7))
     with pytest.raises(ValueError, match="do not line up"):
         well_tie.gate_body_tie(component, gate, body)
+
+
+def test_tie_takes_an_overlap_of_one_met1_width():
+    component = new_component(new_layout(), "tie")
+    gate = Port("g", "met1", box(0, 3.0, 0.32, 3.32))
+    body = Port("b", "met1", box(0.18, 0, 0.41, 2.7))
+    assert well_tie.gate_body_tie(component, gate, body) == box(0.18, 2.7, 0.32, 3.0)
 
 
 def test_tie_refuses_other_layers():

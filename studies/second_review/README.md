@@ -55,6 +55,8 @@ At fs and 60 °C:
 
 The 40/4 um device held in saturation at 1 nA needs VSG = 266.3 mV at sf and 0 °C (VSD = 466 mV), 114.0 mV at tt and 27 °C (VSD = 314 mV) and −56.9 mV at fs and 60 °C (VSD = 143 mV).
 
+As a hand check, the diode's step from 1 nA to 3 nA at tt and 27 °C is 148.6 − 115.8 = 32.8 mV, which is n·UT·ln 3 with n = 1.15, close to the slope factor of about 1.18 that earlier runs gave for the DTMOS pfet.
+
 What the runs show:
 
 - At fs and 60 °C the saturated VSG is negative, so the diode cannot reach 3·UT. It settles at VSD = 5.1 mV in deep triode, and a mirror output copying it carries 6.4 times its current. The saturated VSG is −57 mV in this form of the instance, not −76 mV.
@@ -73,7 +75,7 @@ The resistor is one straight sky130_fd_pr__res_xhigh_po_0p35 segment of L = 2373
 | ll | 14.877 MΩ | 14.877 MΩ | 14.877 MΩ | −15.00 % |
 | hh | 20.128 MΩ | 20.128 MΩ | 20.128 MΩ | +15.00 % |
 
-The spread of ll and hh against tt is −15.00 % and +15.00 % at each of the three temperatures, within 0.0001 %.
+The spread of ll and hh against tt is −15.00 % and +15.00 % at each of the three temperatures, within 0.0001 %. This is the model's own step of ±300 Ω/sq on a sheet resistance of 2000 Ω/sq. As a hand check of the tt figure, the model's body equation gives 2000 Ω/sq × (2373 − 0.059) um / 0.271 um = 17.5 MΩ, with the effective width 0.35 − 0.056 − 0.0672·(0.69 − 0.35) um.
 
 Because gm is proportional to 1/R, it scales by 17.503/20.128 = 0.870 at hh and by 17.503/14.877 = 1.176 at ll. Taking the gm figures at the transistor corners with a typical resistor:
 
