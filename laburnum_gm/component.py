@@ -41,9 +41,6 @@ class Component:
     def bbox(self):
         return self.cell.dbbox()
 
-    def bbox_on(self, layer_name):
-        return self.cell.dbbox_per_layer(tech.layer(self.layout, layer_name))
-
     def label(self, port, text=None):
         """Label a met1 or met2 port in this cell, as text and as a pin shape."""
         text = text or port.name

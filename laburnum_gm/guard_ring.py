@@ -9,19 +9,13 @@ SIDE_MCON_END = 0.05               # top and bottom: met1 reaches 0.06 past the 
 END_MCON_END = 0.1                 # left and right: 0.19 from the mcons of the top and bottom (ct.2)
 
 
-def guard_ring(layout, inner, kind="p", port="vss"):
-    """A closed, contacted tap ring whose inside edge is the box inner.
-
-    kind "p" is a p+ substrate ring, kind "n" an n+ ring (the caller draws its n-well).
-    """
-    if kind not in ("p", "n"):
-        raise ValueError(f"unknown ring kind '{kind}'")
+def guard_ring(layout, inner, port="vss"):
+    """A closed p+ substrate ring, contacted on li1 and met1, whose inside edge is the box inner."""
     if inner.width() < 2 * RING_WIDTH or inner.height() < 2 * RING_WIDTH:
         raise ValueError("the box inside the ring is too small")
     inner = box(tech.snap(inner.left), tech.snap(inner.bottom), tech.snap(inner.right), tech.snap(inner.top))
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-    component = new_component(layout, f"{kind}ring_{outer.width():g}x{outer.height():g}".replace(".", "p"))
-    implant = "psdm" if kind == "p" else "nsdm"
+    component = new_component(layout, f"pring_{outer.width():g}x{outer.height():g}".replace(".", "p"))
 
     sides = {
         "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
@@ -30,18 +24,16 @@ def guard_ring(layout, inner, kind="p", port="vss"):
         "right": box(inner.right, inner.bottom, outer.right, inner.top),
     }
     margin = tech.IMPLANT_ENCLOSE_DIFF
-    metals = {}
     for name, side in sides.items():
         component.draw("tap", side)
         if name in ("bottom", "top"):
-            component.draw(implant, side.enlarged(margin, margin))
-            metal = well_tie.contacted_strip(component, side, "x", side.left, side.right,
-                                             licon_end=CORNER_CUT_END, mcon_end=SIDE_MCON_END)
+            component.draw("psdm", side.enlarged(margin, margin))
+            well_tie.contacted_strip(component, side, "x", side.left, side.right,
+                                     licon_end=CORNER_CUT_END, mcon_end=SIDE_MCON_END)
         else:
-            component.draw(implant, box(side.left - margin, side.bottom, side.right + margin, side.top))
-            metal = well_tie.contacted_strip(component, side, "y", side.bottom, side.top,
-                                             licon_end=CORNER_CUT_END, mcon_end=END_MCON_END)
-        metals[name] = metal
+            component.draw("psdm", box(side.left - margin, side.bottom, side.right + margin, side.top))
+            well_tie.contacted_strip(component, side, "y", side.bottom, side.top,
+                                     licon_end=CORNER_CUT_END, mcon_end=END_MCON_END)
 
     # CLOSE LI1 AND MET1 AT THE CORNERS
     li_inset = (RING_WIDTH - tech.LICON_SIZE) / 2
@@ -59,6 +51,6 @@ def guard_ring(layout, inner, kind="p", port="vss"):
     return component
 
 
-def around(layout, shapes_box, kind="p", port="vss"):
+def around(layout, shapes_box, port="vss"):
     """A guard ring at the standard clearance around shapes_box."""
-    return guard_ring(layout, shapes_box.enlarged(CLEARANCE, CLEARANCE), kind, port)
+    return guard_ring(layout, shapes_box.enlarged(CLEARANCE, CLEARANCE), port)

@@ -72,7 +72,6 @@ LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b
 
 # PROJECT CHOICES
 SOURCE_DRAIN_LENGTH = 0.29         # licon.11 + licon.1 + licon.5c, rounded up as the kit's AS and PS assume
-CONTACT_PITCH = LICON_SIZE + LICON_SPACE
 
 
 def check_kit(kit):

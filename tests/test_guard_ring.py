@@ -50,8 +50,3 @@ def test_ring_is_contacted_on_li1_and_met1():
 def test_ring_refuses_a_box_too_small():
     with pytest.raises(ValueError, match="too small"):
         guard_ring.guard_ring(new_layout(), box(0, 0, 0.5, 3))
-
-
-def test_unknown_ring_kind():
-    with pytest.raises(ValueError, match="unknown ring kind"):
-        guard_ring.guard_ring(new_layout(), box(0, 0, 5, 5), kind="q")
