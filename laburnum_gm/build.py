@@ -6,12 +6,8 @@ from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
 from laburnum_gm.component import new_layout
 
 
-def device_cells():
-    return design.load("devices")
-
-
 def write_gds(name, out_dir):
-    parameters = device_cells()[name]
+    parameters = design.load("devices")[name]
     layout = new_layout()
     dtmos_pfet(layout, name, parameters["w"], parameters["l"], parameters.get("fingers", 1),
                parameters.get("multiplier", 1), parameters["device"])
@@ -26,7 +22,7 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--out", default="build/gds")
     arguments = parser.parse_args()
-    for name in arguments.cells or device_cells():
+    for name in arguments.cells or design.load("devices"):
         print(write_gds(name, arguments.out))
 
 

@@ -1,9 +1,7 @@
 import klayout.db as db
 import pytest
 
-from laburnum_gm import design, tech
-from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
-from laburnum_gm.component import new_layout
+from laburnum_gm import build, design, tech
 
 
 def region(layout, cell, name):
@@ -22,14 +20,7 @@ def read_back(path):
 
 @pytest.fixture(scope="session")
 def device_cells(tmp_path_factory):
-    """Every cell of design/devices.toml written to GDS and read back."""
+    """Every cell of design/devices.toml written to GDS by make's own writer and read back."""
     folder = tmp_path_factory.mktemp("gds")
-    cells = {}
-    for name, parameters in design.load("devices").items():
-        layout = new_layout()
-        dtmos_pfet(layout, name, parameters["w"], parameters["l"], parameters.get("fingers", 1),
-                   parameters.get("multiplier", 1), parameters["device"])
-        path = folder / f"{name}.gds"
-        layout.write(str(path))
-        cells[name] = (parameters, read_back(path))
-    return cells
+    return {name: (parameters, read_back(build.write_gds(name, folder)))
+            for name, parameters in design.load("devices").items()}
