@@ -11,7 +11,7 @@ SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all venv gds schematics netlists test clean
+.PHONY: all venv gds schematics netlists test clean models
 
 all: gds schematics netlists
 
@@ -52,3 +52,11 @@ test: all
 
 clean:
 	rm -rf build
+
+# SIZING STUDY
+models: build/models/tt_27.spice
+
+build/models/tt_27.spice: studies/models.toml build/spice/dtmos_pfet_w5_l2.spice laburnum_gm/models.py laburnum_gm/spice.py
+	rm -rf build/models
+	signoff sim studies/models.toml header --schematic
+	test -f $@

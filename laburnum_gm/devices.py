@@ -77,6 +77,32 @@ def junction_geometry(size):
     }
 
 
+def instance_parameters(size):
+    """Kit instance parameters of one finger row: one finger's W with the finger count as mult and m.
+
+    ngspice picks the model bin from the instance width, and Magic extracts one device per
+    finger, so one finger's W is what both see. The row's junction geometry is shared out
+    evenly over the fingers.
+    """
+    count = size.total_fingers
+    junction = {key: value / count for key, value in junction_geometry(size).items()}
+    return {
+        "L": size.l,
+        "W": size.finger_width,
+        "nf": 1,
+        "ad": junction["ad"],
+        "as": junction["as"],
+        "pd": junction["pd"],
+        "ps": junction["ps"],
+        "nrd": SD / size.finger_width,
+        "nrs": SD / size.finger_width,
+        "sa": 0,
+        "sb": 0,
+        "sd": 0,
+        "mult": count,
+    }
+
+
 def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", kit=tech.KIT):
     """A row of gate fingers on one diffusion, with ports d, s, g (met1) and b for an own well.
 

@@ -15,32 +15,9 @@ def number(value):
 
 
 def mos_instance(name, device, size, x, y, nets):
-    """One kit MOS symbol for a whole finger row, and a net label on each pin.
-
-    The symbol carries one finger's width and the finger count as its multiplier, because
-    ngspice picks the model bin from the instance width and Magic extracts one device per
-    finger. The junction geometry of the row is shared out evenly over the fingers.
-    """
-    count = size.total_fingers
-    junction = {key: value / count for key, value in devices.junction_geometry(size).items()}
-    attributes = {
-        "name": name,
-        "L": number(size.l),
-        "W": number(size.finger_width),
-        "nf": "1",
-        "mult": str(count),
-        "ad": number(junction["ad"]),
-        "as": number(junction["as"]),
-        "pd": number(junction["pd"]),
-        "ps": number(junction["ps"]),
-        "nrd": number(devices.SD / size.finger_width),
-        "nrs": number(devices.SD / size.finger_width),
-        "sa": "0",
-        "sb": "0",
-        "sd": "0",
-        "model": device,
-        "spiceprefix": "X",
-    }
+    """One kit MOS symbol for a whole finger row, and a net label on each pin."""
+    attributes = {"name": name, **{key: number(value) for key, value in devices.instance_parameters(size).items()},
+                  "model": device, "spiceprefix": "X"}
     text = " ".join(f"{key}={value}" for key, value in attributes.items())
     lines = [f"C {{{KIT_SYMBOLS[device]}}} {x} {y} 0 0 {{{text}}}"]
     for pin, (dx, dy) in MOS_PINS.items():
