@@ -60,3 +60,8 @@ build/models/tt_27.spice: studies/models.toml build/spice/dtmos_pfet_w5_l2.spice
 	rm -rf build/models
 	signoff sim studies/models.toml header --schematic
 	test -f $@
+
+# SIZING
+.PHONY: sizing
+sizing: $(VENV)/.installed
+	$(PY) -m laburnum_gm.sizing
