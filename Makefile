@@ -65,3 +65,12 @@ build/models/tt_27.spice: studies/models.toml build/spice/dtmos_pfet_w5_l2.spice
 .PHONY: sizing
 sizing: $(VENV)/.installed
 	$(PY) -m laburnum_gm.sizing
+
+# MONTE CARLO
+SEED ?= 1
+SAMPLES ?= 300
+
+# The headers are made only when missing, because a rebuild deletes build/models under any study that runs.
+.PHONY: mc
+mc: $(VENV)/.installed $(if $(wildcard build/models/tt_27.spice),,build/models/tt_27.spice)
+	$(PY) -m laburnum_gm.montecarlo --seed $(SEED) --samples $(SAMPLES)
