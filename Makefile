@@ -66,11 +66,32 @@ build/models/tt_27.spice: studies/models.toml build/spice/dtmos_pfet_w5_l2.spice
 sizing: $(VENV)/.installed
 	$(PY) -m laburnum_gm.sizing
 
+# WINDOW STUDY
+JOBS ?= 4
+# The headers are made only when missing, because a rebuild deletes build/models under any study that runs.
+MODELS_IF_MISSING := $(if $(wildcard build/models/tt_27.spice),,build/models/tt_27.spice)
+WINDOW_ATTEMPTS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' studies/window/attempts.toml)
+WINDOW_TABLES := $(foreach view,ota core core_resistor,build/window/design_$(view)/table.csv)
+
+.PHONY: window window-attempts
+window: $(WINDOW_TABLES)
+
+build/window/design_ota/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+	$(PY) -m laburnum_gm.window --jobs $(JOBS) > /dev/null
+
+build/window/design_core/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+	$(PY) -m laburnum_gm.window --core --jobs $(JOBS) > /dev/null
+
+build/window/design_core_resistor/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+	$(PY) -m laburnum_gm.window --core --resistor --jobs $(JOBS) > /dev/null
+
+window-attempts: $(VENV)/.installed $(MODELS_IF_MISSING)
+	for attempt in $(WINDOW_ATTEMPTS); do $(PY) -m laburnum_gm.window --attempt $$attempt --jobs $(JOBS) > /dev/null || exit 1; done
+
 # MONTE CARLO
 SEED ?= 1
 SAMPLES ?= 300
 
-# The headers are made only when missing, because a rebuild deletes build/models under any study that runs.
 .PHONY: mc
-mc: $(VENV)/.installed $(if $(wildcard build/models/tt_27.spice),,build/models/tt_27.spice)
-	$(PY) -m laburnum_gm.montecarlo --seed $(SEED) --samples $(SAMPLES)
+mc: $(VENV)/.installed $(MODELS_IF_MISSING) build/window/design_core/table.csv
+	$(PY) -m laburnum_gm.montecarlo --seed $(SEED) --samples $(SAMPLES) --jobs $(JOBS)

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import math
 import os
 import re
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "build" / "models"
 OUT = ROOT / "build" / "mc"
 DESIGN = ROOT / "design" / "vdta.toml"
+WINDOW = ROOT / "build" / "window" / "design_core" / "table.csv"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (0, 60)
@@ -23,18 +25,6 @@ LIMIT = 15.0                     # mV, offset row of the specification
 SEED_STRIDE = 100_000            # ngspice seeds of one run: seed * stride + 1 .. + samples, the same at every point
 VDD = 0.2
 VSS = -0.2
-TAIL_DROP = 0.1                  # replica drain held this far under vdd
-KELVIN = 273.15
-IB_TEMP = 300.15                 # Ib scales with T / 300.15 K, as the reference gives
-LOOP_GAIN = 1e12                 # V/A of the ideal bias loops
-NO_MISMATCH = 1e30
-
-PLACEHOLDER = {
-    "ota": {"B": 3, "tail_units": 2, "output_units": 3, "ib_nA": 2.1},
-    "source": {"device": "pfet_01v8_lvt", "w": 20.0, "l": 8.0, "fingers": 2},
-    "pair": {"device": "pfet_01v8_lvt", "w": 300.0, "l": 2.0, "fingers": 60},
-    "mirror": {"device": "nfet_01v8_lvt", "w": 50.0, "l": 5.0, "fingers": 10, "well": "shared"},
-}
 
 SAMPLE_LINE = re.compile(r"^mc_sample (\d+) (\S*) (\S*)\s*$", re.M)
 
@@ -88,10 +78,22 @@ def worst(results):
 
 # DESIGN AND MODELS
 def load_design(path=DESIGN):
-    if not Path(path).is_file():
-        return PLACEHOLDER
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+def window_bias(point, table=WINDOW):
+    """agnd and the two vb of one point, in V, from the window study of the core at the design sizes."""
+    if not Path(table).is_file():
+        raise MonteCarloError(f"{table} is missing: run make window first")
+    with open(table, newline="") as handle:
+        rows = {row["point"]: row for row in csv.DictReader(handle)}
+    if point not in rows:
+        raise MonteCarloError(f"{table} has no row for {point}")
+    try:
+        return {name: float(rows[point][name]) * 1e-3 for name in ("agnd", "vb_tail", "vb_out")}
+    except (KeyError, TypeError, ValueError):
+        raise MonteCarloError(f"{table} has no readable agnd, vb_tail and vb_out for {point}") from None
 
 
 def points(corners=CORNERS, temps=TEMPS):
@@ -124,35 +126,23 @@ def sample_seeds(seed, samples):
 
 
 # BENCH
-def tail_current(design, temp):
-    return design["ota"]["ib_nA"] * 1e-9 * (temp + KELVIN) / IB_TEMP
+def bias_lines(bias):
+    """agnd and vb1 to vb4 as fixed sources at the voltages that the window study's replicas set.
+
+    The replicas have no mismatch here. In the bias block the replica OTA that nulls vb1
+    adds its own mismatch, which this run does not hold.
+    """
+    out, tail = spice.number(bias["vb_out"]), spice.number(bias["vb_tail"])
+    return "\n".join(["* BIAS", f"vagnd agnd 0 {spice.number(bias['agnd'])}",
+                      f"vvb1 vb1 0 {out}", f"vvb2 vb2 0 {tail}", f"vvb3 vb3 0 {out}", f"vvb4 vb4 0 {tail}"]) + "\n"
 
 
-def bias(design, temp):
-    """agnd at 0 V, and vb1 to vb4 from ideal loops that hold a tail replica at Ib with its drain at vdd - 0.1 V."""
-    source = spice.size_of(design["source"])
-    device = design["source"]["device"]
-    current = tail_current(design, temp)
-    lines = ["* BIAS", "vagnd agnd 0 0", f"vhold hold 0 {spice.number(VDD - TAIL_DROP)}"]
-    for node in ("vb1", "vb2", "vb3", "vb4"):
-        lines.append(f"* {node}")
-        for unit in range(design["ota"]["tail_units"]):
-            line = spice.mos_line(f"R{node}_{unit}", f"r{node}", node, "vdd", node, device, source)
-            # The kit's models use mult only in the mismatch term, so a huge mult keeps the
-            # replicas ideal while m sets their current. With mismatch they would set vb1 apart from vb2.
-            lines.append(re.sub(r"\bmult=\S+", f"mult={NO_MISMATCH:g}", line))
-        lines.append(f"i{node} r{node} vss {current:.6e}")
-        lines.append(f"vsense_{node} r{node} hold 0")
-        lines.append(f"h{node} {node} 0 vsense_{node} {LOOP_GAIN:g}")
-    return "\n".join(lines) + "\n"
-
-
-def deck(design, header, temp, seeds, second=True, bias_lines=bias):
+def deck(design, header, bias, temp, seeds, second=True):
     """One process for all samples of a point: setseed, then reset draws every AGAUSS term anew."""
     lines = [f"offset Monte Carlo of vdta_core at {temp:g} C", header.rstrip(),
              spice.core_subckt(design).rstrip(),
              "* SUPPLIES", f"vdd vdd 0 {VDD}", f"vss vss 0 {VSS}",
-             bias_lines(design, temp).rstrip(),
+             bias_lines(bias).rstrip(),
              "* FIRST OTA AS A FOLLOWER",
              "xcore agnd z z xp xn agnd vdd vss vb1 vb2 vb3 vb4 vdta_core",
              "vxp xp agnd 0",
@@ -206,14 +196,14 @@ def run_deck(text, path):
     return run.stdout
 
 
-def run_point(point, design, seeds, out=OUT, models=MODELS, second=True):
+def run_point(point, design, seeds, bias, out=OUT, models=MODELS, second=True):
     """Run every sample of one corner point in its own ngspice process and folder."""
     header, temp = mismatch_header(models / f"{point}.spice")
     folder = out / point
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "offset.spice"
     try:
-        samples = parse(run_deck(deck(design, header, temp, seeds, second), path), len(seeds))
+        samples = parse(run_deck(deck(design, header, bias, temp, seeds, second), path), len(seeds))
     except MonteCarloError as error:
         raise MonteCarloError(f"{point}: {error}; see {path.with_suffix('.log')}") from None
     with open(folder / "samples.csv", "w") as handle:
@@ -333,7 +323,6 @@ def main(argv=None):
     parser.add_argument("--points", nargs="*", default=points())
     parser.add_argument("--no-second", dest="second", action="store_false", help="skip offset_z")
     parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--placeholder", action="store_true", help="ignore design/vdta.toml")
     parser.add_argument("--seed-check", type=int, metavar="N", default=0,
                         help="instead, compare N looped pair samples with N separate processes")
     parser.add_argument("--seed-check-device", choices=sorted(PAIR_DEVICES), default="pfet")
@@ -343,17 +332,20 @@ def main(argv=None):
         pair_study(args.seed_check, args.seed_check_device, jobs=args.jobs, out=args.out / "seed_check")
         return
 
-    design = PLACEHOLDER if args.placeholder else load_design()
+    design = load_design()
+    try:
+        biases = {point: window_bias(point) for point in args.points}
+    except MonteCarloError as error:
+        sys.exit(str(error))
     seeds = sample_seeds(args.seed, args.samples)
     args.out.mkdir(parents=True, exist_ok=True)
     jobs = free_cores(args.jobs)
-    source = DESIGN.relative_to(ROOT) if design is not PLACEHOLDER else "the placeholder sizes"
-    print(f"offset Monte Carlo of {source}: seed {args.seed}, {args.samples} samples, "
+    print(f"offset Monte Carlo of {DESIGN.relative_to(ROOT)}: seed {args.seed}, {args.samples} samples, "
           f"{len(args.points)} points on {jobs} cores")
 
     start = time.monotonic()
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {point: pool.submit(run_point, point, design, seeds, args.out, MODELS, args.second)
+        futures = {point: pool.submit(run_point, point, design, seeds, biases[point], args.out, MODELS, args.second)
                    for point in args.points}
         failures = []
         results = {}

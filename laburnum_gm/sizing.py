@@ -19,6 +19,7 @@ KELVIN = 273.15
 MODEL_NAMES = {"pfet_01v8_lvt": "plowvt_model", "nfet_01v8_lvt": "nlowvt_model"}
 SIZE_TABLES = ("source", "pair", "mirror")
 WELL_STYLES = ("shared", "dnw")
+IB_TOLERANCE = 0.05           # Ib of the reference mirror against Ib of the gm target
 OP_LINE = re.compile(r"^([^\s=:]+)\s+=\s*(.*)$")
 
 
@@ -309,14 +310,26 @@ def vdta_design(choices, limit=None, kit=tech.KIT):
 
 
 def bias_design(choices, design, kit=tech.KIT):
-    """Tables of design/bias.toml: the reference, its resistor and devices, and the ratio M to Ib."""
+    """Tables of design/bias.toml: the reference, its resistor and devices, and the mirror from Iref to Ib.
+
+    The mirror is a ratio of whole units, so the Ib that it gives differs from the Ib of the
+    gm target. More than IB_TOLERANCE apart is an error.
+    """
     reference = choices["reference"]
     k, resistance = reference["K"], reference["R_ohm"]
     if not isinstance(k, int) or k < 2:
         raise ValueError(f"K must be a whole number of 2 or more, not {k!r}")
+    units = reference["mirror"]
+    if len(units) != 2 or not all(isinstance(unit, int) and unit >= 1 for unit in units):
+        raise ValueError(f"mirror must be two whole numbers of units (Ib, Iref), not {units!r}")
     iref = reference_current(resistance, k, NOMINAL_TEMP)
-    ib = design["ota"]["ib_nA"] * 1e-9
-    bias = {"reference": {"iref_nA": round(iref * 1e9, 4), "K": k, "M": round(ib / iref, 4)},
+    ratio = units[0] / units[1]
+    ib, target = ratio * iref, design["ota"]["ib_nA"] * 1e-9
+    if abs(ib / target - 1) > IB_TOLERANCE:
+        raise ValueError(f"the mirror {units[0]}/{units[1]} gives Ib = {ib * 1e9:.3f} nA, more than "
+                         f"{IB_TOLERANCE:.0%} from the {target * 1e9:.3f} nA of the gm target")
+    bias = {"reference": {"iref_nA": round(iref * 1e9, 4), "K": k, "M": round(ratio, 4),
+                          "ib_units": units[0], "iref_units": units[1], "ib_nA": round(ib * 1e9, 4)},
             "resistor": {"device": reference["resistor"], "ohms": float(resistance), "l": reference["resistor_l"]}}
     bias["mn1"] = size_table(reference["mn1"], kit)
     bias["mn2"] = {**bias["mn1"], "units": k}

@@ -79,7 +79,7 @@ def read_header(path):
     if not path.is_file():
         raise FileNotFoundError(f"model header {path} is missing: run make models")
     text = path.read_text()
-    includes = re.findall(r"^\.include\s+(\S+)", text, re.M)
+    includes = re.findall(r"^\.(?:include|inc|lib)\s+(\S+)", text, re.M | re.I)
     if not includes:
         raise ValueError(f"model header {path} includes no model file")
     for include in includes:

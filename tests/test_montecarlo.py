@@ -6,6 +6,7 @@ from laburnum_gm import montecarlo
 from laburnum_gm.montecarlo import MonteCarloError, Stats
 
 HEADER = montecarlo.MODELS / "tt_27.spice"
+TT_27_BIAS = {"agnd": 0.0, "vb_tail": -0.01306, "vb_out": -0.0135}   # window study of the core, tt 27 C
 
 
 @pytest.fixture(scope="module")
@@ -86,10 +87,11 @@ def test_seeds_do_not_overlap_between_runs():
 
 def test_looped_sample_equals_its_own_process(header, tmp_path):
     text, temp = montecarlo.mismatch_header(header)
-    design = montecarlo.PLACEHOLDER
+    design = montecarlo.load_design()
     seeds = montecarlo.sample_seeds(1, 2)
-    looped = montecarlo.run_deck(montecarlo.deck(design, text, temp, seeds, second=False), tmp_path / "looped.spice")
-    alone = montecarlo.deck(design, text + f".option seed={seeds[1]}\n", temp, [seeds[1]], second=False)
+    looped = montecarlo.run_deck(montecarlo.deck(design, text, TT_27_BIAS, temp, seeds, second=False),
+                                 tmp_path / "looped.spice")
+    alone = montecarlo.deck(design, text + f".option seed={seeds[1]}\n", TT_27_BIAS, temp, [seeds[1]], second=False)
     alone = alone.replace(f"setseed {seeds[1]}\nreset\n", "")
     single = montecarlo.run_deck(alone, tmp_path / "alone.spice")
     assert montecarlo.parse(looped, 2)[1] == montecarlo.parse(single, 1)[0]
@@ -97,7 +99,8 @@ def test_looped_sample_equals_its_own_process(header, tmp_path):
 
 def test_mismatch_acts_at_tt_27(header, tmp_path):
     seeds = montecarlo.sample_seeds(1, 5)
-    first, z = montecarlo.run_point("tt_27", montecarlo.PLACEHOLDER, seeds, out=tmp_path, models=header.parent)
+    first, z = montecarlo.run_point("tt_27", montecarlo.load_design(), seeds, TT_27_BIAS, out=tmp_path,
+                                    models=header.parent)
     rows = (tmp_path / "tt_27" / "samples.csv").read_text().splitlines()[1:]
     offsets = [float(row.split(",")[2]) for row in rows]
     offsets_z = [float(row.split(",")[3]) for row in rows]
@@ -105,3 +108,25 @@ def test_mismatch_acts_at_tt_27(header, tmp_path):
     assert all(math.isfinite(value) for value in offsets + offsets_z)
     assert len(set(offsets)) == 5 and len(set(offsets_z)) == 5
     assert 0.1 < first.sigma < 15 and 0.1 < z.sigma < 15
+
+
+# BIAS FROM THE WINDOW STUDY
+def test_window_bias_reads_its_point(tmp_path):
+    table = tmp_path / "table.csv"
+    table.write_text("point,agnd,vb_tail,vb_out\nsf_0,-128,-156.3,-153.4\nfs_60,117.5,147.6,143.1\n")
+    assert montecarlo.window_bias("fs_60", table) == pytest.approx({"agnd": 0.1175, "vb_tail": 0.1476, "vb_out": 0.1431})
+    assert montecarlo.window_bias("sf_0", table)["agnd"] == pytest.approx(-0.128)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "run make window first"),
+    ("point,agnd,vb_tail,vb_out\ntt_0,1,2,3\n", "no row for sf_0"),
+    ("point,agnd,vb_tail,vb_out\nsf_0,1,x,3\n", "no readable"),
+    ("point,agnd,vb_out\nsf_0,1,3\n", "no readable"),
+])
+def test_window_bias_fails_on_missing_or_garbled_table(tmp_path, text, message):
+    table = tmp_path / "table.csv"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(MonteCarloError, match=message):
+        montecarlo.window_bias("sf_0", table)

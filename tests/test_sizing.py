@@ -337,4 +337,46 @@ def test_generated_files_feed_the_netlister(tmp_path):
         assert first.startswith("# Generated") and "make sizing" in first
     text = spice.ota_subckt(sizing.load_sizing(tmp_path / "vdta.toml"))
     assert text.count("XM6_") == design["ota"]["B"] and text.count("XM3_") == design["ota"]["tail_units"]
-    assert bias["reference"]["M"] == pytest.approx(design["ota"]["ib_nA"] / bias["reference"]["iref_nA"], rel=1e-3)
+    reference = bias["reference"]
+    assert reference["M"] == reference["ib_units"] / reference["iref_units"]
+    assert reference["ib_nA"] == pytest.approx(reference["M"] * reference["iref_nA"], rel=1e-3)
+    assert abs(reference["ib_nA"] / design["ota"]["ib_nA"] - 1) <= sizing.IB_TOLERANCE
+
+
+def test_committed_design_files_are_what_make_sizing_writes(tmp_path):
+    sizing.write_designs(folder=tmp_path)
+    for name in ("vdta", "bias"):
+        assert (tmp_path / f"{name}.toml").read_text() == (ROOT / "design" / f"{name}.toml").read_text(), \
+            f"design/{name}.toml differs from what make sizing writes now"
+
+
+def sizing_with_mirror_error(error):
+    """Sizing choices whose gm target asks for an Ib off by error from what the reference mirror gives."""
+    choice = sizing.load_sizing()
+    reference = choice["reference"]
+    ratio = reference["mirror"][0] / reference["mirror"][1]
+    ib = ratio * sizing.reference_current(reference["R_ohm"], reference["K"]) / (1 + error)
+    gm = sizing.ota_gm(ib, choice["ota"]["B"], choice["target"]["n_input"])
+    choice["target"]["gm_nA_per_V"] = gm * 1e9
+    return choice
+
+
+@pytest.mark.parametrize("error", [0.049, -0.049])
+def test_mirror_inside_ib_tolerance_passes(error):
+    choice = sizing_with_mirror_error(error)
+    sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+@pytest.mark.parametrize("error", [0.051, -0.051])
+def test_mirror_past_ib_tolerance_fails(error):
+    choice = sizing_with_mirror_error(error)
+    with pytest.raises(ValueError, match="from the .* nA of the gm target"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+@pytest.mark.parametrize("units", [[3], [3, 0], [3.0, 4], "3/4"])
+def test_garbled_mirror_units_fail(units):
+    choice = sizing.load_sizing()
+    choice["reference"]["mirror"] = units
+    with pytest.raises(ValueError, match="two whole numbers"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
