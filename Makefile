@@ -46,7 +46,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 # TESTS AND SIGN-OFF
-test: all
+test: all models
 	$(PY) -m pytest -q
 	signoff run signoff/vdta.toml
 
@@ -95,3 +95,8 @@ SAMPLES ?= 300
 .PHONY: mc
 mc: $(VENV)/.installed $(MODELS_IF_MISSING) build/window/design_core/table.csv
 	$(PY) -m laburnum_gm.montecarlo --seed $(SEED) --samples $(SAMPLES) --jobs $(JOBS)
+
+# The same with vb1 to vb4 from replica circuits that draw their own mismatch
+.PHONY: mc-replicas
+mc-replicas: $(VENV)/.installed $(MODELS_IF_MISSING) build/window/design_core/table.csv
+	$(PY) -m laburnum_gm.montecarlo --seed $(SEED) --samples $(SAMPLES) --jobs $(JOBS) --replicas --out build/mc_replicas

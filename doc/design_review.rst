@@ -19,17 +19,17 @@ First review
      - The reference was computed as n·UT·ln(K)/R, but its nfets have their bodies at vss, so Iref = UT·ln(K)/R. With 25 MΩ ngspice gives 2.05 nA instead of 3 nA, so gm falls to about 34 nA/V and both gm rows fail.
      - high
      - Gm = B·M·ln(K)/(4·n·R), with R of 17 to 18 MΩ of xhigh_po. The model's body TC1 is −1.47·10⁻³/K − 5·10⁻⁷/K per Ω/sq of sheet resistance, which is −2.47·10⁻³/K at tt, and 17.5 MΩ takes 6 780 squares of 0.35 um in the model, not 8 300 to 8 900 (see F4).
-     - sizing.py against an ngspice operating point of the reference, and the bias bench. Not yet run.
+     - ``tests/test_sizing.py`` holds sizing.py's Iref to an ngspice operating point of the reference at tt, 27 °C within 10 %, and shows that the formula with n fails. The reference study (``studies/reference/run.py``) gives Iref within 2.3 % of UT·ln(K)/R at all 21 points (``doc/sizing.rst``). The bias bench is not yet run.
    * - O2
      - Four times the source area gives σ = 3.6 mV (tt_mm, 27 °C, 72 samples) and −12.7 to +9.1 mV at mean ± 3σ, about −14.1 mV at 60 °C, because the tail counts as much as M1.
      - medium
      - M1 to M3 and M10 to M12 get 16 times the published gate area at W/L of 2.5 or less (20/8 um), and `make mc` runs 300 samples at every corner.
-     - The mc bench and `make mc`. Not yet run. The 20/8 um DTMOS pfet is drawn and passes DRC, LVS and extraction in the sign-off run of this step.
+     - ``make mc SEED=1 SAMPLES=300``: σ = 1.38 to 1.53 mV and mean ± 3σ within −5.30 and +5.13 mV at every corner at 0 and 60 °C, with the sources at 10/16 um and fixed bias (``doc/sizing.rst``). ``make mc-replicas`` adds the replicas' mismatch. The 20/8 um DTMOS pfet is drawn and passes DRC, LVS and extraction in the sign-off run.
    * - O3
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The ac bench at every corner and the sizing table. Not yet run.
+     - The window study of the core: the gm pole is 3.90 to 4.32 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The ac bench on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium
@@ -44,17 +44,17 @@ First review
      - With a fixed analog ground the tail has 14 mV across it at sf, 0 °C (0.97 nA, gm of 19 nA/V), and M4 is in triode at fs, 0 °C (gm of about 11 nA/V). THD reaches 4.3 % at ss, 0 °C.
      - high
      - agnd is made on chip from a replica of the tail and one input device, and the sizing study solves the output window at all ten corner and temperature points with the kit's models.
-     - The sizing window table, and the ac, mc and thd benches at sf, 0 °C and fs, 60 °C. Not yet run.
+     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 10 of 15 points. sf, 0 °C (M6, −23.9 mV) and fs, 60 °C (M1, −28.7 mV) do not close with ±25 mV after eight recorded attempts. The ac and thd benches are not yet run.
    * - L2
      - A pfet diode and an nfet diode in series across 0.4 V set their own current, about 95 nA at tt, 27 °C.
      - medium
      - The usual two-branch ΔVGS/R loop. See also R1.
-     - The bias and startup benches. Not yet run.
+     - The reference study (``studies/reference/run.py``) holds every branch device at 3·UT or more at all 15 points and both resistor sections, with 30.9 mV of least margin (``doc/sizing.rst``). The bias and startup benches are not yet run.
    * - L3
      - Gm and Iq both scale as 1/R. With B = 2, low resistance at 60 °C gives Iq of 25.8 nA with body current, and high resistance at 0 °C gives gm of 40.7 nA/V.
      - medium
      - B = 3 if the bandwidth row holds with a shorter mirror L. See also R3.
-     - The corner-crossing study. Not yet run.
+     - The window study of the core at the high and low resistor sections (``make window``): gm 47.1 to 65.6 nA/V and Iq up to 23.2 nA without the resistor TC, 25.15 nA with it at the low resistor and 60 °C (``doc/sizing.rst``). The corner-crossing study is not yet run.
    * - L4
      - With 1.2 mV of 50 Hz the 4.60 Hz record fails above 67.4 nA/V.
      - medium
@@ -64,22 +64,22 @@ First review
      - The same fault as L1. VSD of M4 is −27 to −41 mV at fs, and the VSG window of 38 mV faces a corner spread of 0.298 V.
      - high
      - As L1.
-     - As L1. Not yet run.
+     - As L1. The window study gives VSD4 of 95.6 mV or more at every point.
    * - B2
      - A diode-connected pfet for vb sits at 47 mV (ff, 60 °C) and 19 mV (fs, 60 °C), in triode, while M1 to M3 copy it saturated with ratios of 1.34 and 2.33. Iq reaches 29.6 and 51 nA.
      - high
      - vb comes from a replica of M1 whose drain is held at agnd by a small loop.
-     - The dc bench at ff and fs, 60 °C, and the bias bench. Not yet run.
+     - The window study lists the replica's VSD against M3 at every point (within 0.2 mV). vb of M1 and M2 comes from a replica OTA nulled at agnd, which leaves 0.03 mV of systematic offset or less. The dc and bias benches are not yet run.
    * - B3
      - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
      - high
      - As O3 and L1.
-     - The ac bench and the sizing table. Not yet run.
+     - The window study: the pole at sf, 0 °C is 3.90 kHz with the replica-held tail. The ac bench is not yet run.
    * - B4
      - The offset budget left out the tail (the same as O2), with 2.1 mV of systematic offset at sf, 60 °C on top.
      - medium
      - As O2, and VSD of M3 is kept at 5·UT or more.
-     - The mc bench. Not yet run.
+     - ``make mc`` as O2. The tail keeps 3·UT + 25 mV at every point rather than 5·UT, because 5·UT does not fit at sf, 0 °C, and the nulled vb removes the systematic offset of a tail near its limit (0.03 mV or less in the window study).
    * - B5
      - About 752 ngspice processes, of which model loading alone takes 25 to 33 minutes on two cores.
      - medium to high
@@ -94,7 +94,7 @@ First review
      - VSG of the DTMOS pfet spreads by 0.32 to 0.40 V between sf, 0 °C and fs, 60 °C at every size tried, so no agnd serves fs or ff, 60 °C with the published pair.
      - high
      - The sizing study weighs W/L at fixed area, a replica-nulled vb, margins under 3·UT where the rows hold, and last a DTMOS nfet mirror on deep n-well. A point that still fails stays unmet after three recorded attempts.
-     - The sizing window table, and the ac and mc benches at sf, 0 °C and fs, 60 °C. Not yet run.
+     - The window study and its eight recorded attempts (``make window``, ``make window-attempts``, ``doc/sizing.rst``). The chosen sizes keep every margin at 10 of 15 points, and sf, 0 °C and fs, 60 °C stay unmet with best margins of −12.1 and −14.1 mV. ``make mc`` covers both points. The ac bench is not yet run.
    * - F3
      - A size outside the kit's model bins stops ngspice with "could not find a valid modelname".
      - medium
@@ -104,7 +104,7 @@ First review
      - ngspice turns the xhigh_po body resistor into a B source and drops the tc1 and tc2 of its model, so every bench sees R flat from 0 to 60 °C (17.503 MΩ at tt in all three). With the model's own coefficients R would rise by 6.9 % at 0 °C and fall by 7.9 % at 60 °C, so the real Gm moves by about −6.4 % and +8.5 % on top of what the benches show, and Iq by the same factor on top of UT.
      - high
      - The sizing budgets carry the model's resistor TC as an explicit factor, since no signed-off bench can show it. With R3, gm simulated with the typical resistor must then lie between about 49.4 and 67.9 nA/V at 0 °C and between 42.2 and 59.0 nA/V at 60 °C (arithmetic on the figures of the study). The corner-crossing study states which figures it leaves out.
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh for 0, 27 and 60 °C. Run in this step. The budget is not yet set, and the rule stands in the pending row ``laburnum:sizing:subthreshold``.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh for 0, 27 and 60 °C. The sizing budget in ``doc/sizing.rst`` applies the factors to the window study's core figures: gm 48.1 to 61.8 nA/V and Iq up to 22.9 nA with the typical resistor.
 
 Second review
 -------------
@@ -134,4 +134,4 @@ These cases came from a second reading of the plan and the specification. Where 
      - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
      - medium
      - The dc, ac and bias benches also run at the kit's high and low resistor sections (hh and ll) at 0 and 60 °C as a project study. With the typical resistor, gm must stay between 46.0 and 63.75 nA/V at every transistor corner and temperature, and the gm pole at 2.3 kHz or more, before the resistor TC of F4 is added (about 2.5 kHz with it, at 0 °C).
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The corner-crossing study and the sizing budgets are not yet run, and the rule stands in the pending rows ``laburnum:study:corner_crossings`` and ``laburnum:sizing:subthreshold``.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 51.35 and 56.96 nA/V and the pole at 3.90 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.

@@ -11,7 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from laburnum_gm import devices, sizing, spice
+from laburnum_gm import design as design_files
+from laburnum_gm import devices, sizing, spice, window
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "build" / "models"
@@ -78,8 +79,11 @@ def worst(results):
 
 # DESIGN AND MODELS
 def load_design(path=DESIGN):
+    """The OTA sizes, with Ib of the reference mirror as the window study takes it."""
     with open(path, "rb") as handle:
-        return tomllib.load(handle)
+        chosen = tomllib.load(handle)
+    chosen["ota"]["ib_nA"] = design_files.load("bias")["reference"]["ib_nA"]
+    return chosen
 
 
 def window_bias(point, table=WINDOW):
@@ -137,12 +141,24 @@ def bias_lines(bias):
                       f"vvb1 vb1 0 {out}", f"vvb2 vb2 0 {tail}", f"vvb3 vb3 0 {out}", f"vvb4 vb4 0 {tail}"]) + "\n"
 
 
-def deck(design, header, bias, temp, seeds, second=True):
+def replica_bias_lines(design, bias, temp):
+    """agnd fixed as in bias_lines, and vb1 to vb4 from the window study's replica circuits, one set
+    per OTA. Their devices draw mismatch as the core's do, so the offset holds the replicas' own."""
+    ib = window.tail_current(design, temp)
+    lines = ["* BIAS FROM REPLICAS", f"vagnd agnd 0 {spice.number(bias['agnd'])}"]
+    for ota in (1, 2):
+        lines += window.bias_lines(design, design["rules"], ib, ota)
+    lines += ["vvb1 vb1 vbo1 0", "vvb2 vb2 vbt1 0", "vvb3 vb3 vbo2 0", "vvb4 vb4 vbt2 0"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(design, header, bias, temp, seeds, second=True, replicas=False):
     """One process for all samples of a point: setseed, then reset draws every AGAUSS term anew."""
+    bias_text = replica_bias_lines(design, bias, temp) if replicas else bias_lines(bias)
     lines = [f"offset Monte Carlo of vdta_core at {temp:g} C", header.rstrip(),
              spice.core_subckt(design).rstrip(),
              "* SUPPLIES", f"vdd vdd 0 {VDD}", f"vss vss 0 {VSS}",
-             bias_lines(bias).rstrip(),
+             bias_text.rstrip(),
              "* FIRST OTA AS A FOLLOWER",
              "xcore agnd z z xp xn agnd vdd vss vb1 vb2 vb3 vb4 vdta_core",
              "vxp xp agnd 0",
@@ -196,14 +212,14 @@ def run_deck(text, path):
     return run.stdout
 
 
-def run_point(point, design, seeds, bias, out=OUT, models=MODELS, second=True):
+def run_point(point, design, seeds, bias, out=OUT, models=MODELS, second=True, replicas=False):
     """Run every sample of one corner point in its own ngspice process and folder."""
     header, temp = mismatch_header(models / f"{point}.spice")
     folder = out / point
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "offset.spice"
     try:
-        samples = parse(run_deck(deck(design, header, bias, temp, seeds, second), path), len(seeds))
+        samples = parse(run_deck(deck(design, header, bias, temp, seeds, second, replicas), path), len(seeds))
     except MonteCarloError as error:
         raise MonteCarloError(f"{point}: {error}; see {path.with_suffix('.log')}") from None
     with open(folder / "samples.csv", "w") as handle:
@@ -323,6 +339,8 @@ def main(argv=None):
     parser.add_argument("--points", nargs="*", default=points())
     parser.add_argument("--no-second", dest="second", action="store_false", help="skip offset_z")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--replicas", action="store_true",
+                        help="vb1 to vb4 from replica circuits with their own mismatch, not fixed sources")
     parser.add_argument("--seed-check", type=int, metavar="N", default=0,
                         help="instead, compare N looped pair samples with N separate processes")
     parser.add_argument("--seed-check-device", choices=sorted(PAIR_DEVICES), default="pfet")
@@ -340,12 +358,14 @@ def main(argv=None):
     seeds = sample_seeds(args.seed, args.samples)
     args.out.mkdir(parents=True, exist_ok=True)
     jobs = free_cores(args.jobs)
-    print(f"offset Monte Carlo of {DESIGN.relative_to(ROOT)}: seed {args.seed}, {args.samples} samples, "
-          f"{len(args.points)} points on {jobs} cores")
+    bias = "replica circuits with mismatch" if args.replicas else "fixed sources"
+    print(f"offset Monte Carlo of {DESIGN.relative_to(ROOT)}, vb from {bias}: seed {args.seed}, "
+          f"{args.samples} samples, {len(args.points)} points on {jobs} cores")
 
     start = time.monotonic()
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {point: pool.submit(run_point, point, design, seeds, biases[point], args.out, MODELS, args.second)
+        futures = {point: pool.submit(run_point, point, design, seeds, biases[point], args.out, MODELS, args.second,
+                                           args.replicas)
                    for point in args.points}
         failures = []
         results = {}

@@ -60,7 +60,7 @@ def bias_lines(design, rules, ib, ota=1):
     common source of the replica branch. vb of the output sources comes from a replica OTA
     whose z settles at agnd with no load ("null"), or is the tail's ("shared").
     """
-    p = design["source"]["device"]
+    device = design["source"]["device"]
     source = spice.size_of(design["source"])
     tail, output = f"vbt{ota}", f"vbo{ota}"
     lines = [f"* BIAS OF OTA {ota}",
@@ -68,7 +68,7 @@ def bias_lines(design, rules, ib, ota=1):
              f"vrz{ota} rz{ota} agnd 0", f"vrzb{ota} rzb{ota} agnd 0",
              f"ibias{ota} qt{ota} vss {ib:.6g}",
              replica_loop(f"tail{ota}", tail, f"qt{ota}", f"xr{ota}.cs")]
-    lines += [spice.mos_line(f"q{ota}_{unit}", f"qt{ota}", tail, "vdd", tail, p, source)
+    lines += [spice.mos_line(f"q{ota}_{unit}", f"qt{ota}", tail, "vdd", tail, device, source)
               for unit in range(design["ota"]["tail_units"])]
     if rules["vb"] == "null":
         lines += [f"xn{ota} agnd agnd nz{ota} nzb{ota} {output} {tail} vdd vss ota",

@@ -130,3 +130,12 @@ def test_window_bias_fails_on_missing_or_garbled_table(tmp_path, text, message):
         table.write_text(text)
     with pytest.raises(MonteCarloError, match=message):
         montecarlo.window_bias("sf_0", table)
+
+
+def test_replica_bias_draws_its_own_devices():
+    design = montecarlo.load_design()
+    text = montecarlo.deck(design, "* header\n", TT_27_BIAS, 27.0, [100001], second=False, replicas=True)
+    for line in ("vvb1 vb1 vbo1 0", "vvb2 vb2 vbt1 0", "vvb3 vb3 vbo2 0", "vvb4 vb4 vbt2 0", "vagnd agnd 0 0"):
+        assert line in text
+    assert text.count("\nxr1 ") == text.count("\nxn1 ") == text.count("\nxr2 ") == 1
+    assert "mult=1e+30" not in text and "mult=1e30" not in text

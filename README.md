@@ -36,8 +36,27 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | `guard_ring.py` | closed, contacted tap ring around a cell |
 | `cells/dtmos_pfet.py` | one DTMOS pfet in its own well, tied, inside its guard ring |
 | `schematic.py` | xschem schematic and symbol of each cell |
+| `spice.py` | SPICE netlists of one OTA and of the two-OTA core at the sizes of `design/vdta.toml`, and the model header check |
+| `sizing.py` | subthreshold hand analysis, and `design/vdta.toml` and `design/bias.toml` from `design/sizing.toml` |
+| `window.py` | the window study: one OTA or the core at every corner and temperature, with study replicas for agnd and vb |
+| `montecarlo.py` | offset Monte Carlo of the core, all samples of a point in one ngspice process |
 
 Each schematic places one kit symbol per finger row, with the width of one finger and the finger count as its multiplier, because ngspice picks the model bin from the instance width and Magic extracts one device per finger. The junction geometry (AS, AD, PS, PD) of the drawn strips is written on every device, since the kit's wrapper defaults it to zero.
+
+## Sizing
+
+The VDTA is sized in `doc/sizing.rst`, which gives the chosen sizes and the tables they came from. The studies run with the model headers of a `signoff sim` run on the kit's combined model set.
+
+| command | result |
+|---|---|
+| `make models` | model headers of the 15 corner points and the resistor sections in `build/models` |
+| `make sizing` | `design/vdta.toml` and `design/bias.toml` from `design/sizing.toml` |
+| `make window` | window tables of one OTA, the core and the core at the resistor sections in `build/window` |
+| `make window-attempts` | the same for every sizing of `studies/window/attempts.toml` |
+| `make mc SEED=1 SAMPLES=300` | offset Monte Carlo at every corner at 0 and 60 °C in `build/mc/offset.csv` |
+| `make mc-replicas` | the same with the bias replicas drawn with mismatch, in `build/mc_replicas` |
+
+`JOBS` sets how many ngspice runs go at once (default 4), each with one thread.
 
 ## Notes
 
