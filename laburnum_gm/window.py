@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from laburnum_gm import design as design_files
-from laburnum_gm import spice
+from laburnum_gm import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -21,7 +21,7 @@ RESISTOR_POINTS = [f"tt_res_{section}_{temp}" for section in ("high", "low") for
 RESISTOR_STEP = {"high": 1.15, "low": 0.85}   # the kit's +-300 ohm/sq on 2000 ohm/sq
 SWEEP_STEP = 0.0005
 SWEEP_POINTS = round(SUPPLY / SWEEP_STEP) + 1
-RUN_TIMEOUT = 120                  # seconds of one ngspice run; 2 to 5 s is usual
+RUN_TIMEOUT = 600                  # a hung run is an error; runs take 2 to 5 s
 # Iteration limits tried in turn. Neither set converges at every point of every attempt.
 SOLVERS = ("itl1=500 itl2=500", "itl1=500 itl2=2000 gminsteps=20")
 
@@ -188,6 +188,11 @@ def deck(design, rules, header, point, core=False, solver=0):
               f"let body = {body}-i(vp)-i(vn)", "echo body = $&body",
               "let iout1 = i(vz)", "echo iout1 = $&iout1",
               "let vsd_replica = v(vdd) - v(qt1)", "echo vsd_replica = $&vsd_replica"]
+    mirror = f"@m.{inner}.xm7.m{spice.KIT_PREFIX}{design['mirror']['device']}"
+    pair = f"@m.{inner}.xm4.m{spice.KIT_PREFIX}{design['pair']['device']}"
+    lines += [f"let m7_gm = {mirror}[gm]", "echo m7_gm = $&m7_gm",
+              f"let m7_cgg = {mirror}[cgg]", "echo m7_cgg = $&m7_cgg",
+              f"let m4_cdb = {pair}[capbd]", "echo m4_cdb = $&m4_cdb"]
     if core:
         lines += ["let iout2 = i(vxp)", "echo iout2 = $&iout2",
                   "let cs2 = v(xdut.xota2.cs)", "echo cs2 = $&cs2",
@@ -214,7 +219,8 @@ VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 def parse(text, core=False):
     """Figures of one run; a missing or unreadable figure is an error."""
     wanted = ["ut", "ib", "best_least_up", "best_least_down", "agnd_hi", "agnd_lo", "agnd", "cs", "d4",
-              "vb_tail", "vb_out", "iq", "body", "iout1", "vsd_replica", "gm1", "f3db1"]
+              "vb_tail", "vb_out", "iq", "body", "iout1", "vsd_replica", "m7_gm", "m7_cgg", "m4_cdb",
+              "gm1", "f3db1"]
     if core:
         wanted += ["iout2", "cs2", "d42", "gm2", "f3db2"]
     found = {}
@@ -235,8 +241,9 @@ def parse(text, core=False):
     return {name: found[name] for name in wanted}
 
 
-def figures(point, values, core=False):
-    """The window table's row of one point, in mV, nA, nA/V and kHz."""
+def figures(point, values, core=False, ratio=3):
+    """The window table's row of one point, in mV, nA, nA/V and kHz. pole is the mirror pole
+    by hand from the operating point of M7 and M4, f3db1 the gm -3 dB frequency of the ac run."""
     ut3 = 3 * values["ut"]
     agnd, cs, d4 = values["agnd"], values["cs"], values["d4"]
     gm1 = values["gm1"]
@@ -250,6 +257,7 @@ def figures(point, values, core=False):
         "vb_tail": values["vb_tail"] * 1e3, "vb_out": values["vb_out"] * 1e3,
         "ib": values["ib"] * 1e9, "iq": values["iq"] * 1e9 * (1 if core else 2),
         "gm1": gm1 * 1e9, "f3db1": values["f3db1"] * 1e-3,
+        "pole": sizing.mirror_pole(values["m7_gm"], values["m7_cgg"], values["m4_cdb"], ratio) * 1e-3,
         "body": values["body"] * 1e12, "offset1": -values["iout1"] / gm1 * 1e3,
     }
     row["body_share"] = row["body"] * 1e-3 / row["iq"] * 100 * (1 if core else 2)
@@ -276,7 +284,7 @@ def run_point(text, folder, core=False):
         run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                              timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise ValueError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
+        raise RuntimeError(f"{folder}: ngspice ran past {RUN_TIMEOUT} s") from None
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ValueError(f"{folder}: ngspice exited with {run.returncode}")
@@ -287,8 +295,9 @@ def run_point(text, folder, core=False):
 
 
 def run(design, rules, points, out, core=False, jobs=4, models=ROOT / "build" / "models"):
-    """Rows of every point. A point that fails with the first solver set is run with the next,
-    and the row names the set that gave it; a point that fails with all is an error."""
+    """Rows of every point. A point whose run gives no figures with the first solver set is run
+    with the next, and the row names the set that gave it. A point that fails with all, or a run
+    that hangs, is an error."""
     def one(point):
         header = models / f"{point}.spice"
         spice.read_header(header)
@@ -300,7 +309,7 @@ def run(design, rules, points, out, core=False, jobs=4, models=ROOT / "build" / 
             except ValueError as error:
                 failures.append(str(error))
                 continue
-            return {**figures(point, values, core), "solver": solver}
+            return {**figures(point, values, core, design["ota"]["B"]), "solver": solver}
         raise ValueError("; ".join(failures))
 
     with ThreadPoolExecutor(jobs) as pool:

@@ -12,7 +12,8 @@ def run_text(**changes):
     """ngspice output of one OTA run as window.parse reads it, with tt 27 C figures."""
     values = {"ut": UT_27, "ib": 2.1e-9, "best_least_up": 0.12, "best_least_down": 0.13, "agnd_hi": 0.044,
               "agnd_lo": -0.07, "agnd": 0.0, "cs": 0.0785, "d4": -0.0676, "vb_tail": -0.0127, "vb_out": -0.0132,
-              "iq": 8.59e-9, "body": 3.7e-12, "iout1": -1.1e-13, "vsd_replica": 0.1215, "gm1": 5.49e-8,
+              "iq": 8.59e-9, "body": 3.7e-12, "iout1": -1.1e-13, "vsd_replica": 0.1215, "m7_gm": 3.6e-8,
+              "m7_cgg": 3.3e-13, "m4_cdb": 1.0e-13, "gm1": 5.49e-8,
               "f3db1": 3916.0, "sweep_points_up": window.SWEEP_POINTS, "sweep_points_down": window.SWEEP_POINTS}
     values.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None) + "\n"
@@ -128,6 +129,11 @@ def test_iq_against_hand_figure(tt_27):
     chosen, row = tt_27
     hand = sizing.quiescent_current(row["ib"] * 1e-9, chosen["ota"]["B"]) * 1e9
     assert abs(hand - row["iq"]) <= 0.1 * row["iq"]
+
+
+def test_gm_corner_against_hand_mirror_pole(tt_27):
+    _, row = tt_27
+    assert abs(row["pole"] - row["f3db1"]) <= 0.2 * row["f3db1"]
 
 
 def test_replica_holds_the_tail_and_the_null(tt_27):

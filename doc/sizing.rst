@@ -1,0 +1,268 @@
+Sizing of the VDTA
+==================
+
+The VDTA is sized for B = 3 and Ib = 2.12 nA at tt, 27 °C, which gives gm1 = gm2 = 55.5 nA/V and a core current of 17.4 nA. Ib comes from a ΔVGS/R reference with K = 8 and 19.02 MΩ of xhigh_po through a 3/4 mirror. The analog ground is clamped: it sits at 0 V unless the tail or the input pair of a replica branch would have less than 3·UT + 25 mV across it, and then it moves just far enough to give them that. vb of the tail comes from replica tail units held at the replica's common source, and vb of M1 and M2 from a replica OTA whose output is nulled at agnd. With these rules every device of both OTAs keeps 3·UT plus ±25 mV of signal at 10 of the 15 points. At sf, 0 °C and fs, 60 °C no agnd can give both sides of the window their margin, and the hot mirror diode falls under 3·UT at three points (see Points that do not close).
+
+Design
+------
+
+.. csv-table::
+   :header: "item", "value", "reason"
+
+   "B", "3 (tail 2 units, each output source 3 units)", "B = 3 needs 2/3 of the Ib of B = 2 for the same gm, which takes about 11 % off Iq. Iq stays at 21.1 nA or less at every point."
+   "M1, M2, M3, M10 to M12", "DTMOS pfet_01v8_lvt 10/16 um per unit, one finger", "160 um² per unit, 16 times the published area, for the offset budget. W/L = 0.625 keeps the source gates below vdd at fs, 60 °C (vb of M3 at 147 mV), where units of 20/8 um put them at 198 mV."
+   "M4, M5", "DTMOS pfet_01v8_lvt 135/4.5 um, 27 fingers of 5/4.5", "W/L = 30 at the published area (608 against 600 um²). It places VSG4 between the two ends of the window, sf 0 °C and fs 60 °C."
+   "M7, M8 and a unit of M6, M9", "nfet_01v8_lvt 70/1.8 um, 14 fingers of 5/1.8", "W/L = 39 lowers VGS7 for the M4 margin at fast hot points. 126 um² keeps the mirror pole near 4 kHz."
+   "Ib", "2.121 nA at tt, 27 °C (3/4 of Iref)", "gm target of 55 nA/V with n = 1.108 of the input device, inside the 46.0 to 63.75 nA/V that the resistor corners and TC allow."
+   "K, R", "8, xhigh_po_0p35 of L = 2579 um (19.02 MΩ at tt)", "Iref = UT·ln 8/R = 2.83 nA by hand, 2.79 nA simulated."
+   "MN1, MN2", "nfet_01v8_lvt 10/4 um (2 fingers), MN2 is 8 units", "K is exact and both sit in one model bin."
+   "MP1, MP2", "DTMOS pfet_01v8_lvt 20/14 um, 4 fingers", "Centres the loop-driven gate between the rails from sf 0 °C to fs 60 °C."
+   "agnd rule", "clamp at 3·UT + 25 mV, centre 0 V", "The tail-tracking rule of the plan pushes agnd to the vdd rail at fs, 60 °C and leaves M1 with no VSD (attempt published)."
+   "vb of M1, M2", "replica OTA nulled at agnd", "Cancels the systematic offset of the mirror diode below 3·UT. A vb shared with the tail left up to 7.6 mV at 60 °C (attempt ratio_at_area)."
+
+The sizes are in ``design/sizing.toml``, and ``make sizing`` writes ``design/vdta.toml`` and ``design/bias.toml`` from them. ``tests/test_sizing.py`` fails if the committed files differ from what it writes.
+
+The sizing code (``laburnum_gm/sizing.py``) predicts gm = B·Ib/(4·n·UT), Iq = 2·(1 + B)·Ib, Iref = UT·ln(K)/R, the mirror pole gm7/(2π·(1 + B)·Cgg7 + 2π·Cdb4), VGS at a new size or current, and the offset σ from the kit's matching constants. Its tests compare Iref, gm, Iq, the mirror pole and VGS with an ngspice operating point at tt, 27 °C. n of the input device (1.108) was read from the window study's tt, 27 °C run of one OTA at Ib = 2.1 nA, so gm by hand (55.5 nA/V) agrees with the core's 55.48 nA/V by construction. Iq by hand is 16.97 nA against 17.35 nA simulated. The offset σ by hand is 1.50 mV against 1.38 to 1.53 mV in the Monte Carlo below.
+
+Window study
+------------
+
+``laburnum_gm/window.py`` writes one ngspice deck per point and runs the points in parallel, one thread per run and one run folder per point. Each deck holds the OTA under test (or the whole core), one replica set per OTA, and a control block. The block sweeps agnd from 0 V to each rail with the replica branch, finds where the replica tail and the replica pair reach the clamp's limit, sets agnd by the rule, and then runs an operating point and an ac sweep from 1 Hz to 100 kHz. gm2 of the core is read with the ac source moved from vp to z. Ib follows T/300.15 K, as UT·ln(K)/R does with R flat in ngspice. The tables below come from
+
+::
+
+   make window          # .venv/bin/python -m laburnum_gm.window [--core] [--resistor]
+   make window-attempts # every sizing of studies/window/attempts.toml, one OTA
+
+which wrote ``build/window/design_core/table.csv`` and ``build/window/design_core_resistor/table.csv`` in about 20 s each on this machine. A point that does not converge with the first set of iteration limits is run again with a second set, and the table names the set. In the runs above every point converged with the first set.
+
+The study holds these ideal elements, none of which will be in a signed-off block:
+
+- btail1, btail2: B sources that drive vb of the tail until the replica tail units carry Ib with their drain at the replica's common source, 0.35·tanh(3000·ΔV).
+- bout1, bout2: B sources that drive vb of M1 and M2 until the replica OTA's output settles at agnd with no load.
+- vagnd, an ideal source for agnd, in place of the buffer.
+- ibias1, ibias2: the ideal Ib of each replica tail.
+- vdd, vss, and zero-volt sources on z, zb, xp, xn, the inputs and the replica outputs, which hold nodes at agnd and measure currents.
+
+Headroom
+~~~~~~~~
+
+Node voltages of OTA 1 of the core, in mV. The replica tail's VSD tracks that of M3 within 0.2 mV at every point.
+
+.. csv-table::
+   :header: "point", "agnd", "common source", "drain of M4", "vb of M3", "vb of M1, M2", "VSD of tail replica", "VSD of M3"
+
+   tt_0, −24.6, 104.4, −27.1, −55.5, −54.5, 95.7, 95.6
+   tt_27, 0.0, 78.8, −67.2, −13.1, −13.5, 121.3, 121.2
+   tt_60, 0.0, 17.9, −115.5, 38.3, 36.1, 182.1, 182.1
+   ss_0, −88.4, 104.4, −6.5, −116.6, −114.1, 95.7, 95.6
+   ss_27, −45.2, 97.4, −46.6, −75.1, −74.1, 102.7, 102.6
+   ss_60, 0.0, 81.6, −95.2, −24.6, −25.6, 118.5, 118.4
+   ff_0, 0.0, 64.9, −47.6, 7.2, 6.9, 135.1, 135.1
+   ff_27, 0.0, 14.9, −87.8, 50.1, 48.8, 185.1, 185.1
+   ff_60, 22.5, −24.1, −135.3, 101.7, 97.5, 224.0, 224.1
+   sf_0, −128.3, 104.4, −55.8, −155.9, −152.7, 95.8, 95.6
+   sf_27, −85.6, 97.4, −95.8, −114.8, −113.9, 102.7, 102.6
+   sf_60, −33.4, 88.9, −142.6, −64.9, −67.8, 111.2, 111.1
+   fs_0, 78.6, 97.3, 1.6, 51.8, 51.1, 102.7, 102.7
+   fs_27, 96.0, 64.0, −38.6, 95.2, 93.0, 135.9, 136.0
+   fs_60, 117.6, 23.9, −87.2, 147.3, 142.7, 175.9, 176.1
+
+Margins in mV against 3·UT. For M3, M4, M1 and M6 the margin is the device's voltage less 25 mV of signal and less 3·UT. For the mirror diode M7 it is VDS7 less 3·UT, because the signal does not reach its drain. "Best margin" is the least margin of M3, M4, M1 and M6 at the agnd that any rule could pick, read from the same sweep. Where it is negative no agnd closes the point at these sizes.
+
+.. csv-table::
+   :header: "point", "3·UT", "VSD3", "VSD4", "VSD1", "VDS6", "VDS7", "worst device", "its margin", "best margin"
+
+   tt_0, 70.6, 95.6, 131.5, 224.6, 175.4, 172.9, M3, 0.0, 17.8
+   tt_27, 77.6, 121.2, 146.0, 200.0, 200.0, 132.8, M3, 18.6, 31.0
+   tt_60, 86.1, 182.1, 133.4, 200.0, 200.0, 84.5, M7, −1.6, 46.4
+   ss_0, 70.6, 95.6, 110.9, 288.4, 111.6, 193.5, M3, 0.0, 7.4
+   ss_27, 77.6, 102.6, 144.0, 245.2, 154.8, 153.4, M3, 0.0, 20.5
+   ss_60, 86.1, 118.4, 176.7, 200.0, 200.0, 104.9, M3, 7.3, 36.4
+   ff_0, 70.6, 135.1, 112.5, 200.0, 200.0, 152.4, M4, 16.9, 28.2
+   ff_27, 77.6, 185.1, 102.6, 200.0, 200.0, 112.2, M4, 0.0, 41.2
+   ff_60, 86.1, 224.1, 111.1, 177.5, 222.5, 64.8, M7, −21.4, 32.8
+   sf_0, 70.6, 95.6, 160.1, 328.3, 71.7, 144.2, M6, −23.9, −12.1
+   sf_27, 77.6, 102.6, 193.2, 285.6, 114.4, 104.2, M3, 0.0, 5.8
+   sf_60, 86.1, 111.1, 231.5, 233.4, 166.6, 57.4, M7, −28.8, 27.4
+   fs_0, 70.6, 102.7, 95.6, 121.4, 278.6, 201.6, M4, 0.0, 3.4
+   fs_27, 77.6, 136.0, 102.6, 104.0, 296.0, 161.4, M4, 0.0, 0.5
+   fs_60, 86.1, 176.1, 111.1, 82.4, 317.6, 112.8, M1, −28.7, −14.1
+
+Rows
+~~~~
+
+Figures of the core against the rows of the specification. Iq is the current of both OTAs from vdd, bias replicas excluded, and it holds the body current. The body current flows from the DTMOS wells into vb1 to vb4 and the inputs. Offsets are the systematic offsets of the nominal core, −I(z)/gm1 and −I(xp)/gm2. The mirror pole by hand is gm7/(2π·((1 + B)·Cgg7 + Cdb4)) from the operating point of M7 and M4, and it lies within 8 % of the gm −3 dB frequency of the ac run at every point. The two OTAs sit at identical operating points, so gm2 equals gm1 to the last printed digit.
+
+.. csv-table::
+   :header: "point", "Ib (nA)", "Iq (nA)", "gm1 (nA/V)", "gm2 (nA/V)", "gm1 −3 dB (kHz)", "gm2 −3 dB (kHz)", "mirror pole by hand (kHz)", "body (pA)", "body share (%)", "offset 1 (mV)", "offset 2 (mV)"
+
+   tt_0, 1.930, 15.45, 53.76, 53.76, 3.95, 3.95, 4.12, 1.2, 0.01, 0.001, 0.002
+   tt_27, 2.121, 17.35, 55.48, 55.48, 3.95, 3.95, 4.11, 7.5, 0.04, 0.000, 0.000
+   tt_60, 2.354, 19.80, 55.93, 55.93, 4.06, 4.06, 4.07, 48.1, 0.24, −0.001, −0.001
+   ss_0, 1.930, 14.99, 51.44, 51.44, 3.96, 3.96, 4.11, 7.9, 0.05, 0.004, 0.005
+   ss_27, 2.121, 17.01, 54.55, 54.55, 3.94, 3.94, 4.10, 42.5, 0.25, 0.001, 0.002
+   ss_60, 2.354, 19.70, 56.96, 56.96, 3.96, 3.96, 4.08, 241.3, 1.23, −0.007, 0.001
+   ff_0, 1.930, 15.69, 53.55, 53.55, 3.98, 3.98, 4.12, 0.2, 0.00, 0.000, 0.000
+   ff_27, 2.121, 17.50, 54.25, 54.25, 4.05, 4.05, 4.11, 1.2, 0.01, −0.001, −0.001
+   ff_60, 2.354, 20.41, 54.98, 54.98, 4.29, 4.29, 4.05, 8.9, 0.04, −0.001, −0.003
+   sf_0, 1.930, 14.81, 51.35, 51.35, 3.90, 3.90, 4.08, 26.6, 0.18, 0.013, 0.014
+   sf_27, 2.121, 17.18, 54.94, 54.94, 3.94, 3.94, 4.07, 131.1, 0.76, −0.001, 0.005
+   sf_60, 2.354, 21.11, 55.73, 55.73, 4.32, 4.32, 3.99, 703.7, 3.33, −0.024, 0.002
+   fs_0, 1.930, 15.79, 53.66, 53.66, 4.03, 4.03, 4.15, 0.1, 0.00, −0.002, −0.002
+   fs_27, 2.121, 17.62, 55.13, 55.13, 4.03, 4.03, 4.14, 0.4, 0.00, −0.005, −0.005
+   fs_60, 2.354, 19.97, 56.81, 56.81, 4.04, 4.04, 4.12, 2.3, 0.01, −0.013, −0.016
+
+Every point meets the gm rows (40 to 75 nA/V), the Iq row (25 nA) and the bandwidth row (2 kHz, stretch 3.3 kHz) with the typical resistor. The body current is largest at sf, 60 °C, where the sources have the highest VSG, and it is 3.3 % of Iq there.
+
+Resistor TC
+~~~~~~~~~~~
+
+ngspice drops the TC of the xhigh_po model, so every run here sees R flat with temperature (design review F4). With the model's own coefficients R rises by 6.9 % at 0 °C and falls by 7.9 % at 60 °C, and Ib, gm, Iq and the mirror pole move by the factors 0.936 and 1.085 on top of the tables. The budget below applies them to the worst figures of the core table. The factors are arithmetic, not a simulation.
+
+.. csv-table::
+   :header: "temperature", "least gm (nA/V)", "with TC", "greatest gm (nA/V)", "with TC", "greatest Iq (nA)", "with TC", "least gm −3 dB (kHz)", "with TC"
+
+   0 °C, 51.35 (sf), 48.1, 53.76 (tt), 50.3, 15.79 (fs), 14.8, 3.90 (sf), 3.65
+   27 °C, 54.25 (ff), 54.2, 55.48 (tt), 55.5, 17.62 (fs), 17.6, 3.94 (sf), 3.94
+   60 °C, 54.98 (ff), 59.7, 56.96 (ss), 61.8, 21.11 (sf), 22.9, 3.96 (ss), 4.29
+
+gm with the typical resistor lies between 51.35 and 56.96 nA/V at every point, inside the 46.0 to 63.75 nA/V of design review R3. The narrower window of F4 (49.4 to 67.9 nA/V at 0 °C, 42.2 to 59.0 nA/V at 60 °C) holds as well.
+
+Resistor corners (L3)
+~~~~~~~~~~~~~~~~~~~~~
+
+The core with tt transistors at the kit's high and low resistor sections, which move R by +15 % and −15 %. Ib scales as 1/R.
+
+.. csv-table::
+   :header: "point", "agnd (mV)", "Ib (nA)", "Iq (nA)", "gm1 (nA/V)", "gm2 (nA/V)", "gm −3 dB (kHz)", "body (pA)", "worst device", "its margin (mV)"
+
+   tt_res_high_0, −20.8, 1.678, 13.47, 47.13, 47.13, 3.45, 1.1, M3, 0.0
+   tt_res_high_27, 0.0, 1.844, 15.11, 48.45, 48.45, 3.46, 6.5, M3, 22.7
+   tt_res_high_60, 0.0, 2.047, 17.30, 48.75, 48.75, 3.57, 42.1, M7, −6.4
+   tt_res_low_0, −29.0, 2.271, 18.13, 62.62, 62.62, 4.61, 1.4, M3, 0.0
+   tt_res_low_27, 0.0, 2.495, 20.37, 64.95, 64.95, 4.61, 8.8, M3, 13.9
+   tt_res_low_60, 0.0, 2.769, 23.18, 65.56, 65.56, 4.71, 56.2, M7, 4.0
+
+With the TC of F4 on top, gm spans 44.1 nA/V (high R, 0 °C) to 71.1 nA/V (low R, 60 °C) and the pole stays at 3.2 kHz or more. Iq at the low resistor and 60 °C becomes 25.15 nA with the TC, 0.15 nA over the Iq limit. The low resistor at sf, 60 °C would reach about 26.9 nA by the same arithmetic (21.11 nA × 1.176 × 1.085). The resistor sections are a project study (``laburnum:study:corner_crossings``), not a condition of the specification, but the figures say that Ib has about 7 % too little room at the low resistor hot. We carry this into the bias block's design, where a smaller M or a longer R trades it against gm at the high resistor cold (44.1 nA/V).
+
+Reference branch (L2)
+~~~~~~~~~~~~~~~~~~~~~
+
+The reference at the chosen sizes, from ``.venv/bin/python studies/reference/run.py`` (``build/reference/table.csv``, about 2 s). Its loop and its study circuit are described in ``studies/reference/README.md``. Voltages are in mV, and each margin is against 3·UT. The gate margins are the distance of the loop-driven pfet gate from each rail.
+
+.. csv-table::
+   :header: "point", "Iref (nA)", "Iref/(UT·ln K/R)", "R (MΩ)", "VGS(MN1)", "VDS(MN2)", "V(R)", "VSD(MP1, MP2)", "gate", "MN1 margin", "MN2 margin", "gate to vdd", "gate to vss"
+
+   tt_0, 2.563, 0.996, 19.02, 266.3, 217.5, 48.8, 133.7, −52.2, 63.1, 146.9, 232.2, 127.8
+   tt_27, 2.794, 0.988, 19.02, 237.6, 184.5, 53.1, 162.4, −9.8, 84.8, 106.9, 189.8, 170.2
+   tt_60, 3.076, 0.980, 19.02, 203.0, 144.5, 58.5, 197.0, 41.2, 110.9, 58.4, 138.8, 221.2
+   ss_0, 2.563, 0.996, 19.02, 286.0, 237.2, 48.8, 114.0, −114.2, 43.4, 166.6, 294.2, 65.8
+   ss_27, 2.795, 0.988, 19.02, 257.4, 204.2, 53.2, 142.6, −72.4, 65.0, 126.6, 252.4, 107.6
+   ss_60, 3.078, 0.981, 19.02, 222.8, 164.2, 58.6, 177.2, −21.9, 91.1, 78.1, 201.9, 158.1
+   ff_0, 2.562, 0.996, 19.02, 246.6, 197.9, 48.7, 153.4, 10.7, 82.8, 127.2, 169.3, 190.7
+   ff_27, 2.792, 0.988, 19.02, 217.9, 164.8, 53.1, 182.1, 53.5, 104.5, 87.2, 126.4, 233.6
+   ff_60, 3.072, 0.979, 19.02, 183.2, 124.8, 58.4, 216.8, 105.2, 130.7, 38.6, 74.8, 285.2
+   sf_0, 2.563, 0.996, 19.02, 238.9, 190.1, 48.8, 161.1, −153.0, 90.5, 119.5, 333.0, 27.0
+   sf_27, 2.793, 0.988, 19.02, 210.2, 157.0, 53.1, 189.8, −111.8, 112.2, 79.4, 291.8, 68.2
+   sf_60, 3.071, 0.979, 19.02, 175.5, 117.1, 58.4, 224.5, −61.8, 138.4, 30.9, 241.8, 118.2
+   fs_0, 2.562, 0.996, 19.02, 293.7, 245.0, 48.7, 106.3, 55.3, 35.7, 174.4, 124.7, 235.3
+   fs_27, 2.794, 0.988, 19.02, 265.1, 212.0, 53.1, 134.9, 98.8, 57.3, 134.4, 81.2, 278.8
+   fs_60, 3.077, 0.981, 19.02, 230.5, 172.0, 58.5, 169.5, 150.8, 83.4, 85.9, 29.2, 330.8
+   tt_res_high_0, 2.222, 0.993, 21.88, 262.1, 213.5, 48.6, 137.9, −47.4, 67.2, 142.9, 227.4, 132.6
+   tt_res_high_27, 2.423, 0.985, 21.88, 233.1, 180.1, 53.0, 166.9, −4.8, 89.3, 102.5, 184.8, 175.2
+   tt_res_high_60, 2.667, 0.977, 21.88, 198.0, 139.7, 58.4, 202.0, 46.6, 115.8, 53.6, 133.4, 226.6
+   tt_res_low_0, 3.026, 1.000, 16.17, 271.1, 222.2, 48.9, 128.9, −57.8, 58.3, 151.5, 237.8, 122.2
+   tt_res_low_27, 3.298, 0.991, 16.17, 242.9, 189.5, 53.3, 157.1, −15.7, 79.5, 111.9, 195.7, 164.3
+   tt_res_low_60, 3.630, 0.983, 16.17, 208.8, 150.1, 58.7, 191.2, 35.0, 105.1, 64.0, 145.0, 215.0
+
+Every point passes. The tightest branch margin is 30.9 mV on MN2 at sf, 60 °C, then 35.7 mV on MP1 and MP2 at fs, 0 °C, and the gate comes within 27.0 mV of vss at sf, 0 °C and 29.2 mV of vdd at fs, 60 °C. Iref follows UT·ln(K)/R within 2.3 %. The window study takes Ib as 2.121 nA·T/300.15 K, which lies 0.4 % above 3/4 of the simulated Iref at 0 °C and 2.0 % above it at 60 °C, so its Iq is slightly pessimistic when hot.
+
+Offset Monte Carlo (O2, B4)
+---------------------------
+
+``make mc SEED=1 SAMPLES=300`` runs the core with the kit's mismatch at every corner at 0 and 60 °C. Each point is one ngspice process that loads the models once and loops over the samples: it removes ``.option seed`` from the header, and before each sample runs ``setseed``, ``reset`` and ``op``. OTA 1 is a follower (vn tied to z), and OTA 2 is a second, separately drawn follower. The seeds of a run are SEED·100000 + 1 to SEED·100000 + SAMPLES, the same at every point. agnd and vb1 to vb4 are fixed sources at the voltages of the window study's core table, so the replicas draw no mismatch in this run. The run took 124 s on six cores.
+
+.. csv-table::
+   :header: "point", "mean", "σ", "mean − 3σ", "mean + 3σ", "OTA 2 mean", "OTA 2 σ", "OTA 2 mean − 3σ", "OTA 2 mean + 3σ"
+
+   tt_0, 0.25, 1.48, −4.20, 4.69, 0.35, 1.50, −4.14, 4.84
+   tt_60, −0.39, 1.50, −4.88, 4.10, −0.18, 1.51, −4.71, 4.35
+   ss_0, 0.71, 1.47, −3.71, 5.13, 0.73, 1.49, −3.73, 5.20
+   ss_60, −0.15, 1.49, −4.61, 4.30, 0.01, 1.50, −4.48, 4.51
+   ff_0, −0.06, 1.48, −4.50, 4.38, 0.10, 1.50, −4.40, 4.59
+   ff_60, −0.72, 1.53, −5.30, 3.85, −0.46, 1.54, −5.07, 4.16
+   sf_0, 0.62, 1.39, −3.53, 4.77, 0.62, 1.40, −3.57, 4.82
+   sf_60, −0.08, 1.51, −4.62, 4.47, 0.06, 1.53, −4.53, 4.64
+   fs_0, −0.28, 1.49, −4.74, 4.18, −0.09, 1.51, −4.60, 4.43
+   fs_60, −0.79, 1.41, −5.01, 3.43, −0.50, 1.42, −4.76, 3.76
+
+The worst point is ff, 60 °C at −5.30 to +3.85 mV, inside the ±15 mV of the offset row. σ agrees with the 1.50 mV that ``sizing.ota_offset_sigma`` predicts from the kit's matching constants.
+
+In the bias block, vb1 and vb3 come from replica OTAs whose own mismatch moves the null. ``make mc-replicas SEED=1 SAMPLES=300`` draws the replica circuits of the window study with mismatch, one set per OTA, and writes ``build/mc_replicas/offset.csv``.
+
+.. csv-table::
+   :header: "point", "mean", "σ", "mean − 3σ", "mean + 3σ", "OTA 2 mean", "OTA 2 σ", "OTA 2 mean − 3σ", "OTA 2 mean + 3σ"
+
+   tt_0, 0.23, 2.07, −5.98, 6.43, −0.03, 2.04, −6.16, 6.10
+   tt_60, 0.01, 2.10, −6.30, 6.31, −0.15, 2.07, −6.38, 6.07
+   ss_0, 0.38, 2.05, −5.75, 6.52, 0.05, 2.02, −6.01, 6.11
+   ss_60, 0.10, 2.08, −6.14, 6.34, −0.10, 2.05, −6.27, 6.06
+   ff_0, 0.12, 2.07, −6.10, 6.34, −0.08, 2.05, −6.24, 6.07
+   ff_60, −0.09, 2.15, −6.54, 6.36, −0.21, 2.12, −6.56, 6.15
+   sf_0, 0.39, 1.92, −5.38, 6.16, 0.06, 1.90, −5.63, 5.75
+   sf_60, 0.17, 2.12, −6.19, 6.54, −0.07, 2.09, −6.34, 6.19
+   fs_0, 0.04, 2.09, −6.22, 6.31, −0.12, 2.06, −6.32, 6.07
+   fs_60, −0.17, 1.98, −6.10, 5.77, −0.23, 1.96, −6.09, 5.64
+
+With the replicas drawn, σ rises to 1.92 to 2.15 mV, and the worst point is ff, 60 °C at −6.54 to +6.36 mV, still inside ±15 mV. The run took 591 s on four cores. agnd stays a fixed source in both runs, so neither holds the mismatch of the agnd replica branch. That mismatch moves agnd, to which both the inputs and the outputs are referred, so we expect it to shift the margins rather than the offset. No run has measured it yet.
+
+Seed check
+~~~~~~~~~~
+
+A looped process draws anew for each sample only if the seed line is gone. With ``.option seed`` left in, ``reset`` re-reads it and every sample repeats the first draw. ``.venv/bin/python -m laburnum_gm.montecarlo --seed-check 300`` compares a pair of DTMOS pfet 5/2 diodes at 1 nA at tt, 27 °C, looped in one process against one process per seed with ``.option seed``. It took 24 s.
+
+.. csv-table::
+   :header: "run", "samples", "mean (mV)", "σ (mV)"
+
+   "looped, one process (seeds 100001 to 100300)", 300, 0.323, 3.219
+   "one process per seed (seeds 200001 to 200300)", 300, 0.262, 3.198
+   "Pelgrom, √2·Avt/√(WL) times the simulated VSG step per mV of delvto", "", "", 3.331
+
+The two σ differ by 0.02 mV, well inside the 0.13 mV scatter of a 300-sample σ, and the first three looped samples equal their own processes with ``.option seed`` exactly. ``tests/test_montecarlo.py`` holds the second of these facts for two samples of the core.
+
+Attempts
+--------
+
+Each attempt is one OTA at the 15 points with an ideal Ib, from ``make window-attempts`` (``build/window/NAME_ota/table.csv``). The sizes and rules of each are in ``studies/window/attempts.toml``, in the order they were run. "Closed" counts the points where every device, M7 included, keeps its margin. "Best" is the least best margin over the points.
+
+.. csv-table::
+   :header: "attempt", "change", "closed", "worst point", "best", "least −3 dB (kHz)", "greatest offset (mV)"
+
+   published, "published pair and mirror, 5/2 sources, B = 2, Ib = 3.15 nA, agnd where the replica tail has 4.5·UT, one vb", 5, "fs 60 °C, M1 −111.1", "−57.4 (fs 60 °C)", 4.42, "65.2 (fs 60 °C)"
+   wide_sources, "B = 3, sources of 20/8 units, Ib = 2.1 nA", 7, "fs 60 °C, M1 −111.1", "−57.0 (fs 60 °C)", 2.25, "66.2 (fs 60 °C)"
+   ratio_at_area, "sources 10/16, pair 135/4.5, mirror 100/2.5, agnd clamped at 3.5·UT", 4, "sf 60 °C, M7 −33.4", "−11.9 (sf 0 °C)", 2.15, "7.6 (ff 60 °C)"
+   nulled_vb, "vb of M1, M2 from a nulled replica OTA, mirror 70/1.8, clamp at 3·UT", 4, "sf 60 °C, M7 −29.1", "−14.1 (fs 60 °C)", 3.87, "0.01 (fs 60 °C)"
+   swing_clamp, "clamp at 3·UT + 25 mV (chosen)", 10, "sf 60 °C, M7 −29.1", "−14.1 (fs 60 °C)", 3.86, "0.02 (fs 60 °C)"
+   wide_pair_short_mirror, "pair 190/3.2, mirror 100/1.5", 9, "sf 60 °C, M7 −42.5", "−18.6 (fs 60 °C)", 3.30, "0.02 (fs 60 °C)"
+   dtmos_mirror, "M6 to M9 as DTMOS nfets on deep n-well", 9, "sf 60 °C, M7 −39.2", "−11.7 (sf 0 °C)", 6.99, "0.01 (sf 0 °C)"
+   dtmos_mirror_wide_pair, "DTMOS mirror and pair 190/3.2", 9, "sf 60 °C, M7 −39.1", "−14.6 (fs 60 °C)", 6.98, "0.02 (fs 60 °C)"
+
+What each taught:
+
+- The tail-tracking agnd of the plan closes the input branch but drives agnd to the rail at fs, so M1 loses all its VSD and the systematic offset reaches 65 mV. Wider sources only move the problem.
+- Raising W/L at a fixed area (ratio_at_area) narrows the VSG spread that agnd must absorb, and a clamp keeps agnd off the rails. The offset then comes from the mirror diode below 3·UT, up to 7.6 mV.
+- A replica OTA nulled at agnd removes the systematic offset at every point (nulled_vb). The clamp's limits must include the signal, or the tail and the pair sit exactly at 3·UT with no room for it (swing_clamp).
+- The pair's W/L trades sf, 0 °C against fs, 60 °C: a wider pair helps the first and hurts the second by as much (wide_pair_short_mirror).
+- A DTMOS nfet mirror lowers VGS7 and raises gm7 by its slope factor, which brings the best margin at fs, 60 °C to −2.9 mV and nearly doubles the bandwidth. Its figures at sf, 0 °C are those of the standard mirror, because that end is set by the pfets. It changes the published transistor types and needs the dtmos_nfet primitive and a design review of the plan, so we keep it for the deep-n-well variant (``laburnum:later:dnw_vdta``) and did not adopt it here.
+
+Points that do not close
+------------------------
+
+With ±25 mV of signal on agnd and on the inputs, three kinds of margin stay short at the chosen sizes after the eight recorded attempts:
+
+- sf, 0 °C: the slow pfet needs VSG4 = 232 mV, so the tail (VSD3 ≥ 3·UT + 25 mV) pushes agnd to −128 mV, and M6 keeps 71.7 mV, 23.9 mV short. No agnd gives both sides their margin (best −12.1 mV).
+- fs, 60 °C: the fast pfet lowers the common source, so the pair's limit lifts agnd to +118 mV and M1 keeps 82.4 mV, 28.7 mV short (best −14.1 mV).
+- The mirror diode M7 falls under 3·UT when hot: tt, 60 °C (−1.6 mV), ff, 60 °C (−21.4 mV) and sf, 60 °C (−28.8 mV). The nulled vb cancels the systematic offset that this would give, and the diode itself stays a diode.
+
+At the best agnd both ends would close with about ±11 mV of signal (25 mV less the 14.1 mV of fs, 60 °C), and the DTMOS mirror brings fs, 60 °C within 2.9 mV of closing. The rows that these points affect are THD at 50 mV peak to peak and the gm rows under signal, which stay in ``signoff/pending`` (``vdta:spec:thd``, ``laburnum:bench:thd_100mv``) until the benches on a laid-out vdta_top measure them. No row of the specification was eased.
