@@ -20,7 +20,7 @@ Design
    "agnd rule", "clamp at 3·UT + 25 mV, centre 0 V", "The tail-tracking rule of the plan pushes agnd to the vdd rail at fs, 60 °C and leaves M1 with no VSD (attempt published)."
    "vb of M1, M2", "replica OTA nulled at agnd", "Cancels the systematic offset of the mirror diode below 3·UT. A vb shared with the tail left up to 7.6 mV at 60 °C (attempt ratio_at_area)."
 
-The sizes are in ``design/sizing.toml``, and ``make sizing`` writes ``design/vdta.toml`` and ``design/bias.toml`` from them. ``tests/test_sizing.py`` fails if the committed files differ from what it writes.
+The sizes are in ``design/sizing.toml``, and ``make sizing`` writes ``design/vdta.toml`` and ``design/bias.toml`` from them. ``tests/test_sizing.py`` fails if the committed files differ from what it writes. It also prints the published sizes rescaled in W to this Ib and B (M3 3.5/2, M1 5.25/2, M4 210/2, M7 35/5 and M6 105/5 um), which keep every device at its published current density and so at its published VGS. The first attempt below ran the published sizes at B = 2 and 3.15 nA, at nearly the same densities, and showed that they do not hold the window.
 
 The sizing code (``laburnum_gm/sizing.py``) predicts gm = B·Ib/(4·n·UT), Iq = 2·(1 + B)·Ib, Iref = UT·ln(K)/R, the mirror pole gm7/(2π·(1 + B)·Cgg7 + 2π·Cdb4), VGS at a new size or current, and the offset σ from the kit's matching constants. Its tests compare Iref, gm, Iq, the mirror pole and VGS with an ngspice operating point at tt, 27 °C. n of the input device (1.108) was read from the window study's tt, 27 °C run of one OTA at Ib = 2.1 nA, so gm by hand (55.5 nA/V) agrees with the core's 55.48 nA/V by construction. Iq by hand is 16.97 nA against 17.35 nA simulated. The offset σ by hand is 1.50 mV against 1.38 to 1.53 mV in the Monte Carlo below.
 

@@ -280,6 +280,29 @@ def size_table(entry, kit=tech.KIT):
     return {key: entry[key] for key in ("device", "w", "l", "fingers")}
 
 
+# The published VDTA: M1 to M3 5/2, M4 and M5 300/2, M7 and M8 50/5, M6 and M9 100/5 um, at Ib = 3 nA
+PUBLISHED = {"ratio": 2, "ib_nA": 3.0, "source": (5.0, 2.0), "pair": (300.0, 2.0), "mirror": (50.0, 5.0)}
+
+
+def rescale_published(gm, ratio=3, n=1.18, limit=None):
+    """The published sizes with each W scaled to its device's new current, so that every device
+    keeps its published current density (and so its VGS) at the Ib that gm and B ask for."""
+    ib = tail_current(gm, ratio, n)
+    iq = quiescent_current(ib, ratio)
+    limit = iq_limit() if limit is None else limit
+    if iq > limit:
+        raise ValueError(f"Gm = {gm * 1e9:g} nA/V with B = {ratio} needs Iq = {iq * 1e9:.2f} nA, "
+                         f"over the {limit * 1e9:g} nA limit")
+    scale = ib / (PUBLISHED["ib_nA"] * 1e-9)
+    output_scale = scale * ratio / PUBLISHED["ratio"]
+    (source_w, source_l), (pair_w, pair_l) = PUBLISHED["source"], PUBLISHED["pair"]
+    mirror_w, mirror_l = PUBLISHED["mirror"]
+    return {"ib_nA": ib * 1e9, "iq_nA": iq * 1e9,
+            "M3": (source_w * scale, source_l), "M1": (source_w * output_scale, source_l),
+            "M4": (pair_w * scale, pair_l), "M7": (mirror_w * scale, mirror_l),
+            "M6": (mirror_w * scale * ratio, mirror_l)}
+
+
 def vdta_design(choices, limit=None, kit=tech.KIT):
     """Tables of design/vdta.toml from the targets and choices of design/sizing.toml."""
     target, choice = choices["target"], choices["ota"]
@@ -381,6 +404,10 @@ def main(argv=None):
     ota, reference = design["ota"], bias["reference"]
     print(f"Ib = {ota['ib_nA']:.3f} nA, Iq = {ota['iq_nA']:.2f} nA for Gm = {ota['gm_nA_per_V']:g} nA/V at tt, 27 C")
     print(f"Iref = {reference['iref_nA']:.3f} nA, M = {reference['M']:.4f}")
+    target = load_sizing(arguments.sizing)["target"]
+    start = rescale_published(target["gm_nA_per_V"] * 1e-9, ota["B"], target["n_input"])
+    sizes = ", ".join(f"{name} {start[name][0]:.3g}/{start[name][1]:g}" for name in ("M3", "M1", "M4", "M7", "M6"))
+    print(f"published sizes at this Ib, for comparison: {sizes} um")
 
 
 if __name__ == "__main__":

@@ -380,3 +380,29 @@ def test_garbled_mirror_units_fail(units):
     choice["reference"]["mirror"] = units
     with pytest.raises(ValueError, match="two whole numbers"):
         sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+# RESCALING THE PUBLISHED SIZES
+def test_rescale_at_the_published_ib_gives_the_published_sizes():
+    gm = sizing.ota_gm(3e-9, 2, 1.18)
+    start = sizing.rescale_published(gm, 2, 1.18)
+    assert start["ib_nA"] == pytest.approx(3.0)
+    assert start["M3"] == pytest.approx((5.0, 2.0)) and start["M1"] == pytest.approx((5.0, 2.0))
+    assert start["M4"] == pytest.approx((300.0, 2.0))
+    assert start["M7"] == pytest.approx((50.0, 5.0)) and start["M6"] == pytest.approx((100.0, 5.0))
+
+
+def test_rescale_keeps_current_density_at_b_3():
+    start = sizing.rescale_published(55e-9, 3, 1.108)
+    ib = sizing.tail_current(55e-9, 3, 1.108) * 1e9
+    assert start["M3"][0] / start["M1"][0] == pytest.approx(2 / 3)
+    assert start["M6"][0] == pytest.approx(3 * start["M7"][0])
+    assert start["M4"][0] / 300.0 == pytest.approx(ib / 3.0)
+
+
+def test_rescale_past_the_iq_limit_fails():
+    gm = gm_at_iq_limit()
+    n = sizing.load_sizing()["target"]["n_input"]
+    sizing.rescale_published(gm * 0.999e-9, 3, n)
+    with pytest.raises(ValueError, match="over the 25 nA limit"):
+        sizing.rescale_published(gm * 1.001e-9, 3, n)
