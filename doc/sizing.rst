@@ -14,7 +14,7 @@ Design
    "M4, M5", "DTMOS pfet_01v8_lvt 135/4.5 um, 27 fingers of 5/4.5", "W/L = 30 at the published area (608 against 600 um²). It places VSG4 between the two ends of the window, sf 0 °C and fs 60 °C."
    "M7, M8 and a unit of M6, M9", "nfet_01v8_lvt 70/1.8 um, 14 fingers of 5/1.8", "W/L = 39 lowers VGS7 for the M4 margin at fast hot points. 126 um² keeps the mirror pole near 4 kHz."
    "Ib", "2.121 nA at tt, 27 °C (3/4 of Iref)", "gm target of 55 nA/V with n = 1.108 of the input device, inside the 46.0 to 63.75 nA/V that the resistor corners and TC allow."
-   "K, R", "8, xhigh_po_0p35 of L = 2579 um (19.02 MΩ at tt)", "Iref = UT·ln 8/R = 2.83 nA by hand, 2.79 nA simulated."
+   "K, R", "8, xhigh_po_0p35 of L = 2579 um (19.02 MΩ at tt)", "Iref = UT·ln 8/R = 2.83 nA predicted, 2.79 nA simulated."
    "MN1, MN2", "nfet_01v8_lvt 10/4 um (2 fingers), MN2 is 8 units", "K is exact and both sit in one model bin."
    "MP1, MP2", "DTMOS pfet_01v8_lvt 20/14 um, 4 fingers", "Centres the loop-driven gate between the rails from sf 0 °C to fs 60 °C."
    "agnd rule", "clamp at 3·UT + 25 mV, centre 0 V", "The tail-tracking rule of the plan pushes agnd to the vdd rail at fs, 60 °C and leaves M1 with no VSD (attempt published)."
@@ -22,7 +22,7 @@ Design
 
 The sizes are in ``design/sizing.toml``, and ``make sizing`` writes ``design/vdta.toml`` and ``design/bias.toml`` from them. ``tests/test_sizing.py`` fails if the committed files differ from what it writes. It also prints the published sizes rescaled in W to this Ib and B (M3 3.5/2, M1 5.25/2, M4 210/2, M7 35/5 and M6 105/5 um), which keep every device at its published current density and so at its published VGS. The first attempt below ran the published sizes at B = 2 and 3.15 nA, at nearly the same densities, and showed that they do not hold the window.
 
-The sizing code (``laburnum_gm/sizing.py``) predicts gm = B·Ib/(4·n·UT), Iq = 2·(1 + B)·Ib, Iref = UT·ln(K)/R, the mirror pole gm7/(2π·(1 + B)·Cgg7 + 2π·Cdb4), VGS at a new size or current, and the offset σ from the kit's matching constants. Its tests compare Iref, gm, Iq, the mirror pole and VGS with an ngspice operating point at tt, 27 °C. n of the input device (1.108) was read from the window study's tt, 27 °C run of one OTA at Ib = 2.1 nA, so gm by hand (55.5 nA/V) agrees with the core's 55.48 nA/V by construction. Iq by hand is 16.97 nA against 17.35 nA simulated. The offset σ by hand is 1.50 mV against 1.38 to 1.53 mV in the Monte Carlo below.
+The sizing code (``laburnum_gm/sizing.py``) predicts gm = B·Ib/(4·n·UT), Iq = 2·(1 + B)·Ib, Iref = UT·ln(K)/R, the mirror pole gm7/(2π·((1 + B)·Cgg7 + Cdb4)), VGS at a new size or current, and the offset σ from the kit's matching constants. Its tests compare Iref, gm, Iq, the mirror pole and VGS with an ngspice operating point at tt, 27 °C. n of the input device (1.108) was read from the window study's tt, 27 °C run of one OTA at Ib = 2.1 nA, so the predicted gm (55.5 nA/V) agrees with the core's 55.48 nA/V by construction. The predicted Iq is 16.97 nA against 17.35 nA simulated. The predicted offset σ is 1.50 mV against 1.38 to 1.53 mV in the Monte Carlo below.
 
 Window study
 ------------
@@ -92,10 +92,10 @@ Margins in mV against 3·UT. For M3, M4, M1 and M6 the margin is the device's vo
 Rows
 ~~~~
 
-Figures of the core against the rows of the specification. Iq is the current of both OTAs from vdd, bias replicas excluded, and it holds the body current. The body current flows from the DTMOS wells into vb1 to vb4 and the inputs. Offsets are the systematic offsets of the nominal core, −I(z)/gm1 and −I(xp)/gm2. The mirror pole by hand is gm7/(2π·((1 + B)·Cgg7 + Cdb4)) from the operating point of M7 and M4, and it lies within 8 % of the gm −3 dB frequency of the ac run at every point. The two OTAs sit at identical operating points, so gm2 equals gm1 to the last printed digit.
+Figures of the core against the rows of the specification. Iq is the current of both OTAs from vdd, bias replicas excluded, and it holds the body current. The body current flows from the DTMOS wells into vb1 to vb4 and the inputs. Offsets are the systematic offsets of the nominal core, −I(z)/gm1 and −I(xp)/gm2. The predicted mirror pole is gm7/(2π·((1 + B)·Cgg7 + Cdb4)) from the operating point of M7 and M4, and it lies within 8 % of the gm −3 dB frequency of the ac run at every point. The two OTAs sit at identical operating points, so gm2 equals gm1 to the last printed digit.
 
 .. csv-table::
-   :header: "point", "Ib (nA)", "Iq (nA)", "gm1 (nA/V)", "gm2 (nA/V)", "gm1 −3 dB (kHz)", "gm2 −3 dB (kHz)", "mirror pole by hand (kHz)", "body (pA)", "body share (%)", "offset 1 (mV)", "offset 2 (mV)"
+   :header: "point", "Ib (nA)", "Iq (nA)", "gm1 (nA/V)", "gm2 (nA/V)", "gm1 −3 dB (kHz)", "gm2 −3 dB (kHz)", "mirror pole predicted (kHz)", "body (pA)", "body share (%)", "offset 1 (mV)", "offset 2 (mV)"
 
    tt_0, 1.930, 15.45, 53.76, 53.76, 3.95, 3.95, 4.12, 1.2, 0.01, 0.001, 0.002
    tt_27, 2.121, 17.35, 55.48, 55.48, 3.95, 3.95, 4.11, 7.5, 0.04, 0.000, 0.000

@@ -243,7 +243,7 @@ def parse(text, core=False):
 
 def figures(point, values, core=False, ratio=3):
     """The window table's row of one point, in mV, nA, nA/V and kHz. pole is the mirror pole
-    by hand from the operating point of M7 and M4, f3db1 the gm -3 dB frequency of the ac run."""
+    predicted from the operating point of M7 and M4, f3db1 the gm -3 dB frequency of the ac run."""
     ut3 = 3 * values["ut"]
     agnd, cs, d4 = values["agnd"], values["cs"], values["d4"]
     gm1 = values["gm1"]
