@@ -269,6 +269,11 @@ def figures(point, values, core=False, ratio=3):
     swing = SWING * 1e3
     margins = {"M3": row["vsd3"] - swing, "M4": row["vsd4"] - swing, "M1": row["vsd1"] - swing,
                "M6": row["vds6"] - swing, "M7": row["vds7"]}
+    if core:
+        # OTA 2 has its own tail (M12) and input pair, and its outputs also sit at agnd
+        cs2, d42 = values["cs2"], values["d42"]
+        margins.update({"M12": (SUPPLY - cs2) * 1e3 - swing, "OTA 2 pair": (cs2 - d42) * 1e3 - swing,
+                        "OTA 2 diode": (d42 + SUPPLY) * 1e3})
     device = min(margins, key=margins.get)
     row["worst_device"] = device
     row["worst_margin"] = margins[device] - row["ut3"]

@@ -156,3 +156,10 @@ def test_input_step_moves_the_offset_by_its_own_size(tt_27, tmp_path):
 def test_failed_run_is_an_error(tmp_path):
     with pytest.raises(ValueError, match="exited with|run gave no"):
         window.run_point("broken deck\n.control\necho nothing\n.endc\n.end\n", tmp_path)
+
+
+def test_worst_device_of_the_core_includes_the_second_ota():
+    text = run_text(cs=0.05, d4=-0.08) + "iout2 = 1e-13\ncs2 = 0.12\nd42 = -0.08\ngm2 = 5.49e-8\nf3db2 = 3900\n"
+    row = window.figures("tt_27", window.parse(text, core=True), core=True)
+    assert row["worst_device"] == "M12"
+    assert row["worst_margin"] == pytest.approx(80 - 25 - 3 * UT_27 * 1e3)
