@@ -72,17 +72,18 @@ JOBS ?= 4
 MODELS_IF_MISSING := $(if $(wildcard build/models/tt_27.spice),,build/models/tt_27.spice)
 WINDOW_ATTEMPTS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' studies/window/attempts.toml)
 WINDOW_TABLES := $(foreach view,ota core core_resistor,build/window/design_$(view)/table.csv)
+WINDOW_INPUTS := design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py laburnum_gm/sizing.py $(VENV)/.installed $(MODELS_IF_MISSING)
 
 .PHONY: window window-attempts
 window: $(WINDOW_TABLES)
 
-build/window/design_ota/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+build/window/design_ota/table.csv: $(WINDOW_INPUTS)
 	$(PY) -m laburnum_gm.window --jobs $(JOBS) > /dev/null
 
-build/window/design_core/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+build/window/design_core/table.csv: $(WINDOW_INPUTS)
 	$(PY) -m laburnum_gm.window --core --jobs $(JOBS) > /dev/null
 
-build/window/design_core_resistor/table.csv: design/vdta.toml design/bias.toml laburnum_gm/window.py laburnum_gm/spice.py $(VENV)/.installed $(MODELS_IF_MISSING)
+build/window/design_core_resistor/table.csv: $(WINDOW_INPUTS)
 	$(PY) -m laburnum_gm.window --core --resistor --jobs $(JOBS) > /dev/null
 
 window-attempts: $(VENV)/.installed $(MODELS_IF_MISSING)

@@ -6,7 +6,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,14 +77,6 @@ def worst(results):
 
 
 # DESIGN AND MODELS
-def load_design(path=DESIGN):
-    """The OTA sizes, with Ib of the reference mirror as the window study takes it."""
-    with open(path, "rb") as handle:
-        chosen = tomllib.load(handle)
-    chosen["ota"]["ib_nA"] = design_files.load("bias")["reference"]["ib_nA"]
-    return chosen
-
-
 def window_bias(point, table=WINDOW):
     """agnd and the two vb of one point, in V, from the window study of the core at the design sizes."""
     if not Path(table).is_file():
@@ -350,7 +341,7 @@ def main(argv=None):
         pair_study(args.seed_check, args.seed_check_device, jobs=args.jobs, out=args.out / "seed_check")
         return
 
-    design = load_design()
+    design = design_files.load_vdta()
     try:
         biases = {point: window_bias(point) for point in args.points}
     except MonteCarloError as error:

@@ -284,15 +284,21 @@ def size_table(entry, kit=tech.KIT):
 PUBLISHED = {"ratio": 2, "ib_nA": 3.0, "source": (5.0, 2.0), "pair": (300.0, 2.0), "mirror": (50.0, 5.0)}
 
 
-def rescale_published(gm, ratio=3, n=1.18, limit=None):
-    """The published sizes with each W scaled to its device's new current, so that every device
-    keeps its published current density (and so its VGS) at the Ib that gm and B ask for."""
-    ib = tail_current(gm, ratio, n)
+def currents_for(gm, ratio, n, limit=None):
+    """Ib and Iq of one gm target at tt, 27 C, refused when Iq is over the specification's limit."""
+    ib = tail_current(gm, ratio, n, NOMINAL_TEMP)
     iq = quiescent_current(ib, ratio)
     limit = iq_limit() if limit is None else limit
     if iq > limit:
-        raise ValueError(f"Gm = {gm * 1e9:g} nA/V with B = {ratio} needs Iq = {iq * 1e9:.2f} nA, "
-                         f"over the {limit * 1e9:g} nA limit")
+        raise ValueError(f"Gm = {gm * 1e9:g} nA/V with B = {ratio} needs Ib = {ib * 1e9:.3f} nA and "
+                         f"Iq = {iq * 1e9:.2f} nA, over the {limit * 1e9:g} nA limit")
+    return ib, iq
+
+
+def rescale_published(gm, ratio=3, n=1.18, limit=None):
+    """The published sizes with each W scaled to its device's new current, so that every device
+    keeps its published current density (and so its VGS) at the Ib that gm and B ask for."""
+    ib, iq = currents_for(gm, ratio, n, limit)
     scale = ib / (PUBLISHED["ib_nA"] * 1e-9)
     output_scale = scale * ratio / PUBLISHED["ratio"]
     (source_w, source_l), (pair_w, pair_l) = PUBLISHED["source"], PUBLISHED["pair"]
@@ -311,12 +317,7 @@ def vdta_design(choices, limit=None, kit=tech.KIT):
         raise ValueError(f"output_units = {choice['output_units']} must be B·tail_units/2 = "
                          f"{ratio * choice['tail_units'] / 2:g}, so that M1 carries B·Ib/2")
     gm = target["gm_nA_per_V"] * 1e-9
-    ib = tail_current(gm, ratio, target["n_input"], NOMINAL_TEMP)
-    iq = quiescent_current(ib, ratio)
-    limit = iq_limit() if limit is None else limit
-    if iq > limit:
-        raise ValueError(f"Gm = {gm * 1e9:g} nA/V with B = {ratio} needs Ib = {ib * 1e9:.3f} nA and "
-                         f"Iq = {iq * 1e9:.2f} nA, over the {limit * 1e9:g} nA limit")
+    ib, iq = currents_for(gm, ratio, target["n_input"], limit)
 
     design = {"ota": {"B": ratio, "tail_units": choice["tail_units"], "output_units": choice["output_units"],
                       "ib_nA": round(ib * 1e9, 4), "gm_nA_per_V": target["gm_nA_per_V"],

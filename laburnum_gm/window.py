@@ -11,7 +11,6 @@ from laburnum_gm import design as design_files
 from laburnum_gm import sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 SUPPLY = 0.2                       # vdd = +0.2 V and vss = -0.2 V
 SWING = 0.025                      # signal each side of agnd
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -26,10 +25,6 @@ RUN_TIMEOUT = 600                  # a hung run is an error; runs take 2 to 5 s
 SOLVERS = ("itl1=500 itl2=500", "itl1=500 itl2=2000 gminsteps=20")
 
 
-def thermal_voltage(temp):
-    return BOLTZMANN_OVER_Q * (temp + 273.15)
-
-
 def point_conditions(point):
     """Temperature and resistor factor of a point name such as fs_60 or tt_res_low_0."""
     found = re.fullmatch(r"(tt|ss|ff|sf|fs)(?:_res_(high|low))?_(-?\d+)", point)
@@ -41,7 +36,8 @@ def point_conditions(point):
 
 def tail_current(design, temp, resistor_factor=1.0):
     """Ib as the reference gives it, UT ln(K)/R times M, with R flat in temperature as ngspice has it."""
-    return design["ota"]["ib_nA"] * 1e-9 * (temp + 273.15) / 300.15 / resistor_factor
+    kelvin = (temp + sizing.KELVIN) / (sizing.NOMINAL_TEMP + sizing.KELVIN)
+    return design["ota"]["ib_nA"] * 1e-9 * kelvin / resistor_factor
 
 
 def replica_loop(name, node, plus, minus):
@@ -95,7 +91,7 @@ def agnd_control(rules, temp):
     """
     if rules["agnd"] not in ("tail", "clamp"):
         raise ValueError(f"unknown agnd rule '{rules['agnd']}'")
-    margin = rules["k"] * thermal_voltage(temp) + rules.get("extra_mV", 0.0) * 1e-3
+    margin = rules["k"] * sizing.thermal_voltage(temp) + rules.get("extra_mV", 0.0) * 1e-3
     def crossing(vector, edge):
         return f"vecmin({vector}) < kut" if edge == "fall" else f"vecmax({vector}) > kut"
 
@@ -155,7 +151,7 @@ def deck(design, rules, header, point, core=False, solver=0):
     """One ngspice deck of one point: one OTA, or both OTAs as the core netlist."""
     temp, factor = point_conditions(point)
     ib = tail_current(design, temp, factor)
-    ut = thermal_voltage(temp)
+    ut = sizing.thermal_voltage(temp)
     lines = [f"Window study, {'core' if core else 'one OTA'} at {point}",
              "* MODELS", f".include {header}",
              f".option gmin=1e-15 abstol=1e-16 reltol=1e-5 {SOLVERS[solver]}",
@@ -349,8 +345,7 @@ def main():
         attempt = load_attempts()[arguments.attempt]
         design, rules, name = attempt["design"], attempt["rules"], arguments.attempt
     else:
-        design, bias = design_files.load("vdta"), design_files.load("bias")
-        design["ota"]["ib_nA"] = bias["reference"]["ib_nA"]       # Ib of the reference mirror, not of the gm target
+        design = design_files.load_vdta()
         rules, name = design["rules"], "design"
     points = RESISTOR_POINTS if arguments.resistor else POINTS
     label = f"{name}_{'core' if arguments.core else 'ota'}{'_resistor' if arguments.resistor else ''}"

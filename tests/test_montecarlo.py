@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from laburnum_gm import montecarlo
+from laburnum_gm import design, montecarlo
 from laburnum_gm.montecarlo import MonteCarloError, Stats
 
 HEADER = montecarlo.MODELS / "tt_27.spice"
@@ -87,11 +87,11 @@ def test_seeds_do_not_overlap_between_runs():
 
 def test_looped_sample_equals_its_own_process(header, tmp_path):
     text, temp = montecarlo.mismatch_header(header)
-    design = montecarlo.load_design()
+    chosen = design.load_vdta()
     seeds = montecarlo.sample_seeds(1, 2)
-    looped = montecarlo.run_deck(montecarlo.deck(design, text, TT_27_BIAS, temp, seeds, second=False),
+    looped = montecarlo.run_deck(montecarlo.deck(chosen, text, TT_27_BIAS, temp, seeds, second=False),
                                  tmp_path / "looped.spice")
-    alone = montecarlo.deck(design, text + f".option seed={seeds[1]}\n", TT_27_BIAS, temp, [seeds[1]], second=False)
+    alone = montecarlo.deck(chosen, text + f".option seed={seeds[1]}\n", TT_27_BIAS, temp, [seeds[1]], second=False)
     alone = alone.replace(f"setseed {seeds[1]}\nreset\n", "")
     single = montecarlo.run_deck(alone, tmp_path / "alone.spice")
     assert montecarlo.parse(looped, 2)[1] == montecarlo.parse(single, 1)[0]
@@ -99,7 +99,7 @@ def test_looped_sample_equals_its_own_process(header, tmp_path):
 
 def test_mismatch_acts_at_tt_27(header, tmp_path):
     seeds = montecarlo.sample_seeds(1, 5)
-    first, z = montecarlo.run_point("tt_27", montecarlo.load_design(), seeds, TT_27_BIAS, out=tmp_path,
+    first, z = montecarlo.run_point("tt_27", design.load_vdta(), seeds, TT_27_BIAS, out=tmp_path,
                                     models=header.parent)
     rows = (tmp_path / "tt_27" / "samples.csv").read_text().splitlines()[1:]
     offsets = [float(row.split(",")[2]) for row in rows]
@@ -133,8 +133,8 @@ def test_window_bias_fails_on_missing_or_garbled_table(tmp_path, text, message):
 
 
 def test_replica_bias_draws_its_own_devices():
-    design = montecarlo.load_design()
-    text = montecarlo.deck(design, "* header\n", TT_27_BIAS, 27.0, [100001], second=False, replicas=True)
+    chosen = design.load_vdta()
+    text = montecarlo.deck(chosen, "* header\n", TT_27_BIAS, 27.0, [100001], second=False, replicas=True)
     for line in ("vvb1 vb1 vbo1 0", "vvb2 vb2 vbt1 0", "vvb3 vb3 vbo2 0", "vvb4 vb4 vbt2 0", "vagnd agnd 0 0"):
         assert line in text
     assert text.count("\nxr1 ") == text.count("\nxn1 ") == text.count("\nxr2 ") == 1

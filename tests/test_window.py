@@ -5,7 +5,7 @@ import pytest
 from laburnum_gm import design, sizing, window
 
 MODELS = window.ROOT / "build" / "models"
-UT_27 = window.thermal_voltage(27)
+UT_27 = sizing.thermal_voltage(27)
 
 
 def run_text(**changes):
@@ -113,7 +113,7 @@ def test_offset_has_the_sense_of_the_output_current():
 def tt_27(tmp_path_factory):
     if not (MODELS / "tt_27.spice").is_file():
         pytest.fail(f"{MODELS / 'tt_27.spice'} is missing: run make models first")
-    chosen = design.load("vdta")
+    chosen = design.load_vdta()
     rows = window.run(chosen, chosen["rules"], ["tt_27"], tmp_path_factory.mktemp("window"), jobs=1)
     return chosen, rows[0]
 
