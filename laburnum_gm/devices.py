@@ -1,11 +1,16 @@
 from dataclasses import dataclass
 
-from laburnum_gm import tech, well_tie
+from laburnum_gm import guard_ring, tech, well_tie
 from laburnum_gm.component import new_component
 from laburnum_gm.tech import box
 
+# width_min is the narrowest finger of the kit's model bins, which diff/tap.2 also sets, and
+# reach_rule the latch-up rule of the body taps that an own well or a deep n-well gives
 DEVICES = {
-    "pfet_01v8_lvt": {"polarity": "p", "length_min": tech.PFET_LVT_LENGTH_MIN, "wells": ("own", "shared")},
+    "pfet_01v8_lvt": {"polarity": "p", "length_min": tech.PFET_LVT_LENGTH_MIN, "length_rule": "poly.1b",
+                      "width_min": tech.GATE_WIDTH_MIN, "wells": ("own", "shared"), "reach_rule": "LU.3"},
+    "nfet_01v8_lvt": {"polarity": "n", "length_min": tech.NFET_LENGTH_MIN, "length_rule": "poly.1a",
+                      "width_min": tech.GATE_WIDTH_MIN, "wells": ("shared", "dnw"), "reach_rule": "LU.2.1"},
 }
 WELL_STYLES = ("own", "shared", "dnw")
 
@@ -19,6 +24,8 @@ BUS_GAP = 0.3                      # poly bar or diffusion to a met1 bus
 BUS_WIDTH = 0.3
 BUS_END = tech.VIA_SIZE / 2 + tech.MET1_ENCLOSE_VIA_END   # bus past the centre of its end strips, for a via there
 SEGMENT_GAP = 2 * TAP_GAP + well_tie.TAP_WIDTH   # diffusion to diffusion across a tap column
+DNW_CLEARANCE = tech.NDIFF_SPACE_NWELL             # every shape of the array to the n-well ring
+CONTACT_HEAD = tech.LICON_SIZE + 2 * tech.POLY_ENCLOSE_LICON   # poly that holds one contact
 
 
 @dataclass(frozen=True)
@@ -66,15 +73,30 @@ def check_size(device, size, well, kit):
             raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
     length_min = DEVICES[device]["length_min"]
     if size.l < length_min - 1e-9:
-        raise ValueError(f"L = {size.l} um is under {length_min} um, the shortest {device} (poly.1b)")
-    if size.finger_width < tech.GATE_WIDTH_MIN - 1e-9:
-        raise ValueError(f"finger width {size.finger_width} um is under {tech.GATE_WIDTH_MIN} um (diff/tap.2)")
+        raise ValueError(f"L = {size.l} um is under {length_min} um, the shortest {device} "
+                         f"({DEVICES[device]['length_rule']})")
+    width_min = DEVICES[device]["width_min"]
+    if size.finger_width < width_min - 1e-9:
+        raise ValueError(f"finger width {size.finger_width} um is under {width_min} um, the narrowest {device} "
+                         "in the kit's models (diff/tap.2)")
 
 
 def tap_distance(size):
     """Farthest point of any diffusion from the contacts of the tap columns at its ends, in um."""
     longest = max(size.segments) * (size.l + SD) + SD
     return round(longest / 2 + TAP_GAP + (well_tie.TAP_WIDTH - tech.LICON_SIZE) / 2, 6)
+
+
+def reach_segment(device, size):
+    """The longest diffusion, in fingers that divide the row, whose every point lies within the
+    tap reach of LU.2.1 and LU.3, or 0 when the whole row fits on one diffusion."""
+    for segment in range(size.total_fingers, 0, -1):
+        if size.total_fingers % segment:
+            continue
+        trial = Size(size.w, size.l, size.fingers, size.multiplier, segment)
+        if tap_distance(trial) <= tech.LATCHUP_CONTACT_REACH + 1e-9:
+            return 0 if segment == size.total_fingers else segment
+    raise ValueError(f"one finger of {device} at L = {size.l:g} um lies beyond the tap reach")
 
 
 def junction_geometry(size):
@@ -96,15 +118,16 @@ def junction_geometry(size):
     }
 
 
-def instance_parameters(size):
+def instance_parameters(size, junctions=None):
     """Kit instance parameters of one finger row: one finger's W with the finger count as mult and m.
 
     ngspice picks the model bin from the instance width, and Magic extracts one device per
-    finger, so one finger's W is what both see. The row's junction geometry is shared out
-    evenly over the fingers.
+    finger, so one finger's W is what both see. The row's junction geometry, mos_array's
+    unless another drawing gives its own, is shared out evenly over the fingers.
     """
     count = size.total_fingers
-    junction = {key: value / count for key, value in junction_geometry(size).items()}
+    junctions = junctions or junction_geometry(size)
+    junction = {key: value / count for key, value in junctions.items()}
     return {
         "L": size.l,
         "W": size.finger_width,
@@ -125,6 +148,11 @@ def instance_parameters(size):
 def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment=0, kit=tech.KIT):
     """A row of gate fingers with ports d, s (met1 buses), g and b (over the end tap columns).
 
+    Well styles: "own" draws an n-well around a pfet with n+ tap columns, "dnw" puts an nfet in
+    an isolated p-well with p+ tap columns, on a deep n-well closed by an n-well ring whose
+    met1 is the port nw, and "shared" draws neither taps nor well, so the body is the well or
+    substrate that the caller provides.
+
     W is the width of the fingers of one instance together, as in the kit's symbols. The
     multiplier repeats that set of fingers along the row. Sources are joined by a met1 bus
     below the row, drains by one above it, and the gates by a poly bar above the diffusion.
@@ -135,10 +163,11 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment
     """
     size = Size(w, l, fingers, multiplier, segment)
     check_size(device, size, well, kit)
-    if well == "own" and tap_distance(size) > tech.LATCHUP_CONTACT_REACH + 1e-9:
-        raise ValueError(f"diffusion lies {tap_distance(size):g} um from a tap contact, over "
-                         f"{tech.LATCHUP_CONTACT_REACH} um (LU.3): give a segment of fewer fingers")
     polarity = DEVICES[device]["polarity"]
+    if well != "shared" and tap_distance(size) > tech.LATCHUP_CONTACT_REACH + 1e-9:
+        raise ValueError(f"diffusion lies {tap_distance(size):g} um from a tap contact, over "
+                         f"{tech.LATCHUP_CONTACT_REACH} um ({DEVICES[device]['reach_rule']}): "
+                         "give a segment of fewer fingers")
     name = f"{device}_w{w:g}_l{l:g}_f{fingers}_m{multiplier}".replace(".", "p")
     if segment:
         name += f"_s{segment}"
@@ -156,19 +185,10 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment
     row_right = diffusions[-1][0] + diffusions[-1][1] * pitch + SD
 
     # GATES
-    bar_bottom = width + GATE_BAR_GAP
-    bar_top = bar_bottom + GATE_BAR_HEIGHT
+    levels = Levels(width)
     gate_left = [left + SD + index * pitch for left, count in diffusions for index in range(count)]
-    for left in gate_left:
-        component.draw("poly", box(left, -tech.POLY_EXTEND_GATE, left + l, bar_top))
-    component.draw("poly", box(gate_left[0], bar_bottom, gate_left[-1] + l, bar_top))
-    contact_bottom = bar_bottom + tech.POLY_ENCLOSE_LICON_END
-    contact_top = contact_bottom + tech.LICON_SIZE
-    gate_licons = []
-    for left in gate_left:
-        for start in tech.contact_row(left, left + l, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_ENCLOSE_LICON):
-            gate_licons.append(component.draw("licon", box(start, contact_bottom, start + tech.LICON_SIZE, contact_top)))
-    component.draw("npc", box(gate_licons[0].left, contact_bottom, gate_licons[-1].right, contact_top)
+    gate_licons = draw_gates(component, gate_left, l, levels)
+    component.draw("npc", box(gate_licons[0].left, levels.contact_bottom, gate_licons[-1].right, levels.contact_top)
                    .enlarged(tech.NPC_ENCLOSE_POLY_LICON, tech.NPC_ENCLOSE_POLY_LICON))
 
     # GATE PADS OVER THE TAP COLUMNS
@@ -178,16 +198,13 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment
     suffixes = [""] + [f"_{index}" for index in range(1, len(tap_lefts) - 1)] + ["_right"]
     tap_centres = [tech.snap(left + well_tie.TAP_WIDTH / 2) for left in tap_lefts]
     half = tech.MCON_SIZE / 2
-    component.draw("li", box(tap_centres[0] - half, contact_bottom, tap_centres[-1] + half, contact_top))
-    pad_bottom = tech.snap((contact_bottom + contact_top - GATE_PAD) / 2)
+    component.draw("li", box(tap_centres[0] - half, levels.contact_bottom, tap_centres[-1] + half, levels.contact_top))
     for centre, suffix in zip(tap_centres, suffixes):
-        component.draw("mcon", box(centre - half, contact_bottom, centre + half, contact_top))
-        pad = component.draw("met1", box(centre - GATE_PAD / 2, pad_bottom, centre + GATE_PAD / 2, pad_bottom + GATE_PAD))
-        component.add_port(f"g{suffix}", "met1", pad)
+        component.add_port(f"g{suffix}", "met1", draw_gate_pad(component, centre, levels))
 
     # SOURCES AND DRAINS
-    source_bus_top = -tech.POLY_EXTEND_GATE - BUS_GAP
-    drain_bus_bottom = bar_top + BUS_GAP
+    source_bus_top = levels.source_bus_top
+    drain_bus_bottom = levels.bar_top + BUS_GAP
     strips = {"s": [], "d": []}
     for left, count in diffusions:
         for index in range(count + 1):
@@ -209,17 +226,82 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment
     component.add_port("d", "met1", component.draw("met1", drain_bus))
 
     # IMPLANTS, THRESHOLD AND WELL
-    implant = "psdm" if polarity == "p" else "nsdm"
     for left, count in diffusions:
-        diff = box(left, 0, left + count * pitch + SD, width)
-        component.draw(implant, diff.enlarged(TAP_GAP / 2, TAP_GAP / 2))
-        if device.endswith("_lvt"):
-            component.draw("lvtn", diff.enlarged(tech.LVTN_ENCLOSE_GATE, tech.LVTN_ENCLOSE_GATE))
-    if well == "own":
+        draw_implants(component, device, box(left, 0, left + count * pitch + SD, width), TAP_GAP / 2)
+    if well != "shared":
         for left, suffix in zip(tap_lefts, suffixes):
             tap = well_tie.tap_strip(component, left, 0, width, "n" if polarity == "p" else "p",
                                      implant_margin=TAP_GAP / 2)
             component.add_port(f"b{suffix}", "met1", tap)
+    if well == "own":
         well_box = box(tap_lefts[0], 0, tap_lefts[-1] + well_tie.TAP_WIDTH, width)
         component.draw("nwell", well_box.enlarged(WELL_MARGIN, WELL_MARGIN))
+    elif well == "dnw":
+        guard_ring.deep_nwell_ring(component, component.bbox().enlarged(DNW_CLEARANCE, DNW_CLEARANCE))
     return component
+
+
+# GATE ROW PIECES, SHARED WITH THE MIRROR ROW
+
+@dataclass(frozen=True)
+class Levels:
+    """Heights of the poly bar, its contacts, the gate pads and the source bus over a diffusion of width."""
+    width: float
+
+    @property
+    def bar_bottom(self):
+        return self.width + GATE_BAR_GAP
+
+    @property
+    def bar_top(self):
+        return self.bar_bottom + GATE_BAR_HEIGHT
+
+    @property
+    def contact_bottom(self):
+        return self.bar_bottom + tech.POLY_ENCLOSE_LICON_END
+
+    @property
+    def contact_top(self):
+        return self.contact_bottom + tech.LICON_SIZE
+
+    @property
+    def pad_bottom(self):
+        return tech.snap((self.contact_bottom + self.contact_top - GATE_PAD) / 2)
+
+    @property
+    def source_bus_top(self):
+        return -tech.POLY_EXTEND_GATE - BUS_GAP
+
+
+def draw_gates(component, gate_left, l, levels):
+    """Gate fingers of length l, a poly bar across them and licons on the bar; returns the licons.
+
+    A finger too short for a poly contact gets a head on the bar just wide enough for one.
+    """
+    for left in gate_left:
+        component.draw("poly", box(left, -tech.POLY_EXTEND_GATE, left + l, levels.bar_top))
+    head = max(l, CONTACT_HEAD)
+    heads = [tech.snap_down(left + (l - head) / 2) for left in gate_left]
+    component.draw("poly", box(min(gate_left[0], heads[0]), levels.bar_bottom,
+                               max(gate_left[-1] + l, heads[-1] + head), levels.bar_top))
+    licons = []
+    for left in heads:
+        for start in tech.contact_row(left, left + head, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_ENCLOSE_LICON):
+            licons.append(component.draw("licon", box(start, levels.contact_bottom, start + tech.LICON_SIZE,
+                                                      levels.contact_top)))
+    return licons
+
+
+def draw_gate_pad(component, centre, levels):
+    """An mcon on the bar's li1 at x = centre, under a met1 pad; returns the pad."""
+    half = tech.MCON_SIZE / 2
+    component.draw("mcon", box(centre - half, levels.contact_bottom, centre + half, levels.contact_top))
+    return component.draw("met1", box(centre - GATE_PAD / 2, levels.pad_bottom, centre + GATE_PAD / 2,
+                                      levels.pad_bottom + GATE_PAD))
+
+
+def draw_implants(component, device, diffusion, margin):
+    """Source and drain implant of the device's polarity around one diffusion, and lvtn for an lvt device."""
+    component.draw("psdm" if DEVICES[device]["polarity"] == "p" else "nsdm", diffusion.enlarged(margin, margin))
+    if device.endswith("_lvt"):
+        component.draw("lvtn", diffusion.enlarged(tech.LVTN_ENCLOSE_GATE, tech.LVTN_ENCLOSE_GATE))

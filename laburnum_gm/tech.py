@@ -33,6 +33,10 @@ LAYERS = {
 
 # WELLS
 NWELL_SPACE = 1.27                 # nwell.2a
+DNWELL_WIDTH = 3.0                 # dnwell.2
+NWELL_OVER_DNWELL_INSIDE = 1.03    # nwell.5a and nwell.6
+NWELL_OVER_DNWELL_OUTSIDE = 0.4    # nwell.5a
+NDIFF_SPACE_NWELL = 0.34           # diff/tap.9
 NWELL_ENCLOSE_PDIFF = 0.18         # diff/tap.8
 NWELL_ENCLOSE_NTAP = 0.18          # diff/tap.10
 PTAP_SPACE_NWELL = 0.13            # diff/tap.11
@@ -43,6 +47,7 @@ IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a and 5b, psd.5a and 5b
 
 # POLY
 PFET_LVT_LENGTH_MIN = 0.35         # poly.1b
+NFET_LENGTH_MIN = 0.15             # poly.1a
 DIFF_EXTEND_GATE = 0.25            # poly.7
 POLY_EXTEND_GATE = 0.13            # poly.8
 
@@ -55,7 +60,7 @@ POLY_ENCLOSE_LICON = 0.05          # licon.8
 POLY_ENCLOSE_LICON_END = 0.08      # licon.8a
 NPC_ENCLOSE_POLY_LICON = 0.1       # licon.9
 LICON_SPACE_GATE = 0.055           # licon.11
-POLY_LICON_SPACE_PDIFF = 0.235     # licon.14 (Magic's value for p+ diffusion)
+POLY_LICON_SPACE_PDIFF = 0.235     # licon.14 (Magic's value for p+ diffusion, held for n+ too)
 
 # LI1
 LI_ENCLOSE_LICON_END = 0.08        # li.5
@@ -84,8 +89,9 @@ MET2_AREA = 0.0676                 # m2.6
 LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b
 
 # LATCH-UP
-# LU.3 allows 15 um from p+ diffusion to an n-tap. Magic measures it from the tap's contacts, grown
-# in eleven steps of 1.27 um and one of 0.945 um, so that is the reach we hold.
+# LU.2, LU.2.1 and LU.3 allow 15 um from diffusion to a tap. Magic measures it from the tap's
+# contacts, grown by 14.915 um (n-tap contacts in steps of 1.27 um, p-tap contacts in steps of
+# 0.84 um), so that is the reach we hold.
 LATCHUP_CONTACT_REACH = 14.915
 
 # PROJECT CHOICES

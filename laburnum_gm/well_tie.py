@@ -1,7 +1,10 @@
+import math
+
 from laburnum_gm import tech
 from laburnum_gm.tech import box
 
 TAP_WIDTH = tech.LICON_SIZE + 2 * tech.DIFF_ENCLOSE_LICON_END
+STRIP_METAL = tech.LICON_SIZE + 2 * tech.MET1_ENCLOSE_MCON   # met1 across a contacted strip
 
 
 def contacted_strip(component, rect, along, cut_start, cut_stop, licon_end=tech.TAP_ENCLOSE_LICON_END, mcon_end=0.0):
@@ -25,7 +28,12 @@ def contacted_strip(component, rect, along, cut_start, cut_stop, licon_end=tech.
     mcons = tech.contact_row(li0, li1, tech.MCON_SIZE, tech.MCON_SPACE, mcon_end)
     met0 = mcons[0] - tech.MET1_ENCLOSE_MCON_END
     met1 = mcons[-1] + tech.MCON_SIZE + tech.MET1_ENCLOSE_MCON_END
-    met_half = half + tech.MET1_ENCLOSE_MCON
+    met_half = STRIP_METAL / 2
+    # a short strip gets its met1 lengthened about the cuts to the least area of m1.6
+    shortfall = tech.MET1_AREA / (2 * met_half) - (met1 - met0)
+    if shortfall > 0:
+        step = math.ceil(shortfall / 2 / tech.GRID - 1e-6) * tech.GRID
+        met0, met1 = round(met0 - step, 6), round(met1 + step, 6)
 
     def oriented(a0, a1, c0, c1):
         return box(c0, a0, c1, a1) if along == "y" else box(a0, c0, a1, c1)

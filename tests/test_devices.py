@@ -1,6 +1,6 @@
 import pytest
 
-from laburnum_gm import devices, tech
+from laburnum_gm import devices, sizing, tech
 from laburnum_gm.component import new_layout
 from conftest import region, um
 
@@ -188,3 +188,106 @@ def test_latchup_reach_of_a_segment(length, drawn):
     else:
         with pytest.raises(ValueError, match="LU.3"):
             devices.mos_array(new_layout(), "pfet_01v8_lvt", 22.5, length, 6)
+
+
+# NFETS
+
+@pytest.mark.parametrize("length, drawn", [(0.145, False), (0.15, True)])
+def test_shortest_nfet(length, drawn):
+    if drawn:
+        devices.mos_array(new_layout(), "nfet_01v8_lvt", 1.0, length, well="shared")
+    else:
+        with pytest.raises(ValueError, match=r"under 0.15 um, the shortest nfet_01v8_lvt \(poly.1a\)"):
+            devices.mos_array(new_layout(), "nfet_01v8_lvt", 1.0, length, well="shared")
+
+
+@pytest.mark.parametrize("width, drawn", [(0.415, False), (0.42, True)])
+def test_narrowest_nfet_finger(width, drawn):
+    if drawn:
+        devices.mos_array(new_layout(), "nfet_01v8_lvt", width, 1.0, well="dnw")
+    else:
+        with pytest.raises(ValueError, match="0.415 um is under 0.42 um, the narrowest nfet_01v8_lvt in the kit's models"):
+            devices.mos_array(new_layout(), "nfet_01v8_lvt", width, 1.0, well="dnw")
+
+
+@pytest.mark.parametrize("device", sorted(devices.DEVICES))
+def test_narrowest_finger_is_the_models_narrowest_bin(device):
+    assert devices.DEVICES[device]["width_min"] == pytest.approx(min(entry["wmin"] for entry in sizing.model_bins(device)))
+    assert devices.DEVICES[device]["length_min"] == pytest.approx(min(entry["lmin"] for entry in sizing.model_bins(device)))
+
+
+def test_nfet_refuses_its_own_n_well():
+    with pytest.raises(ValueError, match="well style 'own' does not apply to nfet_01v8_lvt"):
+        devices.mos_array(new_layout(), "nfet_01v8_lvt", 5.0, 1.0, well="own")
+
+
+def test_substrate_nfet_draws_n_diffusion_and_no_well_or_tap():
+    layout = new_layout()
+    array = devices.mos_array(layout, "nfet_01v8_lvt", 10.0, 1.0, fingers=2, well="shared")
+    diffusion = region(layout, array.cell, "diff")
+    assert (diffusion - region(layout, array.cell, "nsdm")).is_empty()
+    assert region(layout, array.cell, "psdm").is_empty()
+    for name in ("nwell", "dnwell", "tap"):
+        assert region(layout, array.cell, name).is_empty(), name
+    assert (diffusion - region(layout, array.cell, "lvtn").sized(-um(tech.LVTN_ENCLOSE_GATE))).is_empty()
+
+
+@pytest.fixture(scope="module")
+def dnw_array():
+    layout = new_layout()
+    return layout, devices.mos_array(layout, "nfet_01v8_lvt", 70.0, 1.8, 16, well="dnw", segment=8)
+
+
+def test_dnw_nfet_sits_in_an_isolated_p_well_with_p_taps(dnw_array):
+    layout, array = dnw_array
+    cell = array.cell
+    deep = region(layout, cell, "dnwell")
+    well = region(layout, cell, "nwell")
+    assert deep.count() == 1 and well.count() == 1 and next(well.each()).holes() == 1
+    pwell = deep - well
+    ndiff = region(layout, cell, "diff") & region(layout, cell, "nsdm")
+    ptap = region(layout, cell, "tap") & region(layout, cell, "psdm")
+    assert ptap.count() == 3
+    assert (ndiff - pwell).is_empty() and (ptap - pwell).is_empty()
+    assert well.separation_check(ndiff, um(tech.NDIFF_SPACE_NWELL)).is_empty()
+    assert well.separation_check(ptap, um(tech.PTAP_SPACE_NWELL)).is_empty()
+    assert (ndiff - ptap.sized(um(tech.LATCHUP_CONTACT_REACH))).is_empty()
+
+
+def test_n_well_ring_overlaps_the_deep_n_well_edge_by_the_rule(dnw_array):
+    layout, array = dnw_array
+    cell = array.cell
+    deep = region(layout, cell, "dnwell")
+    well = region(layout, cell, "nwell")
+    edge_band = deep.sized(um(tech.NWELL_OVER_DNWELL_OUTSIDE)) - deep.sized(-um(tech.NWELL_OVER_DNWELL_INSIDE))
+    assert (edge_band - well).is_empty()
+    # one step further out or in leaves the band uncovered, so the ring is no wider than the rule
+    outside = deep.sized(um(tech.NWELL_OVER_DNWELL_OUTSIDE) + 1) - deep.sized(um(tech.NWELL_OVER_DNWELL_OUTSIDE))
+    inside = deep.sized(-um(tech.NWELL_OVER_DNWELL_INSIDE)) - deep.sized(-um(tech.NWELL_OVER_DNWELL_INSIDE) - 1)
+    assert (outside & well).is_empty()
+    assert (inside & well).is_empty()
+    ntap = region(layout, cell, "tap") & region(layout, cell, "nsdm")
+    assert ntap.count() == 1 and next(ntap.each()).holes() == 1
+    assert (ntap - well.sized(-um(tech.NWELL_ENCLOSE_NTAP))).is_empty()
+    assert {"nw", "b", "b_1", "b_right", "g", "g_1", "g_right"} <= set(array.ports)
+
+
+@pytest.mark.parametrize("fingers, segment", [(16, 8), (6, 0), (36, 6)])
+def test_reach_segment_is_the_longest_diffusion_in_reach(fingers, segment):
+    size = devices.Size(4.375 * fingers, 1.8 if fingers != 36 else 4.5, fingers)
+    assert devices.reach_segment("nfet_01v8_lvt", size) == segment
+
+
+@pytest.mark.parametrize("length", [0.15, 0.265, 0.27, 0.5])
+def test_short_fingers_get_a_poly_head_that_holds_a_contact(length):
+    layout = new_layout()
+    array = devices.mos_array(layout, "nfet_01v8_lvt", 8.0, length, 4, well="shared")
+    poly = region(layout, array.cell, "poly")
+    licons = region(layout, array.cell, "licon") - region(layout, array.cell, "diff").sized(um(0.1))
+    assert licons.count() >= 4
+    # licon.8 across the bar and licon.8a along the finger
+    across = poly.sized(-um(tech.POLY_ENCLOSE_LICON), 0, 2)
+    along = poly.sized(0, -um(tech.POLY_ENCLOSE_LICON_END), 2)
+    assert (licons - across).is_empty() and (licons - along).is_empty()
+    assert licons.space_check(um(tech.LICON_SPACE)).is_empty()
+    assert (licons - region(layout, array.cell, "npc").sized(-um(tech.NPC_ENCLOSE_POLY_LICON))).is_empty()

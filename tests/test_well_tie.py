@@ -79,3 +79,22 @@ def test_each_well_tap_is_strapped_to_the_gate_on_met1(device_cells):
         labels = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
         gate = [text for text in labels if text.string == "g"][0].trans.disp
         assert tap_metal.interacting(db.Region(db.Box(gate.x - 1, gate.y - 1, gate.x + 1, gate.y + 1))).count() == 1
+
+
+@pytest.mark.parametrize("length, lengthened", [(0.41, True), (0.5, True), (0.75, False)])
+def test_short_strip_keeps_the_least_met1_area(length, lengthened):
+    component = new_component(new_layout(), "strip")
+    metal = well_tie.tap_strip(component, 0, 0, length, "p")
+    assert metal.width() * metal.height() >= tech.MET1_AREA - 1e-9
+    assert all(tech.on_grid(value) for value in (metal.bottom, metal.top))
+    if lengthened:
+        # one grid step shorter at each end would fall under it, so the strip grows no more than it must
+        assert metal.width() * (metal.height() - 2 * tech.GRID) < tech.MET1_AREA
+
+
+def test_long_strip_met1_is_not_lengthened():
+    # 2 um of tap holds cuts whose met1 covers far more than the least area
+    component = new_component(new_layout(), "strip")
+    metal = well_tie.tap_strip(component, 0, 0, 2.0, "p")
+    mcons = region(component.layout, component.cell, "mcon")
+    assert metal.bottom == pytest.approx(mcons.bbox().bottom * tech.DBU - tech.MET1_ENCLOSE_MCON_END)
