@@ -5,7 +5,7 @@ export PDK_ROOT PDK
 
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair
+CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror dtmos_nfet
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
@@ -19,7 +19,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e .
+	$(VENV)/bin/python -m pip install -q -e .
 	touch $@
 
 # LAYOUT
@@ -45,8 +45,13 @@ build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# LAYOUT CHECK
+.PHONY: check-layout
+check-layout: gds netlists
+	$(PY) -m laburnum_gm.layout_check $(CELLS)
+
 # TESTS AND SIGN-OFF
-test: all models
+test: all models check-layout
 	$(PY) -m pytest -q
 	signoff run signoff/vdta.toml
 

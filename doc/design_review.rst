@@ -24,12 +24,12 @@ First review
      - Four times the source area gives σ = 3.6 mV (tt_mm, 27 °C, 72 samples) and −12.7 to +9.1 mV at mean ± 3σ, about −14.1 mV at 60 °C, because the tail counts as much as M1.
      - medium
      - M1 to M3 and M10 to M12 get 16 times the published gate area at W/L of 2.5 or less (20/8 um), and `make mc` runs 300 samples at every corner.
-     - ``make mc SEED=1 SAMPLES=300``: σ = 1.39 to 1.52 mV and mean ± 3σ within −5.50 and +5.41 mV at every corner at 0 and 60 °C, with the sources at 10/16 um and fixed bias (``doc/sizing.rst``). ``make mc-replicas`` adds the replicas' mismatch. The 20/8 um DTMOS pfet is drawn and passes DRC, LVS and extraction in the sign-off run. The input pair is drawn as an ABBA common-centroid row, and ``tests/test_abba_pair.py`` holds the centroids of M4 and M5 within 5 nm, read back from the GDS. ``tests/test_extraction.py`` holds the extracted wiring capacitance of dp and dn, of inp and inn, and of each drain to its own gate within 5 % of each other.
+     - ``make mc SEED=1 SAMPLES=300``: σ = 1.38 to 1.53 mV and mean ± 3σ within −5.50 and +5.46 mV at every corner at 0 and 60 °C, with the sources at 10/16 um and fixed bias (``doc/sizing.rst``). ``make mc-replicas`` adds the replicas' mismatch. The 20/8 um DTMOS pfet is drawn and passes DRC, LVS and extraction in the sign-off run. The input pair is drawn as an ABBA common-centroid row, and ``tests/test_abba_pair.py`` holds the centroids of M4 and M5 within 5 nm, read back from the GDS. The mirror row puts M6, M7, M8 and M9 on one centroid, and ``tests/test_mirror_array.py`` holds them within 5 nm from the GDS. ``tests/test_extraction.py`` holds the extracted wiring capacitance of dp and dn, of inp and inn, and of each drain to its own gate within 5 % of each other.
    * - O3
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The window study of the core: the gm pole is 3.90 to 4.31 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The ac bench on a laid-out vdta_top is not yet run.
+     - The window study of the core: the gm pole is 3.97 to 4.35 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 144.9 fF in ``nmos_mirror`` and 78.3 fF in ``input_pair``, would lower the pole by about 15 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium
@@ -44,7 +44,7 @@ First review
      - With a fixed analog ground the tail has 14 mV across it at sf, 0 °C (0.97 nA, gm of 19 nA/V), and M4 is in triode at fs, 0 °C (gm of about 11 nA/V). THD reaches 4.3 % at ss, 0 °C.
      - high
      - agnd is made on chip from a replica of the tail and one input device, and the sizing study solves the output window at all ten corner and temperature points with the kit's models.
-     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 9 of 15 points. sf, 0 °C (M6, −20.8 mV), fs, 27 °C (M1, −2.9 mV) and fs, 60 °C (M1, −33.0 mV) do not close with ±25 mV after eight recorded attempts. The ac and thd benches are not yet run.
+     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 9 of 15 points. sf, 0 °C (M6, −20.8 mV), fs, 27 °C (M1, −4.1 mV) and fs, 60 °C (M1, −34.5 mV) do not close with ±25 mV after eight recorded attempts. The ac and thd benches are not yet run.
    * - L2
      - A pfet diode and an nfet diode in series across 0.4 V set their own current, about 95 nA at tt, 27 °C.
      - medium
@@ -54,7 +54,7 @@ First review
      - Gm and Iq both scale as 1/R. With B = 2, low resistance at 60 °C gives Iq of 25.8 nA with body current, and high resistance at 0 °C gives gm of 40.7 nA/V.
      - medium
      - B = 3 if the bandwidth row holds with a shorter mirror L. See also R3.
-     - The window study of the core at the high and low resistor sections (``make window``): gm 47.2 to 65.3 nA/V and Iq up to 23.2 nA without the resistor TC, 25.15 nA with it at the low resistor and 60 °C (``doc/sizing.rst``). At the high resistor and 0 °C only the third set of solver limits settles. The corner-crossing study is not yet run.
+     - The window study of the core at the high and low resistor sections (``make window``): gm 47.1 to 65.3 nA/V and Iq up to 23.2 nA without the resistor TC, 25.13 nA with it at the low resistor and 60 °C (``doc/sizing.rst``). At the high resistor and 0 °C only the fourth set of solver limits, with 1 POhm from every node to ground, settles. The corner-crossing study is not yet run.
    * - L4
      - With 1.2 mV of 50 Hz the 4.60 Hz record fails above 67.4 nA/V.
      - medium
@@ -74,7 +74,7 @@ First review
      - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
      - high
      - As O3 and L1.
-     - The window study: the pole at sf, 0 °C is 3.90 kHz with the replica-held tail. The ac bench is not yet run.
+     - The window study: the pole at sf, 0 °C is 3.97 kHz with the replica-held tail. The ac bench is not yet run.
    * - B4
      - The offset budget left out the tail (the same as O2), with 2.1 mV of systematic offset at sf, 60 °C on top.
      - medium
@@ -88,13 +88,13 @@ First review
    * - F1
      - With AS, AD, PS and PD at zero the DTMOS body current is about 700 times too large at 0 °C and has the wrong temperature coefficient. One OTA at sf, 0 °C showed 5.8 nA into vb and −41 mV of offset.
      - high
-     - Every netlist carries the junction geometry of the finger layout. `devices.junction_geometry` gives it from the drawn strips and `schematic.py` writes it on every device.
-     - ``tests/test_schematic.py`` (the xschem netlist keeps non-zero AS, AD, PS and PD) and ``tests/test_devices.py`` (the geometry equals the drawn diffusion, with or without tap columns). ``tests/test_extraction.py`` holds Magic's junctions on s, dp and dn of the input pair to the schematic's. The body bench is not yet run.
+     - Every netlist carries the junction geometry of the finger layout. `devices.junction_geometry` gives it from the drawn strips of a finger row and `mirror_array.junction_geometry` from the finger pairs of the mirror row, and `schematic.py` and `spice.py` write it on every device.
+     - ``tests/test_schematic.py`` (the xschem netlist keeps non-zero AS, AD, PS and PD) and ``tests/test_devices.py`` (the geometry equals the drawn diffusion, with or without tap columns). ``tests/test_extraction.py`` holds Magic's junctions on s, dp and dn of the input pair, on the drains of the mirror and on both terminals of the DTMOS nfet to the schematic's. The body bench is not yet run.
    * - F2
      - VSG of the DTMOS pfet spreads by 0.32 to 0.40 V between sf, 0 °C and fs, 60 °C at every size tried, so no agnd serves fs or ff, 60 °C with the published pair.
      - high
      - The sizing study weighs W/L at fixed area, a replica-nulled vb, margins under 3·UT where the rows hold, and last a DTMOS nfet mirror on deep n-well. A point that still fails stays unmet after three recorded attempts.
-     - The window study and its eight recorded attempts (``make window``, ``make window-attempts``, ``doc/sizing.rst``). The chosen sizes keep every margin at 9 of 15 points, and sf, 0 °C, fs, 27 °C and fs, 60 °C stay unmet with best margins of −10.6, −1.6 and −16.2 mV. ``make mc`` covers sf, 0 °C and fs, 60 °C. The ac bench is not yet run.
+     - The window study and its eight recorded attempts (``make window``, ``make window-attempts``, ``doc/sizing.rst``). The chosen sizes keep every margin at 9 of 15 points, and sf, 0 °C, fs, 27 °C and fs, 60 °C stay unmet with best margins of −10.6, −2.1 and −17.1 mV. ``make mc`` covers sf, 0 °C and fs, 60 °C. The ac bench is not yet run.
    * - F3
      - A size outside the kit's model bins stops ngspice with "could not find a valid modelname".
      - medium
@@ -104,7 +104,7 @@ First review
      - ngspice turns the xhigh_po body resistor into a B source and drops the tc1 and tc2 of its model, so every bench sees R flat from 0 to 60 °C (17.503 MΩ at tt in all three). With the model's own coefficients R would rise by 6.9 % at 0 °C and fall by 7.9 % at 60 °C, so the real Gm moves by about −6.4 % and +8.5 % on top of what the benches show, and Iq by the same factor on top of UT.
      - high
      - The sizing budgets carry the model's resistor TC as an explicit factor, since no signed-off bench can show it. With R3, gm simulated with the typical resistor must then lie between about 49.4 and 67.9 nA/V at 0 °C and between 42.2 and 59.0 nA/V at 60 °C (arithmetic on the figures of the study). The corner-crossing study states which figures it leaves out.
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh for 0, 27 and 60 °C. The sizing budget in ``doc/sizing.rst`` applies the factors to the window study's core figures: gm 48.1 to 61.6 nA/V and Iq up to 22.9 nA with the typical resistor.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh for 0, 27 and 60 °C. The sizing budget in ``doc/sizing.rst`` applies the factors to the window study's core figures: gm 48.1 to 61.6 nA/V and Iq up to 22.8 nA with the typical resistor.
 
 Second review
 -------------
@@ -134,4 +134,4 @@ These cases came from a second reading of the plan and the specification. Where 
      - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
      - medium
      - The dc, ac and bias benches also run at the kit's high and low resistor sections (hh and ll) at 0 and 60 °C as a project study. With the typical resistor, gm must stay between 46.0 and 63.75 nA/V at every transistor corner and temperature, and the gm pole at 2.3 kHz or more, before the resistor TC of F4 is added (about 2.5 kHz with it, at 0 °C).
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 51.35 and 56.96 nA/V and the pole at 3.90 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 51.38 and 56.76 nA/V and the pole at 3.97 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.

@@ -47,7 +47,7 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex,faults`
    "junctions of each device", "AS 26.1 um², AD 19.6 um²"
    "fault dtmos_well_spacing", "caught by drc:input_pair (nwell.2a)"
 
-dp is the mirror node, whose capacitance sets the gm pole, and its 78 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.26 pF on that node (4·Cgg7 + Cdb4 = 4 × 304 + 47 fF) with gm7 = 32.6 nS. The wiring lowers the predicted pole from 4.11 to 3.87 kHz by this arithmetic, which is about 6 %. The ac bench on the extracted core will measure it.
+dp is the mirror node, whose capacitance sets the gm pole, and its 78 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.25 pF on that node (4·Cgg7 + Cdb4 = 4 × 300 + 47 fF) with gm7 = 32.8 nS. The wiring lowers the predicted pole from 4.18 to 3.94 kHz by this arithmetic, which is about 6 %. The ac bench on the extracted core will measure it.
 
 Tests
 -----

@@ -2,13 +2,21 @@ import argparse
 from pathlib import Path
 
 from laburnum_gm import design
+from laburnum_gm.cells.dtmos_nfet import dtmos_nfet
 from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
 from laburnum_gm.cells.input_pair import input_pair
+from laburnum_gm.cells.nmos_mirror import nmos_mirror
 from laburnum_gm.component import new_layout
+
 
 def draw(layout, name):
     if name == "input_pair":
         return input_pair(layout, name, design.load("vdta")["pair"])
+    if name == "nmos_mirror":
+        chosen = design.load("vdta")
+        return nmos_mirror(layout, name, chosen["mirror"], chosen["ota"]["B"])
+    if name == "dtmos_nfet":
+        return dtmos_nfet(layout, name, design.load("vdta")["mirror"])
     devices = design.load("devices")
     if name not in devices:
         raise ValueError(f"unknown cell '{name}'; known: {', '.join(design.cell_names())}")

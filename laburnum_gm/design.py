@@ -2,7 +2,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_CELLS = ("input_pair",)      # cells beyond the stand-alone devices of devices.toml
+BLOCK_CELLS = ("input_pair", "nmos_mirror", "dtmos_nfet")   # cells beyond the stand-alone devices of devices.toml
 PAIR_KEYS = ("device", "w", "l", "fingers")
 
 

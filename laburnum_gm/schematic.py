@@ -1,13 +1,17 @@
 import argparse
 from pathlib import Path
 
-from laburnum_gm import design, devices
+from laburnum_gm import design, devices, mirror_array
 from laburnum_gm.abba_pair import DUMMY_FINGERS, half_segment
+from laburnum_gm.cells import dtmos_nfet, nmos_mirror
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym"}
+KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym", "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym"}
 # pin offsets of the kit's MOS symbols: d, g, s, b
-MOS_PINS = {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}
+MOS_PINS = {
+    "p": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+    "n": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+}
 PORTS = ("d", "g", "s", "vss")
 INPUT_PAIR_PORTS = ("inp", "inn", "s", "dp", "dn", "vdd", "vss")
 
@@ -16,13 +20,14 @@ def number(value):
     return f"{value:.9g}"
 
 
-def mos_instance(name, device, size, x, y, nets):
+def mos_instance(name, device, size, x, y, nets, junctions=None):
     """One kit MOS symbol for a whole finger row, and a net label on each pin."""
-    attributes = {"name": name, **{key: number(value) for key, value in devices.instance_parameters(size).items()},
+    parameters = devices.instance_parameters(size, junctions)
+    attributes = {"name": name, **{key: number(value) for key, value in parameters.items()},
                   "model": device, "spiceprefix": "X"}
     text = " ".join(f"{key}={value}" for key, value in attributes.items())
     lines = [f"C {{{KIT_SYMBOLS[device]}}} {x} {y} 0 0 {{{text}}}"]
-    for pin, (dx, dy) in MOS_PINS.items():
+    for pin, (dx, dy) in MOS_PINS[devices.DEVICES[device]["polarity"]].items():
         lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}")
     return lines
 
@@ -81,8 +86,37 @@ def input_pair_schematic(pair):
     lines += mos_instance("M4", pair["device"], size, 0, 0, {"d": "dp", "g": "inp", "s": "s", "b": "inp"})
     lines += mos_instance("M5", pair["device"], size, 200, 0, {"d": "dn", "g": "inn", "s": "s", "b": "inn"})
     for index, x in ((1, -200), (2, 400)):
-        lines += mos_instance(f"MD{index}", pair["device"], dummy, x, 0, dict.fromkeys(MOS_PINS, "vdd"))
+        lines += mos_instance(f"MD{index}", pair["device"], dummy, x, 0, dict.fromkeys("dgsb", "vdd"))
     lines += port_pins(INPUT_PAIR_PORTS)
+    return "\n".join(lines) + "\n"
+
+
+def dtmos_nfet_schematic(mirror):
+    """One DTMOS nfet at the size of a mirror unit, body on its gate, cut into diffusions as drawn.
+
+    vdd only reaches the n-well ring of the deep n-well and vss the guard ring.
+    """
+    lines = HEADER.splitlines()
+    lines += mos_instance("M1", mirror["device"], dtmos_nfet.size(mirror), 0, 0, {"d": "d", "g": "g", "s": "s", "b": "g"})
+    lines += port_pins(dtmos_nfet.PORTS)
+    return "\n".join(lines) + "\n"
+
+
+def nmos_mirror_schematic(mirror, ratio):
+    """M6 to M9 with their bodies at vss, one kit symbol each, and a dummy at each end with every pin at vss."""
+    nmos_mirror.check_mirror(mirror)
+    unit = devices.Size(mirror["w"], mirror["l"], mirror["fingers"])
+    lines = HEADER.splitlines()
+    for index, branch in enumerate(nmos_mirror.branches(ratio)):
+        size = devices.Size(unit.w * branch.units, unit.l, unit.fingers * branch.units)
+        junctions = mirror_array.junction_geometry(size.finger_width, size.total_fingers)
+        nets = {"d": branch.drain, "g": branch.gate, "s": "vss", "b": "vss"}
+        lines += mos_instance(branch.name, mirror["device"], size, 200 * index, 0, nets, junctions)
+    dummy = devices.Size(unit.finger_width, unit.l, 1)
+    junctions = mirror_array.dummy_junction_geometry(unit.finger_width)
+    for index, x in ((1, -200), (2, 800)):
+        lines += mos_instance(f"MD{index}", mirror["device"], dummy, x, 0, dict.fromkeys("dgsb", "vss"), junctions)
+    lines += port_pins(nmos_mirror.PORTS)
     return "\n".join(lines) + "\n"
 
 
@@ -91,6 +125,11 @@ def write(name, out_dir):
     out.mkdir(parents=True, exist_ok=True)
     if name == "input_pair":
         text, ports = input_pair_schematic(design.load("vdta")["pair"]), INPUT_PAIR_PORTS
+    elif name == "nmos_mirror":
+        chosen = design.load("vdta")
+        text, ports = nmos_mirror_schematic(chosen["mirror"], chosen["ota"]["B"]), nmos_mirror.PORTS
+    elif name == "dtmos_nfet":
+        text, ports = dtmos_nfet_schematic(design.load("vdta")["mirror"]), dtmos_nfet.PORTS
     else:
         text, ports = dtmos_pfet_schematic(design.load("devices")[name]), PORTS
     (out / f"{name}.sch").write_text(text)

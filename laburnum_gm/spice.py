@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from laburnum_gm import devices
+from laburnum_gm import devices, mirror_array
 
 KIT_PREFIX = "sky130_fd_pr__"
 COMBINED = "libs.tech/combined/"
@@ -14,11 +14,11 @@ def number(value):
     return f"{value:.9g}"
 
 
-def mos_line(name, drain, gate, source, body, device, size):
+def mos_line(name, drain, gate, source, body, device, size, junctions=None):
     """One kit device line for a whole finger row, as the schematic netlists it."""
     if device not in POLARITY:
         raise ValueError(f"unknown device '{device}'; known: {', '.join(POLARITY)}")
-    parameters = devices.instance_parameters(size)
+    parameters = devices.instance_parameters(size, junctions)
     parameters["m"] = parameters["mult"]
     text = " ".join(f"{key}={number(value)}" for key, value in parameters.items())
     return f"X{name} {drain} {gate} {source} {body} {KIT_PREFIX}{device} {text}"
@@ -43,6 +43,14 @@ def ota_subckt(design, name="ota"):
     body4 = "d4" if dtmos_mirror else "vss"
     body5 = "d5" if dtmos_mirror else "vss"
     p, n = design["source"]["device"], design["mirror"]["device"]
+    # the substrate mirror row draws its fingers in pairs that share their sources, and a deep
+    # n-well mirror would be finger rows cut within the p-tap reach
+    if dtmos_mirror:
+        cut = devices.Size(mirror.w, mirror.l, mirror.fingers,
+                           segment=devices.reach_segment(n, mirror))
+        mirror_junctions = devices.junction_geometry(cut)
+    else:
+        mirror_junctions = mirror_array.junction_geometry(mirror.finger_width, mirror.total_fingers)
 
     lines = [f".subckt {name} {' '.join(OTA_PORTS)}", "* TAIL"]
     lines += [mos_line(f"M3_{unit}", "cs", "vb3", "vdd", "vb3", p, source)
@@ -51,10 +59,10 @@ def ota_subckt(design, name="ota"):
     lines.append(mos_line("M4", "d4", "vp", "cs", "vp", design["pair"]["device"], pair))
     lines.append(mos_line("M5", "d5", "vn", "cs", "vn", design["pair"]["device"], pair))
     lines.append("* MIRRORS")
-    lines.append(mos_line("M7", "d4", "d4", "vss", body4, n, mirror))
-    lines.append(mos_line("M8", "d5", "d5", "vss", body5, n, mirror))
-    lines += [mos_line(f"M6_{unit}", "z", "d4", "vss", body4, n, mirror) for unit in range(ratio)]
-    lines += [mos_line(f"M9_{unit}", "zb", "d5", "vss", body5, n, mirror) for unit in range(ratio)]
+    lines.append(mos_line("M7", "d4", "d4", "vss", body4, n, mirror, mirror_junctions))
+    lines.append(mos_line("M8", "d5", "d5", "vss", body5, n, mirror, mirror_junctions))
+    lines += [mos_line(f"M6_{unit}", "z", "d4", "vss", body4, n, mirror, mirror_junctions) for unit in range(ratio)]
+    lines += [mos_line(f"M9_{unit}", "zb", "d5", "vss", body5, n, mirror, mirror_junctions) for unit in range(ratio)]
     lines.append("* OUTPUT SOURCES")
     for unit in range(design["ota"]["output_units"]):
         lines.append(mos_line(f"M1_{unit}", "z", "vb1", "vdd", "vb1", p, source))

@@ -24,7 +24,11 @@ RUN_TIMEOUT = 600                  # a hung run is an error; runs take 2 to 5 s
 # Iteration limits tried in turn, since no one set converges at every point of every attempt. At
 # the high resistor and 0 C the first stopped in the agnd sweep and the second railed both loops.
 # The third raises gmin to 1 pS, which adds up to 0.2 pA per junction, so its body current is high.
-SOLVERS = ("itl1=500 itl2=500", "itl1=500 itl2=2000 gminsteps=20", "itl1=500 itl2=2000 gmin=1e-12")
+# With the 16-finger mirror all three met a singular matrix at a replica's mirror node near the top
+# of the agnd sweep at the high resistor and 0 C. The fourth puts 1 POhm from every node to ground,
+# which draws at most 0.2 fA.
+SOLVERS = ("itl1=500 itl2=500", "itl1=500 itl2=2000 gminsteps=20", "itl1=500 itl2=2000 gmin=1e-12",
+           "itl1=500 itl2=2000 rshunt=1e15")
 
 
 def point_conditions(point):

@@ -56,3 +56,12 @@ def net_at(l2n, layers, name, point):
     """Name of the net of layer name at a point in um, or None where nothing or no label is found."""
     net = l2n.probe_net(layers[name], db.DPoint(point.x, point.y))
     return net.name if net is not None and net.name else None
+
+
+@pytest.fixture(scope="session")
+def cell_gds(tmp_path_factory):
+    """Folder of every cell of design.cell_names() written to GDS by make's own writer."""
+    folder = tmp_path_factory.mktemp("cells")
+    for name in design.cell_names():
+        build.write_gds(name, folder)
+    return folder

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from laburnum_gm import design, devices
+from laburnum_gm import design, devices, mirror_array
+from laburnum_gm.cells import dtmos_nfet, nmos_mirror
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(design.load("devices"))
@@ -16,7 +17,7 @@ def junctions_by_net(netlist):
     """Sum AS/PS and AD/PD of every extracted MOS onto the nets of its source and drain."""
     totals = defaultdict(lambda: [0.0, 0.0])
     for line in netlist.splitlines():
-        if not line.startswith("X") or "pfet" not in line:
+        if not line.startswith("X") or "fet_01v8" not in line:
             continue
         fields = line.split()
         drain, source = (re.sub(r"__.*", "", net) for net in (fields[1], fields[3]))
@@ -96,6 +97,52 @@ def test_wiring_of_the_halves_is_matched(input_pair_netlist):
     # a drain couples to the other half's gate only where straps cross, far less than to its own
     assert between[("dp", "inn")] < 0.05 * between[("dp", "inp")]
     assert between[("dn", "inp")] < 0.05 * between[("dn", "inn")]
+
+
+def extracted(cell, folder):
+    assert shutil.which("signoff"), "signoff is not installed"
+    for view in (f"build/gds/{cell}.gds", f"build/spice/{cell}.spice"):
+        assert (ROOT / view).exists(), f"{view} is missing: run make first"
+    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(folder)],
+                   cwd=ROOT, check=True, capture_output=True, timeout=300)
+    return (folder / f"{cell}.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def mirror_netlist(tmp_path_factory):
+    return extracted("nmos_mirror", tmp_path_factory.mktemp("mirror"))
+
+
+def test_magic_extracts_the_mirror_drains_we_simulate(mirror_netlist):
+    totals = junctions_by_net(mirror_netlist)
+    chosen = design.load("vdta")
+    unit = devices.Size(chosen["mirror"]["w"], chosen["mirror"]["l"], chosen["mirror"]["fingers"])
+    assert set(totals) == {"dp", "dn", "z", "zb", "vss"}
+    for branch in nmos_mirror.branches(chosen["ota"]["B"]):
+        expected = mirror_array.junction_geometry(unit.finger_width, unit.fingers * branch.units)
+        assert totals[branch.drain] == pytest.approx([expected["ad"], expected["pd"]], rel=1e-3), branch.name
+    # the sources are vss, so their share between neighbouring devices does not bias anything
+
+
+def test_wiring_of_the_mirror_nodes_is_matched(mirror_netlist):
+    of_net, between = wiring_capacitance(mirror_netlist)
+    assert of_net["dp"] > 10 and of_net["z"] > 10
+    assert of_net["dp"] == pytest.approx(of_net["dn"], rel=0.05)
+    assert of_net["z"] == pytest.approx(of_net["zb"], rel=0.1)
+    assert between[("dp", "z")] == pytest.approx(between[("dn", "zb")], rel=0.1)
+
+
+def test_magic_extracts_the_dtmos_nfet_with_its_body_on_the_gate(tmp_path):
+    netlist = extracted("dtmos_nfet", tmp_path)
+    fingers = [line.split() for line in netlist.splitlines() if line.startswith("X") and "nfet_01v8_lvt" in line]
+    mirror = design.load("vdta")["mirror"]
+    assert len(fingers) == mirror["fingers"]
+    for fields in fingers:
+        assert re.sub(r"__.*", "", fields[2]) == "g" and re.sub(r"__.*", "", fields[4]) == "g"
+    expected = devices.junction_geometry(dtmos_nfet.size(mirror))
+    totals = junctions_by_net(netlist)
+    assert totals["s"] == pytest.approx([expected["as"], expected["ps"]], rel=1e-3)
+    assert totals["d"] == pytest.approx([expected["ad"], expected["pd"]], rel=1e-3)
 
 
 def test_wiring_capacitance_needs_capacitors():

@@ -110,3 +110,54 @@ def test_input_pair_without_segment_splits_at_the_halves():
 def test_input_pair_needs_its_size():
     with pytest.raises(ValueError, match="the input pair has no l, fingers"):
         schematic.input_pair_schematic({"device": "pfet_01v8_lvt", "w": 135.0})
+
+
+MIRROR = {"device": "nfet_01v8_lvt", "w": 70.0, "l": 1.8, "fingers": 16, "well": "shared"}
+
+
+def test_nmos_mirror_devices_and_nets():
+    text = schematic.nmos_mirror_schematic(MIRROR, 3)
+    pins = dict(re.findall(r"name=l_(\w+?_\w) lab=(\w+)", text))
+    expected = {"M6": ("z", "dp"), "M7": ("dp", "dp"), "M8": ("dn", "dn"), "M9": ("zb", "dn")}
+    for device, (drain, gate) in expected.items():
+        assert {key: pins[f"{device}_{key}"] for key in "dgsb"} == {"d": drain, "g": gate, "s": "vss", "b": "vss"}
+    for dummy in ("MD1", "MD2"):
+        assert {pins[f"{dummy}_{key}"] for key in "dgsb"} == {"vss"}
+    assert re.findall(r"iopin.sym.*lab=(\w+)", text) == ["dp", "dn", "z", "zb", "vss"]
+
+
+def test_nmos_mirror_outputs_are_ratio_units_of_the_diode_in_pairs():
+    text = schematic.nmos_mirror_schematic(MIRROR, 3)
+    lines = {re.search(r"name=(\w+)", line).group(1): attributes(line)
+             for line in text.splitlines() if "nfet_01v8_lvt.sym" in line}
+    assert {name: lines[name]["mult"] for name in ("M6", "M7", "M8", "M9")} == {"M6": "48", "M7": "16", "M8": "16",
+                                                                               "M9": "48"}
+    for name in ("M6", "M7"):
+        values = lines[name]
+        assert (values["W"], values["L"]) == ("4.375", "1.8")
+        # each pair of fingers has a drain strip of its own and one source strip's worth
+        assert float(values["ad"]) == pytest.approx(4.375 * 0.29 / 2)
+        assert float(values["as"]) == pytest.approx(4.375 * 0.29 / 2)
+
+
+def test_dtmos_nfet_body_is_its_gate_and_its_rings_are_ports():
+    text = schematic.dtmos_nfet_schematic(MIRROR)
+    assert "nfet_01v8_lvt.sym" in text
+    labels = dict(re.findall(r"name=l_M1_(\w) lab=(\w+)", text))
+    assert labels == {"d": "d", "g": "g", "s": "s", "b": "g"}
+    assert re.findall(r"iopin.sym.*lab=(\w+)", text) == ["d", "g", "s", "vdd", "vss"]
+    values = attributes([line for line in text.splitlines() if "nfet_01v8_lvt.sym" in line][0])
+    # two diffusions of eight fingers: ten source strips and eight drain strips
+    assert float(values["as"]) * 16 == pytest.approx(10 * 4.375 * 0.29)
+    assert float(values["ad"]) * 16 == pytest.approx(8 * 4.375 * 0.29)
+
+
+@pytest.mark.parametrize("polarity, device", [("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt")])
+def test_pins_sit_where_the_kit_symbol_has_them(polarity, device):
+    symbol = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+              / f"libs.tech/xschem/sky130_fd_pr/{device}.sym").read_text()
+    for pin, (x, y) in schematic.MOS_PINS[polarity].items():
+        found = re.search(rf"^B 5 (\S+) (\S+) (\S+) (\S+) \{{name={pin.upper()} ", symbol, re.M)
+        assert found, pin
+        left, bottom, right, top = (float(value) for value in found.groups())
+        assert left <= x <= right and bottom <= y <= top, pin

@@ -2,7 +2,7 @@
 
 laburnum-gm is a Python library of SKY130 layout primitives for analog circuits that run from a 0.4 V supply. It draws MOS finger arrays, well and substrate taps, DTMOS gate-to-body ties and guard rings with `klayout.db`, and writes a matching xschem schematic for every cell by a separate code path, so that LVS compares two independent descriptions. The library is proved on the DTMOS VDTA of Uygur and Kuntman ("DTMOS based 0.4V Ultra Low Voltage Low Power VDTA Design and Its Application to EEG Data Processing", Section 3) with its own nanoamp bias generator and its EEG band-pass filter (same paper, Section 4).
 
-Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the n-well tap, the p+ guard ring, the ABBA common-centroid pair and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), and the VDTA's input pair `input_pair` (M4 and M5 of one OTA, described in `doc/input_pair.rst`) pass the kit's DRC, LVS and extraction in the sign-off run.
+Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the substrate nfet and the DTMOS nfet (nfet_01v8_lvt in an isolated p-well on deep n-well, its gate tied to the p-well), well and substrate taps, p+ guard rings and n+ well rings, the ABBA common-centroid pair, the common-centroid mirror row and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), the VDTA's input pair `input_pair` (M4 and M5 of one OTA, `doc/input_pair.rst`), its nfet mirror `nmos_mirror` (M6 to M9) and the DTMOS nfet `dtmos_nfet` at the size of a mirror unit (`doc/nmos_mirror.rst`) pass the kit's DRC, LVS and extraction in the sign-off run.
 
 ## Use
 
@@ -11,7 +11,7 @@ make          # sets up .venv and builds every view under build/
 make test     # runs pytest, then the sign-off run
 ```
 
-`make` creates a virtual environment in `.venv` with `python3 -m venv`, installs the package there with `pip install -e .` (numpy, scipy, klayout, pytest from PyPI), and runs the layout code with `.venv/bin/python`. It then writes one GDS per cell to `build/gds`, the xschem schematics and symbols to `build/xschem`, and netlists them with xschem in batch mode to `build/spice`. The stand-alone DTMOS cells and their sizes are listed in `design/devices.toml`, and `input_pair` takes its size from `[pair]` of `design/vdta.toml`.
+`make` creates a virtual environment in `.venv` with `python3 -m venv`, installs the package there with `pip install -e .` (numpy, scipy, klayout, pytest from PyPI), and runs the layout code with `.venv/bin/python`. It then writes one GDS per cell to `build/gds`, the xschem schematics and symbols to `build/xschem`, and netlists them with xschem in batch mode to `build/spice`. The stand-alone DTMOS cells and their sizes are listed in `design/devices.toml`. `input_pair` takes its size from `[pair]` of `design/vdta.toml`, and `nmos_mirror` and `dtmos_nfet` from `[mirror]`.
 
 The machine must have the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice and `signoff` on the PATH. `.ci/run` installs the Debian packages it uses (make) and runs `make test`.
 
@@ -26,21 +26,38 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | dtmos_pfet_w5_l2 | pass | pass | pass |
 | dtmos_pfet_w20_l8 | pass | pass | pass |
 | input_pair | pass | pass | pass |
+| nmos_mirror | pass | pass | pass |
+| dtmos_nfet | pass | pass | pass |
 
-The planted fault `dtmos_well_spacing` (`tests/cases/dtmos_well_spacing.patch`) moves the B well of `input_pair` 0.2 um closer to its neighbour than nwell.2a allows, and signoff's DRC of `input_pair` must catch it.
+Two faults are planted in a copy of the project on every run:
+
+| fault | patch | caught by |
+|---|---|---|
+| `dtmos_well_spacing` | `tests/cases/dtmos_well_spacing.patch` moves the B well of `input_pair` 0.2 um closer to its neighbour than nwell.2a allows | signoff's DRC of `input_pair` |
+| `missing_guard_ring` | `tests/cases/missing_guard_ring.patch` draws `nmos_mirror` without its guard ring | `make check-layout`, which must print `nmos_mirror: fail (no guard ring)` |
+
+## Layout check
+
+`make check-layout` runs `laburnum_gm/layout_check.py` on every built GDS, and `make test` runs it before pytest. It reads each cell's GDS with `klayout.db`, flattens it and extracts its devices and nets, with the met1 labels as net names. A guard ring is a closed p+ tap loop on the substrate around every gate, contacted and labelled vss. An n+ loop, such as the ring of a deep n-well, is counted beside it and must sit on a supply. A DTMOS device sits alone in a well (an n-well, or a p-well that an n-well ring closes over deep n-well) whose net is its gate and no supply. Its count must equal that of the cell's xschem netlist, where the same rule reads gate, body and supply from the device line. Parallel devices count once on both sides. A well at vdd, vss or vdd_bias holds ordinary devices, as do nfets on the substrate, so the input pair's dummies at vdd count as ordinary.
+
+The check prints one line per cell, the verdict first, and fails on a cell without a guard ring, with an open ring or a ring without contacts or off vss, with a deep n-well that no n-well ring closes, with a DTMOS device that lacks its tie or shares its well, with a GDS or netlist that is missing or cannot be read, or that it cannot classify (a gate without an implant or under both, a pfet outside an n-well, no devices).
 
 ## Library
 
 | module | contents |
 |---|---|
 | `tech.py` | layers, the 5 nm grid and the rule values the generators use, each beside the kit's rule name |
-| `devices.py` | MOS finger array from W, L, fingers, multiplier, well style and segment (fingers between tap columns), and its junction geometry |
+| `devices.py` | MOS finger array from W, L, fingers, multiplier, well style (own n-well, shared, or isolated p-well on deep n-well) and segment (fingers between tap columns), and its junction geometry |
 | `well_tie.py` | contacted tap strips and the gate-to-body strap of a DTMOS device |
-| `guard_ring.py` | closed, contacted tap ring around a cell |
+| `guard_ring.py` | closed, contacted p+ ring around a cell, and the n+ ring of a deep n-well with its n-well ring |
 | `abba_pair.py` | two DTMOS devices as dummy, A, B B, A, dummy, each in a well of its own at the well spacing |
+| `mirror_array.py` | a mirror row of nfet finger pairs, each device spread over both halves so that every centroid sits on the centre, with a dummy at each end |
 | `strap_router.py` | met1 tracks above a row, one per net, and met2 straps with vias from finger terminals to them |
 | `cells/dtmos_pfet.py` | one DTMOS pfet in its own well, tied, inside its guard ring |
 | `cells/input_pair.py` | M4 and M5 of one OTA as an ABBA pair with dummies, routed, inside a guard ring |
+| `cells/nmos_mirror.py` | M6 to M9 of one OTA as one mirror row, routed, inside a guard ring |
+| `cells/dtmos_nfet.py` | one DTMOS nfet on deep n-well, tied, inside its n-well ring and guard ring |
+| `layout_check.py` | the guard rings and gate-to-body ties of every cell, counted against its netlist |
 | `schematic.py` | xschem schematic and symbol of each cell |
 | `spice.py` | SPICE netlists of one OTA and of the two-OTA core at the sizes of `design/vdta.toml`, and the model header check |
 | `sizing.py` | subthreshold hand analysis, and `design/vdta.toml` and `design/bias.toml` from `design/sizing.toml` |
