@@ -24,7 +24,7 @@ Ports
 DTMOS nfet
 ----------
 
-``dtmos_nfet`` is one DTMOS nfet_01v8_lvt at the size of a mirror unit, the device of the deep-n-well variant of the mirror (``laburnum:later:dnw_vdta``). It sits in a p-well that a deep n-well isolates from the substrate. Its p+ tap columns are tied to its gate on met1, so the gate is the body. The deep n-well is closed by an n-well ring that overlaps its edge by 1.03 um inside and 0.4 um outside (nwell.5a, nwell.6), with a contacted n+ tap ring in the middle of it that is the port vdd. A p+ guard ring at vss surrounds it all. The row is cut into two diffusions of eight fingers, the longest that keeps every point of diffusion within the p-tap reach of LU.2.1, and ``devices.reach_segment`` picks that cut.
+``dtmos_nfet`` is one DTMOS nfet_01v8_lvt at the size of a mirror unit, the device of the deep-n-well variant of the mirror (``laburnum:later:dnw_vdta``). It sits in a p-well that a deep n-well isolates from the substrate. Its p+ tap columns are tied to its gate on met1, so the gate is the body. The deep n-well is closed by an n-well ring that overlaps its edge by 1.03 um inside and 0.4 um outside (nwell.5a, nwell.6), with a contacted n+ tap ring in the middle of it that is the port vdd. A p+ guard ring at vss surrounds it all. The row is cut into two diffusions of eight fingers, the longest that keeps every point of diffusion within the p-tap reach of LU.2.1, and ``devices.within_reach`` picks that cut.
 
 .. csv-table::
    :header: "port", "net"

@@ -87,15 +87,15 @@ def tap_distance(size):
     return round(longest / 2 + TAP_GAP + (well_tie.TAP_WIDTH - tech.LICON_SIZE) / 2, 6)
 
 
-def reach_segment(device, size):
-    """The longest diffusion, in fingers that divide the row, whose every point lies within the
-    tap reach of LU.2.1 and LU.3, or 0 when the whole row fits on one diffusion."""
+def within_reach(device, size):
+    """The size cut into the longest diffusions, in fingers that divide the row, whose every point
+    lies within the tap reach of LU.2.1 and LU.3; segment 0 when the whole row fits on one."""
     for segment in range(size.total_fingers, 0, -1):
         if size.total_fingers % segment:
             continue
         trial = Size(size.w, size.l, size.fingers, size.multiplier, segment)
         if tap_distance(trial) <= tech.LATCHUP_CONTACT_REACH + 1e-9:
-            return 0 if segment == size.total_fingers else segment
+            return Size(size.w, size.l, size.fingers, size.multiplier, 0 if segment == size.total_fingers else segment)
     raise ValueError(f"one finger of {device} at L = {size.l:g} um lies beyond the tap reach")
 
 

@@ -46,9 +46,7 @@ def ota_subckt(design, name="ota"):
     # the substrate mirror row draws its fingers in pairs that share their sources, and a deep
     # n-well mirror would be finger rows cut within the p-tap reach
     if dtmos_mirror:
-        cut = devices.Size(mirror.w, mirror.l, mirror.fingers,
-                           segment=devices.reach_segment(n, mirror))
-        mirror_junctions = devices.junction_geometry(cut)
+        mirror_junctions = devices.junction_geometry(devices.within_reach(n, mirror))
     else:
         mirror_junctions = mirror_array.junction_geometry(mirror.finger_width, mirror.total_fingers)
 

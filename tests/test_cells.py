@@ -20,16 +20,20 @@ def test_ports_are_labelled_on_met1_in_the_top_cell(device_cells):
             assert not (pins & spot).is_empty(), (name, text.string)
 
 
+def label_owners(layout, top):
+    """The met1 shape under each label of the top cell."""
+    metal = region(layout, top, "met1")
+    owners = []
+    for shape in top.shapes(tech.layer(layout, "met1_label")).each():
+        point = shape.text.trans.disp
+        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        owners.append(next(metal.interacting(spot).each()).bbox())
+    return owners
+
+
 def test_ports_are_distinct_nets_on_met1(device_cells):
     for name, (_, (layout, top)) in device_cells.items():
-        metal = region(layout, top, "met1")
-        texts = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
-        owners = []
-        for text in texts:
-            point = text.trans.disp
-            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            owners.append(next(metal.interacting(spot).each()).bbox())
-        assert len(set(owners)) == len(PORTS), name
+        assert len(set(label_owners(layout, top))) == len(PORTS), name
 
 
 def test_cell_names_match_design(device_cells):
@@ -43,13 +47,7 @@ def test_block_cells_label_each_port_once_on_its_own_met1(name, ports, tmp_path)
     assert top.name == name
     texts = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
     assert sorted(text.string for text in texts) == sorted(ports)
-    metal = region(layout, top, "met1")
-    owners = []
-    for text in texts:
-        point = text.trans.disp
-        spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        owners.append(next(metal.interacting(spot).each()).bbox())
-    assert len(set(owners)) == len(ports), name
+    assert len(set(label_owners(layout, top))) == len(ports), name
 
 
 def test_dtmos_nfet_vdd_is_the_n_well_ring(tmp_path):

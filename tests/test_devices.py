@@ -273,9 +273,9 @@ def test_n_well_ring_overlaps_the_deep_n_well_edge_by_the_rule(dnw_array):
 
 
 @pytest.mark.parametrize("fingers, segment", [(16, 8), (6, 0), (36, 6)])
-def test_reach_segment_is_the_longest_diffusion_in_reach(fingers, segment):
+def test_within_reach_cuts_the_longest_diffusion_in_reach(fingers, segment):
     size = devices.Size(4.375 * fingers, 1.8 if fingers != 36 else 4.5, fingers)
-    assert devices.reach_segment("nfet_01v8_lvt", size) == segment
+    assert devices.within_reach("nfet_01v8_lvt", size) == devices.Size(size.w, size.l, fingers, segment=segment)
 
 
 @pytest.mark.parametrize("length", [0.15, 0.265, 0.27, 0.5])

@@ -29,14 +29,19 @@ def junctions_by_net(netlist):
     return totals
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_magic_extracts_the_junction_geometry_we_simulate(cell, tmp_path):
+def extracted(cell, folder):
+    """The netlist that signoff extracts from the built GDS of cell."""
     assert shutil.which("signoff"), "signoff is not installed"
     for view in (f"build/gds/{cell}.gds", f"build/spice/{cell}.spice"):
         assert (ROOT / view).exists(), f"{view} is missing: run make first"
-    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(tmp_path)],
+    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(folder)],
                    cwd=ROOT, check=True, capture_output=True, timeout=300)
-    totals = junctions_by_net((tmp_path / f"{cell}.spice").read_text())
+    return (folder / f"{cell}.spice").read_text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_magic_extracts_the_junction_geometry_we_simulate(cell, tmp_path):
+    totals = junctions_by_net(extracted(cell, tmp_path))
 
     parameters = design.load("devices")[cell]
     size = devices.Size(parameters["w"], parameters["l"], parameters.get("fingers", 1))
@@ -48,13 +53,7 @@ def test_magic_extracts_the_junction_geometry_we_simulate(cell, tmp_path):
 
 @pytest.fixture(scope="module")
 def input_pair_netlist(tmp_path_factory):
-    assert shutil.which("signoff"), "signoff is not installed"
-    for view in ("build/gds/input_pair.gds", "build/spice/input_pair.spice"):
-        assert (ROOT / view).exists(), f"{view} is missing: run make first"
-    folder = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["signoff", "extract", "signoff/vdta.toml", "input_pair", "--to", str(folder)],
-                   cwd=ROOT, check=True, capture_output=True, timeout=300)
-    return (folder / "input_pair.spice").read_text()
+    return extracted("input_pair", tmp_path_factory.mktemp("extracted"))
 
 
 def test_magic_extracts_the_input_pair_junctions_we_simulate(input_pair_netlist):
@@ -97,15 +96,6 @@ def test_wiring_of_the_halves_is_matched(input_pair_netlist):
     # a drain couples to the other half's gate only where straps cross, far less than to its own
     assert between[("dp", "inn")] < 0.05 * between[("dp", "inp")]
     assert between[("dn", "inp")] < 0.05 * between[("dn", "inn")]
-
-
-def extracted(cell, folder):
-    assert shutil.which("signoff"), "signoff is not installed"
-    for view in (f"build/gds/{cell}.gds", f"build/spice/{cell}.spice"):
-        assert (ROOT / view).exists(), f"{view} is missing: run make first"
-    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(folder)],
-                   cwd=ROOT, check=True, capture_output=True, timeout=300)
-    return (folder / f"{cell}.spice").read_text()
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ import pytest
 from laburnum_gm import design, devices, guard_ring, layout_check, tech, well_tie
 from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
 from laburnum_gm.component import Port, new_component, new_layout
-from conftest import region, um
+from conftest import read_back, region, um
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "spice"
@@ -331,9 +331,7 @@ def test_netlist_lines_continue_on_plus_lines(tmp_path):
 # RINGS OF THE DEEP N-WELL NFET
 
 def flat_cell(cell_gds, name):
-    layout = db.Layout()
-    layout.read(str(cell_gds / f"{name}.gds"))
-    top = layout.top_cell()
+    layout, top = read_back(cell_gds / f"{name}.gds")
     top.flatten(-1, True)
     return layout, top
 

@@ -6,8 +6,7 @@ PORTS = ("d", "g", "s", "vdd", "vss")
 
 def size(unit):
     """The size of a mirror unit, cut into the longest diffusions that the p-tap reach allows."""
-    whole = devices.Size(unit["w"], unit["l"], unit["fingers"])
-    return devices.Size(whole.w, whole.l, whole.fingers, segment=devices.reach_segment(unit["device"], whole))
+    return devices.within_reach(unit["device"], devices.Size(unit["w"], unit["l"], unit["fingers"]))
 
 
 def dtmos_nfet(layout, name, unit):

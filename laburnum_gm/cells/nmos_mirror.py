@@ -44,9 +44,8 @@ def nmos_mirror(layout, name, mirror, ratio, kit=tech.KIT):
                                     branches(ratio), kit=kit)
     ports = top.place(row.component)
 
-    nets = {branch.name: branch for branch in branches(ratio)}
-    straps = [strap_router.Strap(getattr(nets[site.branch], "gate" if site.terminal == "g" else "drain"),
-                                 site.port, site.x) for site in row.sites]
+    nets = {branch.name: {"g": branch.gate, "d": branch.drain} for branch in branches(ratio)}
+    straps = [strap_router.Strap(nets[site.branch][site.terminal], site.port, site.x) for site in row.sites]
     metal = row.component.cell.dbbox_per_layer(layout.layer(*tech.LAYERS["met1"]))
     route = strap_router.route(top, straps, list(TRACKS), metal.top, equal=TRACKS)
 
