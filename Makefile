@@ -6,14 +6,18 @@ export PDK_ROOT PDK
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror dtmos_nfet
+# schematics only, until the core layout
+SCHEMATIC_CELLS := $(CELLS) ota_sources vdta
+VDTA_PARTS := input_pair nmos_mirror ota_sources
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all venv gds schematics netlists test clean models
+.PHONY: all venv gds schematics netlists benches test clean models
+.DELETE_ON_ERROR:
 
-all: gds schematics netlists
+all: gds schematics netlists benches
 
 venv: $(VENV)/.installed
 
@@ -29,12 +33,12 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.build $* --out build/gds
 
 # SCHEMATICS AND NETLISTS
-schematics: $(CELLS:%=build/xschem/%.sch)
+schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.sch)
 
 build/xschem/%.sch: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.schematic $* --out build/xschem
 
-netlists: $(CELLS:%=build/spice/%.spice)
+netlists: $(SCHEMATIC_CELLS:%=build/spice/%.spice) build/spice/vdta.devices
 
 build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 	@mkdir -p build/spice
@@ -44,6 +48,18 @@ build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+build/spice/vdta.spice: $(VDTA_PARTS:%=build/xschem/%.sch)
+
+# DEVICE TABLE OF THE CORE
+build/spice/vdta.devices: build/spice/vdta.spice
+	$(PY) -m laburnum_gm.netlist $< > $@
+
+# BENCH REPLICAS
+benches: build/benches/replica_ota.spice
+
+build/benches/replica_ota.spice: $(SOURCES) $(VENV)/.installed
+	$(PY) -m laburnum_gm.spice --out $@
 
 # LAYOUT CHECK
 .PHONY: check-layout

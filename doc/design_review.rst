@@ -29,7 +29,7 @@ First review
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The window study of the core: the gm pole is 3.97 to 4.35 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 144.9 fF in ``nmos_mirror`` and 78.3 fF in ``input_pair``, would lower the pole by about 15 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on a laid-out vdta_top is not yet run.
+     - The window study of the core: the gm pole is 3.97 to 4.35 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 144.9 fF in ``nmos_mirror`` and 78.3 fF in ``input_pair``, would lower the pole by about 15 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the VDTA schematic step, gives f3db_gm1 of 3.97 to 4.35 kHz and f3db_gm2 of 3.94 to 4.35 kHz at every corner at 0 and 60 °C, 4.03 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.18 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). The ac bench on the extracted core and on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium
@@ -44,7 +44,7 @@ First review
      - With a fixed analog ground the tail has 14 mV across it at sf, 0 °C (0.97 nA, gm of 19 nA/V), and M4 is in triode at fs, 0 °C (gm of about 11 nA/V). THD reaches 4.3 % at ss, 0 °C.
      - high
      - agnd is made on chip from a replica of the tail and one input device, and the sizing study solves the output window at all ten corner and temperature points with the kit's models.
-     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 9 of 15 points. sf, 0 °C (M6, −20.8 mV), fs, 27 °C (M1, −4.1 mV) and fs, 60 °C (M1, −34.5 mV) do not close with ±25 mV after eight recorded attempts. The ac and thd benches are not yet run.
+     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 9 of 15 points. sf, 0 °C (M6, −20.8 mV), fs, 27 °C (M1, −4.1 mV) and fs, 60 °C (M1, −34.5 mV) do not close with ±25 mV after eight recorded attempts. The dc and ac benches on the schematic of the core, with the study's replicas in the bench, hold iq, gm1, gm2, both DC checks and both bandwidth rows at every corner at 0 and 60 °C in the sign-off run of the VDTA schematic step: gm1 51.38 to 56.76 nA/V, gm2 49.64 to 56.76 nA/V, iq at most 21.03 nA (``doc/vdta.rst``). ``tests/test_benches.py`` holds the clamp's margin at sf, 0 °C and fs, 60 °C. The thd bench is not yet run.
    * - L2
      - A pfet diode and an nfet diode in series across 0.4 V set their own current, about 95 nA at tt, 27 °C.
      - medium
@@ -64,7 +64,7 @@ First review
      - The same fault as L1. VSD of M4 is −27 to −41 mV at fs, and the VSG window of 38 mV faces a corner spread of 0.298 V.
      - high
      - As L1.
-     - As L1. The window study gives VSD4 of 95.6 mV or more at every point.
+     - As L1. The window study gives VSD4 of 95.6 mV or more at every point. The ac bench on the schematic gives gm1 of 53.59 and 56.73 nA/V at fs, 0 °C and fs, 60 °C (``doc/vdta.rst``).
    * - B2
      - A diode-connected pfet for vb sits at 47 mV (ff, 60 °C) and 19 mV (fs, 60 °C), in triode, while M1 to M3 copy it saturated with ratios of 1.34 and 2.33. Iq reaches 29.6 and 51 nA.
      - high
@@ -74,7 +74,7 @@ First review
      - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
      - high
      - As O3 and L1.
-     - The window study: the pole at sf, 0 °C is 3.97 kHz with the replica-held tail. The ac bench is not yet run.
+     - The window study: the pole at sf, 0 °C is 3.97 kHz with the replica-held tail. The ac bench on the schematic of the core gives 3.97 kHz (gm1) and 3.94 kHz (gm2 into xn) there, the least of all points, and 4.13 kHz at fs, 60 °C (``doc/vdta.rst``). The ac bench on the extracted core is not yet run.
    * - B4
      - The offset budget left out the tail (the same as O2), with 2.1 mV of systematic offset at sf, 60 °C on top.
      - medium
@@ -89,7 +89,7 @@ First review
      - With AS, AD, PS and PD at zero the DTMOS body current is about 700 times too large at 0 °C and has the wrong temperature coefficient. One OTA at sf, 0 °C showed 5.8 nA into vb and −41 mV of offset.
      - high
      - Every netlist carries the junction geometry of the finger layout. `devices.junction_geometry` gives it from the drawn strips of a finger row and `mirror_array.junction_geometry` from the finger pairs of the mirror row, and `schematic.py` and `spice.py` write it on every device.
-     - ``tests/test_schematic.py`` (the xschem netlist keeps non-zero AS, AD, PS and PD) and ``tests/test_devices.py`` (the geometry equals the drawn diffusion, with or without tap columns). ``tests/test_extraction.py`` holds Magic's junctions on s, dp and dn of the input pair, on the drains of the mirror and on both terminals of the DTMOS nfet to the schematic's. The body bench is not yet run.
+     - ``tests/test_schematic.py`` (the xschem netlist keeps non-zero AS, AD, PS and PD) and ``tests/test_vdta_netlist.py`` (every device of the core's netlist, dummies too) and ``tests/test_devices.py`` (the geometry equals the drawn diffusion, with or without tap columns). ``tests/test_extraction.py`` holds Magic's junctions on s, dp and dn of the input pair, on the drains of the mirror and on both terminals of the DTMOS nfet to the schematic's. The body bench is not yet run.
    * - F2
      - VSG of the DTMOS pfet spreads by 0.32 to 0.40 V between sf, 0 °C and fs, 60 °C at every size tried, so no agnd serves fs or ff, 60 °C with the published pair.
      - high

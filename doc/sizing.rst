@@ -48,6 +48,8 @@ The study holds these ideal elements, none of which will be in a signed-off bloc
 - ibias1, ibias2: the ideal Ib of each replica tail.
 - vdd, vss, and zero-volt sources on z, zb, xp, xn, the inputs and the replica outputs, which hold nodes at agnd and measure currents.
 
+The dc and ac benches of the core carry the same replicas until ``vdta_bias`` exists, in ``benches/replica_bias.inc``: the replica branches xr, the replica tail units and the nulled replica OTAs xn of both OTAs, with btail and bout bounded by x/√(1 + x²) in place of tanh, and agnd clamped by the same rule. Their figures agree with the core table below within 0.025 % at every point they share (``doc/vdta.rst``).
+
 Headroom
 ~~~~~~~~
 

@@ -3,17 +3,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_CELLS = ("input_pair", "nmos_mirror", "dtmos_nfet")   # cells beyond the stand-alone devices of devices.toml
+SCHEMATIC_CELLS = ("ota_sources", "vdta")                   # schematics only, until the core layout
 PAIR_KEYS = ("device", "w", "l", "fingers")
 
 
 def load(name):
     path = ROOT / "design" / f"{name}.toml"
+    if not path.is_file():
+        raise FileNotFoundError(f"design/{name}.toml is missing: run make sizing")
     with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
 def cell_names():
+    """Cells with a layout."""
     return [*load("devices"), *BLOCK_CELLS]
+
+
+def schematic_names():
+    return [*cell_names(), *SCHEMATIC_CELLS]
 
 
 def check_pair(pair):

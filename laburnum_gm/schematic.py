@@ -1,9 +1,9 @@
 import argparse
 from pathlib import Path
 
-from laburnum_gm import design, devices, mirror_array
+from laburnum_gm import design, devices, mirror_array, spice, tech
 from laburnum_gm.abba_pair import DUMMY_FINGERS, half_segment
-from laburnum_gm.cells import dtmos_nfet, nmos_mirror
+from laburnum_gm.cells import dtmos_nfet, nmos_mirror, ota_sources
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym", "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym"}
@@ -14,6 +14,16 @@ MOS_PINS = {
 }
 PORTS = ("d", "g", "s", "vss")
 INPUT_PAIR_PORTS = ("inp", "inn", "s", "dp", "dn", "vdd", "vss")
+VDTA_PORTS = spice.CORE_PORTS
+VDTA_CELLS = {"pair": ("input_pair", INPUT_PAIR_PORTS), "mirror": ("nmos_mirror", nmos_mirror.PORTS),
+              "sources": ("ota_sources", ota_sources.PORTS)}
+# nets of each OTA by the port names of its cells; the second output of the first OTA returns to agnd
+OTA_NETS = {
+    1: {"inp": "vp", "inn": "vn", "s": "s1", "dp": "d4", "dn": "d5", "z": "z", "zb": "agnd",
+        "vb_out": "vb1", "vb_tail": "vb2"},
+    2: {"inp": "z", "inn": "agnd", "s": "s2", "dp": "d13", "dn": "d14", "z": "xp", "zb": "xn",
+        "vb_out": "vb3", "vb_tail": "vb4"},
+}
 
 
 def number(value):
@@ -120,6 +130,45 @@ def nmos_mirror_schematic(mirror, ratio):
     return "\n".join(lines) + "\n"
 
 
+def ota_sources_schematic(chosen):
+    """M1, M2 and M3 of one OTA, one kit symbol per unit with its body on its gate, and a dummy unit at
+    each end with every pin at vdd. vss only reaches the guard ring."""
+    source = spice.size_of(chosen["source"])
+    device = chosen["source"]["device"]
+    lines = HEADER.splitlines()
+    units = [(f"{item.name}_{unit}", {"d": item.drain, "g": item.gate, "s": "vdd", "b": item.gate})
+             for item in ota_sources.sources(chosen["ota"]) for unit in range(item.units)]
+    units = [("MD1", dict.fromkeys("dgsb", "vdd")), *units, ("MD2", dict.fromkeys("dgsb", "vdd"))]
+    for index, (name, nets) in enumerate(units):
+        lines += mos_instance(name, device, source, 200 * index, 0, nets)
+    lines += port_pins(ota_sources.PORTS)
+    return "\n".join(lines) + "\n"
+
+
+def vdta_instances():
+    """The pair, mirror and sources cell of each OTA as (instance, cell, nets in the cell's port order)."""
+    placed = []
+    for ota, nets in OTA_NETS.items():
+        wiring = {"vdd": "vdd", "vss": "vss", **nets}
+        for role, (cell, ports) in VDTA_CELLS.items():
+            placed.append((f"x{role}{ota}", cell, [wiring[port] for port in ports]))
+    return placed
+
+
+def vdta_schematic(kit=tech.KIT, step=40):
+    """The core: both OTAs as instances of the cells that its layout places, one column per cell."""
+    tech.check_kit(kit)
+    lines = HEADER.splitlines()
+    for index, (name, cell, nets) in enumerate(vdta_instances()):
+        x, y = 300 * (index % 3), 600 * (index // 3)
+        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for pin, net in enumerate(nets):
+            pin_y = y + step / 2 + pin * step
+            lines.append(f"C {{lab_pin.sym}} {x - 20} {pin_y:g} 0 0 {{name=l_{name}_{pin} lab={net}}}")
+    lines += port_pins(VDTA_PORTS)
+    return "\n".join(lines) + "\n"
+
+
 def write(name, out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -130,6 +179,11 @@ def write(name, out_dir):
         text, ports = nmos_mirror_schematic(chosen["mirror"], chosen["ota"]["B"]), nmos_mirror.PORTS
     elif name == "dtmos_nfet":
         text, ports = dtmos_nfet_schematic(design.load("vdta")["mirror"]), dtmos_nfet.PORTS
+    elif name == "ota_sources":
+        text, ports = ota_sources_schematic(design.load("vdta")), ota_sources.PORTS
+    elif name == "vdta":
+        design.load("vdta")
+        text, ports = vdta_schematic(), VDTA_PORTS
     else:
         text, ports = dtmos_pfet_schematic(design.load("devices")[name]), PORTS
     (out / f"{name}.sch").write_text(text)
@@ -142,7 +196,7 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--out", default="build/xschem")
     arguments = parser.parse_args()
-    for name in arguments.cells or design.cell_names():
+    for name in arguments.cells or design.schematic_names():
         print(write(name, arguments.out))
 
 
