@@ -74,9 +74,9 @@ From ``signoff run signoff/vdta.toml`` of this step (``build/signoff/vdta/spec/v
    "gm1_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.29 nA/V", "", "", ""
    "gm2_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.29 and 54.22 nA/V", "", "", ""
 
-iq at tt, 27 °C comes from a ``signoff sim signoff/vdta.toml dc --corner tt --schematic`` run of this step, since the dc bench has no row at 27 °C. Every row is met at every point on the schematic, and no point misses. The rows stay pending only because the replicas that bias them are bench elements.
+iq at tt, 27 °C comes from ``signoff sim signoff/vdta.toml dc --corner tt --schematic --at temp=27``, since the iq row holds at 0 and 60 °C only. Every row is met at every point on the schematic, and no point misses. The rows stay pending only because the replicas that bias them are bench elements.
 
-At tt, 27 °C the bench's own operating point gives n = 1.118 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.03 nA/V against 55.29 nA/V simulated. The mirror diode has gm7 = 32.8 nS and Cgg7 = 300 fF, and M4 adds 46.6 fF of drain junction, which puts the mirror pole at 4.18 kHz against 4.03 kHz simulated. ``tests/test_benches.py`` holds these at tt, 27 °C, gm within 10 % and the pole within a factor of 1.25.
+At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.118 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.03 nA/V against 55.29 nA/V simulated. The mirror diode has gm7 = 32.8 nS and Cgg7 = 300 fF, and M4 adds 46.6 fF of drain junction, which puts the mirror pole at 4.18 kHz against 4.03 kHz simulated. ``tests/test_benches.py`` holds these at tt, 27 °C, gm within 10 % and the pole within a factor of 1.25.
 
 Against the window study
 ~~~~~~~~~~~~~~~~~~~~~~~~
