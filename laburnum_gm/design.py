@@ -4,13 +4,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_CELLS = ("input_pair", "nmos_mirror", "dtmos_nfet")   # cells beyond the stand-alone devices of devices.toml
 SCHEMATIC_CELLS = ("ota_sources", "vdta")                   # schematics only, until the core layout
+GENERATED = ("vdta", "bias")                                # written by make sizing
 PAIR_KEYS = ("device", "w", "l", "fingers")
 
 
 def load(name):
     path = ROOT / "design" / f"{name}.toml"
     if not path.is_file():
-        raise FileNotFoundError(f"design/{name}.toml is missing: run make sizing")
+        remedy = ": run make sizing" if name in GENERATED else ""
+        raise FileNotFoundError(f"design/{name}.toml is missing{remedy}")
     with open(path, "rb") as handle:
         return tomllib.load(handle)
 

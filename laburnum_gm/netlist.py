@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from laburnum_gm import design, spice
+from laburnum_gm import spice
 
 TERMINALS = ("d", "g", "s", "b")
 DEVICES_PER_OTA = 9
@@ -161,7 +161,6 @@ def main():
     path = Path(arguments.netlist)
     if not path.is_file():
         sys.exit(f"{path} is missing: run make netlists")
-    design.load("vdta")
     try:
         print(table(core_devices(path.read_text())), end="")
     except ValueError as error:

@@ -47,6 +47,11 @@ def port_pins(ports, x=-200, y=-100, step=40):
             for index, port in enumerate(ports)]
 
 
+def pin_offset(index, step=40):
+    """Where pin index of a box symbol lies, from the symbol's origin."""
+    return -20, step / 2 + index * step
+
+
 def symbol(ports, width=80, step=40):
     """A plain box symbol with every port on the left edge."""
     height = step * len(ports)
@@ -65,7 +70,7 @@ def symbol(ports, width=80, step=40):
         f"T {{@name}} 0 -15 0 0 0.2 0.2 {{}}",
     ]
     for index, port in enumerate(ports):
-        y = step / 2 + index * step
+        y = pin_offset(index, step)[1]
         lines.append(f"L 4 -20 {y:g} 0 {y:g} {{}}")
         lines.append(f"B 5 -22.5 {y - 2.5:g} -17.5 {y + 2.5:g} {{name={port} dir=inout}}")
         lines.append(f"T {{{port}}} 5 {y - 6:g} 0 0 0.15 0.15 {{}}")
@@ -155,7 +160,7 @@ def vdta_instances():
     return placed
 
 
-def vdta_schematic(kit=tech.KIT, step=40):
+def vdta_schematic(kit=tech.KIT):
     """The core: both OTAs as instances of the cells that its layout places, one column per cell."""
     tech.check_kit(kit)
     lines = HEADER.splitlines()
@@ -163,8 +168,8 @@ def vdta_schematic(kit=tech.KIT, step=40):
         x, y = 300 * (index % 3), 600 * (index // 3)
         lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
         for pin, net in enumerate(nets):
-            pin_y = y + step / 2 + pin * step
-            lines.append(f"C {{lab_pin.sym}} {x - 20} {pin_y:g} 0 0 {{name=l_{name}_{pin} lab={net}}}")
+            dx, dy = pin_offset(pin)
+            lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{name}_{pin} lab={net}}}")
     lines += port_pins(VDTA_PORTS)
     return "\n".join(lines) + "\n"
 

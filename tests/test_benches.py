@@ -8,15 +8,16 @@ import pytest
 from laburnum_gm import design, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = f"{spice.KIT_PREFIX}"
+KIT = spice.KIT_PREFIX
 PAIR = "@m.xdut.xpair{ota}.xm4.m" + KIT + "pfet_01v8_lvt"
 TAIL = "@m.xdut.xsources{ota}.xm3_{unit}.m" + KIT + "pfet_01v8_lvt"
 DIODE = "@m.xdut.xmirror{ota}.xm7.m" + KIT + "nfet_01v8_lvt"
 VALUE = re.compile(r"^(\w+) ?= ?(\S+)$", re.M)
 
 
-def operating_point(chosen):
-    """Probe lines of the bench's own operating point: M4, M3 and M7 of each OTA."""
+def operating_point(chosen, sense=False):
+    """Probe lines of the bench's own operating point: M4, M3 and M7 of each OTA, and with sense the
+    currents of xp and xn for a rise of z at 1 Hz."""
     lines = ["op"]
     for ota in (1, 2):
         pair, diode = PAIR.format(ota=ota), DIODE.format(ota=ota)
@@ -27,8 +28,9 @@ def operating_point(chosen):
         probes[f"gds3_{ota}"] = " + ".join(unit.replace("[id]", "[gds]") for unit in units)
         for name, expression in probes.items():
             lines += [f"let {name} = {expression}", f"echo {name} = $&{name}"]
-    lines += ["alter @vp[acmag] = 0", "alter @vz[acmag] = 1", "ac lin 1 1 1",
-              "let ixp = real(i(vxp))", "echo ixp = $&ixp", "let ixn = real(i(vxn))", "echo ixn = $&ixn"]
+    if sense:
+        lines += ["alter @vp[acmag] = 0", "alter @vz[acmag] = 1", "ac lin 1 1 1",
+                  "let ixp = real(i(vxp))", "echo ixp = $&ixp", "let ixn = real(i(vxn))", "echo ixn = $&ixn"]
     return lines
 
 
@@ -60,7 +62,7 @@ def run_bench(name, folder, point="tt_27", probes=(), change=None):
 @pytest.fixture(scope="module")
 def ac(tmp_path_factory):
     chosen = design.load("vdta")
-    return run_bench("ac", tmp_path_factory.mktemp("ac"), probes=operating_point(chosen))
+    return run_bench("ac", tmp_path_factory.mktemp("ac"), probes=operating_point(chosen, sense=True))
 
 
 @pytest.fixture(scope="module")
