@@ -5,19 +5,19 @@ export PDK_ROOT PDK
 
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror dtmos_nfet
+CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror ota_sources dtmos_nfet
 # schematics only, until the core layout
-SCHEMATIC_CELLS := $(CELLS) ota_sources vdta
+SCHEMATIC_CELLS := $(CELLS) vdta
 VDTA_PARTS := input_pair nmos_mirror ota_sources
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all venv gds schematics netlists benches test clean models
+.PHONY: all venv gds schematics netlists benches floorplan test clean models
 .DELETE_ON_ERROR:
 
-all: gds schematics netlists benches
+all: gds schematics netlists benches floorplan
 
 venv: $(VENV)/.installed
 
@@ -60,6 +60,12 @@ benches: build/benches/replica_ota.spice
 
 build/benches/replica_ota.spice: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.spice --out $@
+
+# FLOORPLAN OF THE CORE
+floorplan: build/floorplan/vdta.csv
+
+build/floorplan/vdta.csv: $(VDTA_PARTS:%=build/gds/%.gds) signoff/vdta.limits.toml
+	$(PY) -m laburnum_gm.floorplan --gds build/gds --out $@
 
 # LAYOUT CHECK
 .PHONY: check-layout

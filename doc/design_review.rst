@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
+The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3, and a review of the landed cells against the area row added A1. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The window study of the core: the gm pole is 3.97 to 4.35 kHz at all 15 points with the mirror at 70/1.8 um (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 144.9 fF in ``nmos_mirror`` and 78.3 fF in ``input_pair``, would lower the pole by about 15 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the VDTA schematic step, gives f3db_gm1 of 3.97 to 4.35 kHz and f3db_gm2 of 3.94 to 4.35 kHz at every corner at 0 and 60 °C, 4.03 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.18 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). The ac bench on the extracted core and on a laid-out vdta_top is not yet run.
+     - The window study of the core: the gm pole is 4.18 to 4.60 kHz at all 15 points with the mirror at 70/1.8 um in 8 fingers (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 89.5 fF in ``nmos_mirror`` and 37.6 fF in ``input_pair``, would lower the pole by about 10 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the floorplan step, gives f3db_gm1 of 4.18 to 4.60 kHz and f3db_gm2 of 4.15 to 4.60 kHz at every corner at 0 and 60 °C, 4.24 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.44 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). The ac bench on the extracted core and on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium
@@ -44,7 +44,7 @@ First review
      - With a fixed analog ground the tail has 14 mV across it at sf, 0 °C (0.97 nA, gm of 19 nA/V), and M4 is in triode at fs, 0 °C (gm of about 11 nA/V). THD reaches 4.3 % at ss, 0 °C.
      - high
      - agnd is made on chip from a replica of the tail and one input device, and the sizing study solves the output window at all ten corner and temperature points with the kit's models.
-     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 9 of 15 points. sf, 0 °C (M6, −20.8 mV), fs, 27 °C (M1, −4.1 mV) and fs, 60 °C (M1, −34.5 mV) do not close with ±25 mV after eight recorded attempts. The dc and ac benches on the schematic of the core, with the study's replicas in the bench, hold iq, gm1, gm2, both DC checks and both bandwidth rows at every corner at 0 and 60 °C in the sign-off run of the VDTA schematic step: gm1 51.38 to 56.76 nA/V, gm2 49.64 to 56.76 nA/V, iq at most 21.03 nA (``doc/vdta.rst``). ``tests/test_benches.py`` holds the clamp's margin at sf, 0 °C and fs, 60 °C. The thd bench is not yet run.
+     - The window study (``make window``, ``doc/sizing.rst``): with a clamped agnd the tail and pair keep 3·UT + 25 mV at every point, and every device keeps its margin at 10 of 15 points. sf, 0 °C (M6, −29.9 mV) and fs, 60 °C (M1, −21.7 mV) do not close with ±25 mV after nine recorded attempts. The dc and ac benches on the schematic of the core, with the study's replicas in the bench, hold iq, gm1, gm2, both DC checks and both bandwidth rows at every corner at 0 and 60 °C in the sign-off run of the floorplan step: gm1 50.79 to 57.23 nA/V, gm2 49.10 to 57.23 nA/V, iq at most 21.03 nA (``doc/vdta.rst``). ``tests/test_benches.py`` holds the clamp's margin at sf, 0 °C and fs, 60 °C. The thd bench is not yet run.
    * - L2
      - A pfet diode and an nfet diode in series across 0.4 V set their own current, about 95 nA at tt, 27 °C.
      - medium
@@ -64,7 +64,7 @@ First review
      - The same fault as L1. VSD of M4 is −27 to −41 mV at fs, and the VSG window of 38 mV faces a corner spread of 0.298 V.
      - high
      - As L1.
-     - As L1. The window study gives VSD4 of 95.6 mV or more at every point. The ac bench on the schematic gives gm1 of 53.59 and 56.73 nA/V at fs, 0 °C and fs, 60 °C (``doc/vdta.rst``).
+     - As L1. The window study gives VSD4 of 95.6 mV or more at every point. The ac bench on the schematic gives gm1 of 53.76 and 57.04 nA/V at fs, 0 °C and fs, 60 °C (``doc/vdta.rst``).
    * - B2
      - A diode-connected pfet for vb sits at 47 mV (ff, 60 °C) and 19 mV (fs, 60 °C), in triode, while M1 to M3 copy it saturated with ratios of 1.34 and 2.33. Iq reaches 29.6 and 51 nA.
      - high
@@ -74,7 +74,7 @@ First review
      - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
      - high
      - As O3 and L1.
-     - The window study: the pole at sf, 0 °C is 3.97 kHz with the replica-held tail. The ac bench on the schematic of the core gives 3.97 kHz (gm1) and 3.94 kHz (gm2 into xn) there, the least of all points, and 4.13 kHz at fs, 60 °C (``doc/vdta.rst``). The ac bench on the extracted core is not yet run.
+     - The window study: the pole at sf, 0 °C is 4.18 kHz with the replica-held tail. The ac bench on the schematic of the core gives 4.18 kHz (gm1) and 4.15 kHz (gm2 into xn) there, the least of all points, and 4.33 kHz at fs, 60 °C (``doc/vdta.rst``). The ac bench on the extracted core is not yet run.
    * - B4
      - The offset budget left out the tail (the same as O2), with 2.1 mV of systematic offset at sf, 60 °C on top.
      - medium
@@ -94,7 +94,7 @@ First review
      - VSG of the DTMOS pfet spreads by 0.32 to 0.40 V between sf, 0 °C and fs, 60 °C at every size tried, so no agnd serves fs or ff, 60 °C with the published pair.
      - high
      - The sizing study weighs W/L at fixed area, a replica-nulled vb, margins under 3·UT where the rows hold, and last a DTMOS nfet mirror on deep n-well. A point that still fails stays unmet after three recorded attempts.
-     - The window study and its eight recorded attempts (``make window``, ``make window-attempts``, ``doc/sizing.rst``). The chosen sizes keep every margin at 9 of 15 points, and sf, 0 °C, fs, 27 °C and fs, 60 °C stay unmet with best margins of −10.6, −2.1 and −17.1 mV. ``make mc`` covers sf, 0 °C and fs, 60 °C. The ac bench is not yet run.
+     - The window study and its nine recorded attempts (``make window``, ``make window-attempts``, ``doc/sizing.rst``). The chosen sizes keep every margin at 10 of 15 points, and sf, 0 °C and fs, 60 °C stay unmet with best margins of −15.1 and −10.7 mV. ``make mc`` covers sf, 0 °C and fs, 60 °C. The ac bench is not yet run.
    * - F3
      - A size outside the kit's model bins stops ngspice with "could not find a valid modelname".
      - medium
@@ -134,4 +134,22 @@ These cases came from a second reading of the plan and the specification. Where 
      - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
      - medium
      - The dc, ac and bias benches also run at the kit's high and low resistor sections (hh and ll) at 0 and 60 °C as a project study. With the typical resistor, gm must stay between 46.0 and 63.75 nA/V at every transistor corner and temperature, and the gm pole at 2.3 kHz or more, before the resistor TC of F4 is added (about 2.5 kHz with it, at 0 °C).
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 51.38 and 56.76 nA/V and the pole at 3.97 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 50.79 and 57.23 nA/V and the pole at 4.18 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.
+
+Review of the landed cells against the area row
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The budget of 14 000 um² at tt was never checked against the cells as drawn. The input pair was 381.84 × 11.025 um (4 209.8 um²) and the mirror 274.18 × 10.46 um (2 867.9 um²), so two of each took 14 156 um², 71 % of the 20 000 um² row, before the sixteen source units and the wiring. Stacked as the floorplan stacks them, with the sources cell of this step, those rows give a core of 381.84 × 85.02 um, 32 464 um² (``studies/floorplan/run.py``).
+     - high
+     - The core is floorplanned from each cell's drawn box before it is assembled. The pair takes 12 fingers of 11.25 um and the mirror unit 8 fingers of 8.75 um at the same W and L, which shortens their rows to 142.48 and 140.42 um, and the sources of one OTA sit in one ring as ``ota_sources``. Device area is not traded, and the window study and both Monte Carlo runs were made again at the new finger widths.
+     - ``make floorplan`` (``laburnum_gm/floorplan.py``, ``build/floorplan/vdta.csv``) predicts a core of 157.56 × 108.77 um, 17 137.8 um², with 13.1 % of it free of cells, from the boxes of signoff's run of the floorplan step. ``tests/test_floorplan.py`` holds it against boxes summed for a small case, and ``studies/floorplan/run.py`` compares twelve finger splits (``doc/vdta.rst``, Floorplan). The area row in signoff is not yet run, because vdta is not laid out.

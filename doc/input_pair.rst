@@ -1,11 +1,11 @@
 Input pair
 ==========
 
-The input pair holds M4 and M5 of one OTA, each a DTMOS pfet_01v8_lvt of 135/4.5 um in 36 fingers of 3.75 um (``[pair]`` of ``design/vdta.toml``). It is drawn as a common-centroid row in the order dummy, A, B B, A, dummy, where A is M4 (gate inp, drain dp) and B is M5 (gate inn, drain dn). Each A half, the B pair and each dummy sit in an n-well of their own, 1.27 um apart (nwell.2a). The right A half and the right dummy are the left ones mirrored, so the row is symmetric about the centre of B and the centroids of A and B coincide.
+The input pair holds M4 and M5 of one OTA, each a DTMOS pfet_01v8_lvt of 135/4.5 um in 12 fingers of 11.25 um (``[pair]`` of ``design/vdta.toml``). It is drawn as a common-centroid row in the order dummy, A, B B, A, dummy, where A is M4 (gate inp, drain dp) and B is M5 (gate inn, drain dn). Each A half, the B pair and each dummy sit in an n-well of their own, 1.27 um apart (nwell.2a). The right A half and the right dummy are the left ones mirrored, so the row is symmetric about the centre of B and the centroids of A and B coincide.
 
-Every half is three diffusions of six fingers with a tap column between them, and a tap column at each end. Magic checks LU.3 as the reach of the n-tap contacts grown by 14.915 um, and six fingers of L = 4.5 um keep every point of diffusion within 14.875 um of them. Each diffusion begins and ends on a source strip, so both devices have 24 source strips and 18 drain strips, and dp and dn carry equal junctions. The B pair has a tap column between its halves too, so that each B half matches an A half strip for strip. Every tap column carries a gate pad that is strapped to the tap on met1, which ties the gate to the well of its own device.
+Each A half is one diffusion of six fingers with a tap column at each end, and B is two diffusions of six with a tap column between them and one at each end. Magic checks LU.3 as the reach of the n-tap contacts grown by 14.915 um, and six fingers of L = 4.5 um keep every point of diffusion within 14.875 um of them. Each diffusion begins and ends on a source strip, so both devices have 8 source strips and 6 drain strips, and dp and dn carry equal junctions. The tap column between the B halves lets each B half match an A half strip for strip. Every tap column carries a gate pad that is strapped to the tap on met1, which ties the gate to the well of its own device.
 
-The dummies are one finger of 3.75/4.5 um each, with gate, body, source and drain on vdd. We took 36 fingers rather than the 27 of the first sizing because ABBA needs an even count, and ``studies/pair_fingers`` gives what the narrower finger costs in VSG.
+The dummies are one finger of 11.25/4.5 um each, with gate, body, source and drain on vdd. We took 12 fingers of 11.25 um for a row short enough for the core's floorplan. The earlier split was 36 fingers of 3.75 um, taken because ABBA needs an even count where the first sizing had 27, and ``studies/pair_fingers`` records it with what its narrower finger cost in VSG.
 
 Routing
 -------
@@ -31,23 +31,23 @@ Ports
 Results
 -------
 
-The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex,faults`` and from ``signoff extract signoff/vdta.toml input_pair``, whose capacitances we summed by net.
+The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex``, from ``signoff run signoff/vdta.toml --only faults`` and from ``signoff extract signoff/vdta.toml input_pair``, whose capacitances we summed by net.
 
 .. csv-table::
    :header: "item", "figure"
 
-   "size", "381.84 × 11.025 um"
-   "area (input_pair.area_um2)", "4209.8 um²"
+   "size", "142.48 × 18.525 um"
+   "area (input_pair.area_um2)", "2639.4 um²"
    "drc, lvs, pex", "pass (4 devices and 7 ports match)"
-   "wiring capacitance (input_pair.wiring_fF)", "551.5 fF"
-   "wiring capacitance of dp and dn", "78.3 and 80.0 fF"
-   "wiring capacitance of inp and inn", "210.4 and 206.7 fF"
-   "coupling dp to inp and dn to inn", "38.8 and 39.4 fF"
-   "coupling dp to inn and dn to inp", "0.37 and 0.22 fF"
+   "wiring capacitance (input_pair.wiring_fF)", "376.0 fF"
+   "wiring capacitance of dp and dn", "37.6 and 39.2 fF"
+   "wiring capacitance of inp and inn", "156.1 and 152.4 fF"
+   "coupling dp to inp and dn to inn", "23.0 and 23.5 fF"
+   "coupling dp to inn and dn to inp", "0.24 and 0.22 fF"
    "junctions of each device", "AS 26.1 um², AD 19.6 um²"
    "fault dtmos_well_spacing", "caught by drc:input_pair (nwell.2a)"
 
-dp is the mirror node, whose capacitance sets the gm pole, and its 78 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.25 pF on that node (4·Cgg7 + Cdb4 = 4 × 300 + 47 fF) with gm7 = 32.8 nS. The wiring lowers the predicted pole from 4.18 to 3.94 kHz by this arithmetic, which is about 6 %. The ac bench on the extracted core will measure it.
+dp is the mirror node, whose capacitance sets the gm pole, and its 37.6 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node with gm7 = 33.3 nS. That is (1 + B)·Cgg7 + Cdb4 with B = 3, or 4 × 286.8 + 45.9 fF. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.31 kHz by this arithmetic, which is about 3 %. The ac bench on the extracted core will measure it.
 
 Tests
 -----
@@ -55,7 +55,7 @@ Tests
 .. csv-table::
    :header: "test", "what it holds"
 
-   "``tests/test_abba_pair.py``", "From the GDS, with nets read through poly, contacts, met1, via and met2 to the labels. The centroids of the inp and inn gates coincide within the 5 nm grid. Each well holds the gates of one net only, in the order vdd, inp, inn, inp, vdd, 1.27 um apart, and every tap column in it is tied to that net. The gate area of each device is W·L and of each A half W·L/2. Each A half has 12 source and 9 drain strips on s and dp, and B 24 and 18 on s and dn. Every met2 strap has a via at each end and reaches a labelled net, A and B straps are alike, and the straps mirror about the centre of B. An odd finger count, a segment that does not divide a half, a missing size and the kit nokit are refused."
+   "``tests/test_abba_pair.py``", "From the GDS, with nets read through poly, contacts, met1, via and met2 to the labels. The centroids of the inp and inn gates coincide within the 5 nm grid. Each well holds the gates of one net only, in the order vdd, inp, inn, inp, vdd, 1.27 um apart, and every tap column in it is tied to that net. The gate area of each device is W·L and of each A half W·L/2. Each A half has 4 source and 3 drain strips on s and dp, and B 8 and 6 on s and dn. Every met2 strap has a via at each end and reaches a labelled net, A and B straps are alike, and the straps mirror about the centre of B. An odd finger count, a segment that does not divide a half, a missing size and the kit nokit are refused."
    "``tests/test_strap_router.py``", "Straps land on their tracks and run to the top of the band. Two nets one grid step closer than the strap pitch are refused, and at the pitch drawn. Two straps of one net are drawn on one line or at the pitch and refused between. A via one grid step short of its met1 enclosure at either end of a terminal is refused. A net with no track, a net given twice, a track without a strap, two nets on one terminal, a terminal that is too narrow or not met1, and a terminal inside the band are refused."
    "``tests/test_schematic.py``", "The schematic of the pair: M4 and M5 with their bodies on their gates, the dummies at vdd, the ports in order, and the junctions of 24 source and 18 drain strips."
    "``tests/test_extraction.py``", "Magic's extraction gives the junctions that the schematic carries on s, dp and dn, and the wiring capacitance of dp and dn, of inp and inn, and of each drain to its own gate within 5 % of each other."

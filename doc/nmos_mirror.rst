@@ -1,13 +1,13 @@
 nfet mirror and DTMOS nfet
 ==========================
 
-The nfet mirror holds M6 to M9 of one OTA. M7 is the diode of dp and M6 its output on z, M8 the diode of dn and M9 its output on zb. Every device is nfet_01v8_lvt with its body at the substrate, and a unit is 70/1.8 um in 16 fingers of 4.375 um (``[mirror]`` of ``design/vdta.toml``). M7 and M8 are one unit each, M6 and M9 are B = 3 units each, so the row holds 128 fingers and a dummy at each end.
+The nfet mirror holds M6 to M9 of one OTA. M7 is the diode of dp and M6 its output on z, M8 the diode of dn and M9 its output on zb. Every device is nfet_01v8_lvt with its body at the substrate, and a unit is 70/1.8 um in 8 fingers of 8.75 um (``[mirror]`` of ``design/vdta.toml``). M7 and M8 are one unit each, M6 and M9 are B = 3 units each, so the row holds 64 fingers and a dummy at each end.
 
-The fingers are drawn in pairs that share a drain strip, and neighbouring pairs share a source strip at vss. Half of each device's pairs lie left of the centre of the row, spread evenly over that half, and the right half is the mirror image of the left. Every device therefore has its centroid on the centre of the row, so M6 sits on M7 and M9 on M8, and a linear gradient along the row moves them alike. The left half reads 6 9 6 7 8 9 6 9, four times over.
+The fingers are drawn in pairs that share a drain strip, and neighbouring pairs share a source strip at vss. Half of each device's pairs lie left of the centre of the row, spread evenly over that half, and the right half is the mirror image of the left. Every device therefore has its centroid on the centre of the row, so M6 sits on M7 and M9 on M8, and a linear gradient along the row moves them alike. The left half reads 6 9 6 7 8 9 6 9, twice over.
 
-This needs each device's finger count to be a multiple of 4. The first sizing had 14 fingers of 5 um, which gives seven pairs to a diode, and no row of pairs puts an odd count on both sides of the centre. We went to 16 fingers of 4.375 um at the same W and L. The window study and the Monte Carlo at the new finger width are in ``doc/sizing.rst``.
+This needs each device's finger count to be a multiple of 4. The first sizing had 14 fingers of 5 um, which gives seven pairs to a diode, and no row of pairs puts an odd count on both sides of the centre. We went to 16 fingers of 4.375 um at the same W and L, and now take 8 fingers of 8.75 um for a shorter row, which the core's area row needs. ``doc/sizing.rst`` and ``doc/vdta.rst`` give the trade.
 
-Each pair has one poly bar over its two gates, with a met1 pad over the left finger, and its drain strip runs up past the bar to a met1 pad of its own. The strap router joins every gate pad and drain pad to four met1 tracks above the row. From the row upwards they are z, dp, dn and zb, so that each mirror node lies between its own output and the other mirror node, and dp and dn see the same wiring. The sources and both dummies, whose gates and outer strips are tied on met1, join a bus below the row, which is joined to the p+ guard ring along its whole length. The ring is the body tie of every device in the cell. Every point of diffusion lies within 5.8 um of the contacts of its bottom side, inside the 14.915 um over which Magic grows the reach of p-tap contacts for LU.2. The cell refuses a finger width that would put the middle of the diffusion beyond that reach from both the bottom and the top side of the ring. This holds fingers to 24.25 um at L = 1 um. In a one-off ``signoff run --only drc`` on a temporary configuration, 24.4 um passed Magic's LU.2 and 24.8 um failed it, so the refusal errs by less than 0.6 um on the safe side.
+Each pair has one poly bar over its two gates, with a met1 pad over the left finger, and its drain strip runs up past the bar to a met1 pad of its own. The strap router joins every gate pad and drain pad to four met1 tracks above the row. From the row upwards they are z, dp, dn and zb, so that each mirror node lies between its own output and the other mirror node, and dp and dn see the same wiring. The sources and both dummies, whose gates and outer strips are tied on met1, join a bus below the row, which is joined to the p+ guard ring along its whole length. The ring is the body tie of every device in the cell. Every point of diffusion lies within 10.1 um of the contacts of its bottom side, inside the 14.915 um over which Magic grows the reach of p-tap contacts for LU.2. The cell refuses a finger width that would put the middle of the diffusion beyond that reach from both the bottom and the top side of the ring. This holds fingers to 24.25 um at L = 1 um. In a one-off ``signoff run --only drc`` on a temporary configuration, 24.4 um passed Magic's LU.2 and 24.8 um failed it, so the refusal errs by less than 0.6 um on the safe side.
 
 Ports
 -----
@@ -24,7 +24,7 @@ Ports
 DTMOS nfet
 ----------
 
-``dtmos_nfet`` is one DTMOS nfet_01v8_lvt at the size of a mirror unit, the device of the deep-n-well variant of the mirror (``laburnum:later:dnw_vdta``). It sits in a p-well that a deep n-well isolates from the substrate. Its p+ tap columns are tied to its gate on met1, so the gate is the body. The deep n-well is closed by an n-well ring that overlaps its edge by 1.03 um inside and 0.4 um outside (nwell.5a, nwell.6), with a contacted n+ tap ring in the middle of it that is the port vdd. A p+ guard ring at vss surrounds it all. The row is cut into two diffusions of eight fingers, the longest that keeps every point of diffusion within the p-tap reach of LU.2.1, and ``devices.within_reach`` picks that cut.
+``dtmos_nfet`` is one DTMOS nfet_01v8_lvt at the size of a mirror unit, the device of the deep-n-well variant of the mirror (``laburnum:later:dnw_vdta``). It sits in a p-well that a deep n-well isolates from the substrate. Its p+ tap columns are tied to its gate on met1, so the gate is the body. The deep n-well is closed by an n-well ring that overlaps its edge by 1.03 um inside and 0.4 um outside (nwell.5a, nwell.6), with a contacted n+ tap ring in the middle of it that is the port vdd. A p+ guard ring at vss surrounds it all. Its eight fingers fit on one diffusion, whose every point lies within 8.865 um of the tap contacts at its ends, inside the p-tap reach of LU.2.1. ``devices.within_reach`` picks the longest diffusion that the reach allows, here the whole row.
 
 .. csv-table::
    :header: "port", "net"
@@ -42,16 +42,16 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex`` and f
 .. csv-table::
    :header: "item", "nmos_mirror", "dtmos_nfet"
 
-   "size", "274.18 × 10.46 um", "41.76 × 11.57 um"
-   "area (CELL.area_um2)", "2867.9 um²", "483.16 um²"
+   "size", "140.42 × 14.835 um", "23.86 × 15.945 um"
+   "area (CELL.area_um2)", "2083.1 um²", "380.45 um²"
    "drc, lvs, pex", "pass (6 devices and 5 ports match)", "pass (1 device and 5 ports match)"
-   "wiring capacitance (CELL.wiring_fF)", "312.7 fF", "114.6 fF"
-   "wiring of dp and dn", "144.9 and 145.1 fF", ""
-   "wiring of z and zb", "76.8 and 82.8 fF", ""
-   "coupling dp to z and dn to zb", "47.8 and 44.5 fF", ""
+   "wiring capacitance (CELL.wiring_fF)", "196.9 fF", "92.4 fF"
+   "wiring of dp and dn", "89.5 and 89.5 fF", ""
+   "wiring of z and zb", "48.4 and 51.3 fF", ""
+   "coupling dp to z and dn to zb", "30.7 and 29.1 fF", ""
    "junctions of the drains", "dp and dn 10.15 um², z and zb 30.45 um²", "d 10.15 um², s 12.69 um²"
 
-The wiring on dp adds to the mirror node, whose capacitance sets the gm pole. Together with the 78.3 fF of dp in ``input_pair`` (``doc/input_pair.rst``) it comes to 223 fF. The window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.25 pF on that node at tt, 27 °C with gm7 = 32.8 nS, and the wiring lowers the predicted pole from 4.18 to 3.55 kHz by this arithmetic, about 15 %. The coupling of dp to z sets a zero near gm6/(2π·47.8 fF), which lies above 300 kHz, far beyond the pole. No simulation has measured either, and the ac bench on the extracted core will.
+The wiring on dp adds to the mirror node, whose capacitance sets the gm pole. Together with the 37.6 fF of dp in ``input_pair`` (``doc/input_pair.rst``) it comes to 127 fF. The window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node at tt, 27 °C with gm7 = 33.3 nS, and ``doc/input_pair.rst`` gives its terms. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.02 kHz by this arithmetic, about 10 %. The coupling of dp to z sets a zero near gm6/(2π·30.7 fF), which lies above 500 kHz with gm6 = 3·gm7, far beyond the pole. No simulation has measured either, and the ac bench on the extracted core will.
 
 Tests
 -----

@@ -19,7 +19,7 @@ Schematic
    "xmirror1, xmirror2", "nmos_mirror", "M6 to M9 (M15 to M18)", "d4, d5, z, agnd", "d13, d14, xp, xn"
    "xsources1, xsources2", "ota_sources", "M1, M2, M3 (M10, M11, M12)", "z, agnd, s1, vb1, vb2", "xp, xn, s2, vb3, vb4"
 
-``ota_sources`` is new in this step. It holds the output sources M1 and M2 (three units each) and the tail M3 (two units) of one OTA as repeated instances of the 10/16 um DTMOS pfet unit, each with its body on its gate, and a dummy unit at each end with every pin at vdd. Its layout, with each device in a well of its own inside one guard ring, comes with the core layout, so neither ``ota_sources`` nor ``vdta`` has a GDS yet and signoff notes both as not laid out. No subcircuit of our own carries an m: every unit is its own instance.
+``ota_sources`` holds the output sources M1 and M2 (three units each) and the tail M3 (two units) of one OTA as repeated instances of the 10/16 um DTMOS pfet unit, each with its body on its gate, and a dummy finger at each end with every pin at vdd. Its layout is described under Sources cell below. ``vdta`` itself has no GDS yet, and signoff notes it as not laid out. No subcircuit of our own carries an m: every unit is its own instance.
 
 .. csv-table::
    :header: "port", "direction", "meaning"
@@ -33,6 +33,72 @@ Schematic
    "vb3, vb4", "in", "gates and wells of M10 and M11, and of M12"
 
 ``make netlists`` runs xschem on the schematic and then ``laburnum_gm/netlist.py``, which flattens the netlist, folds units and finger rows into M1 to M18 and writes the device table ``build/spice/vdta.devices``. It fails unless it finds exactly those 18 devices.
+
+Sources cell
+------------
+
+``ota_sources`` draws M1, M3 and M2 from left to right, each DTMOS device in an n-well of its own, with a dummy in its own well at each end, 1.27 um apart (nwell.2a), inside one p+ guard ring. M2 and the right dummy are M1 and the left dummy mirrored, so z and zb see the same row about the tail in the middle. Every unit is one finger of 10/16 um on a diffusion of its own between two n+ tap columns, because two fingers of L = 16 um on one diffusion would put its middle 16.9 um from the nearest tap contact, beyond the 14.915 um that Magic holds for LU.3. Every tap column carries a gate pad strapped to the tap, so the gate of each device is its well.
+
+The dummies are one finger of 10/2 um at vdd. A whole unit would add 28 um to the row, and the end device sees only the dummy's near edge across the well gap. The strap router joins each device at the end that faces the tail, and the dummies next to their neighbour, to six met1 tracks. From the row upwards they are vdd, z, vb_out, zb, vb_tail and s, so that each output lies between quiet nets and the tail's drain lies farthest from them. Every track but vdd spans the same stretch. With z and zb alone matched, the short vb_tail track left z with 8.7 % more wiring than zb in a first extraction, and with the spans equal the two agree within 0.1 %.
+
+.. csv-table::
+   :header: "port", "net", "metal"
+
+   "z, zb", "drains of M1 and M2", "met1 track"
+   "s", "drain of M3, the OTA's common source", "met1 track"
+   "vb_out", "gates and wells of M1 and M2", "met1 track"
+   "vb_tail", "gate and well of M3", "met1 track"
+   "vdd", "sources of M1 to M3, and the dummies", "met1 track"
+   "vss", "p+ guard ring", "met1 ring"
+
+The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex`` and from ``signoff extract signoff/vdta.toml ota_sources``, whose capacitances we summed by net with the helpers of ``tests/test_extraction.py``.
+
+.. csv-table::
+   :header: "item", "figure"
+
+   "size", "157.56 × 17.275 um"
+   "area (ota_sources.area_um2)", "2721.8 um²"
+   "drc, lvs, pex", "pass (10 devices and 7 ports match)"
+   "wiring capacitance (ota_sources.wiring_fF)", "324.2 fF"
+   "wiring of z and zb", "21.62 and 21.60 fF"
+   "wiring of vb_out and vb_tail", "201.6 and 73.6 fF"
+   "junctions of z and zb", "AD 8.7 um² each, three strips of 10 × 0.29 um"
+
+``make check-layout`` finds one guard ring, three DTMOS wells each tied to its gate, and the dummies as one ordinary device, which matches the schematic's three DTMOS devices. ``tests/test_ota_sources.py`` holds the order of the wells and their spacing, each device's gate area of its units times W·L, the tail's centroid on the centre of the row with M1 and M2 symmetric about it, every tap column tied to its well's gate, equal z and zb drains and tracks, and the cell's width against its wells, gaps and ring. ``tests/test_extraction.py`` holds Magic's junctions on z, zb and s against the schematic's and the wiring of z and zb within 5 %. Magic gives each dummy, whose two strips are both on vdd, one strip as its junction, where the schematic carries both. The dummies sit at zero bias, and this case is kept as a listed miss (``laburnum:miss:ota_sources_dummy_junctions``).
+
+Floorplan
+---------
+
+``laburnum_gm/floorplan.py`` reads each cell's box from its GDS and stacks the six rows of the core from the top, left aligned, with a channel of 1.5 um between neighbouring guard rings. OTA 2 is OTA 1 mirrored about the middle, so the two input pairs meet there. Rows marked flipped are mirrored top to bottom. Each pair's track band then faces its mirror's, which makes dp and dn, the nets whose capacitance sets the gm pole, the shortest nets between cells, and each sources row's band faces its mirror for z and zb. ``make floorplan``, which ``make`` runs, writes ``build/floorplan/vdta.csv`` and fails if the core's box exceeds the area row or leaves less than 10 % of it free of cells for the wiring.
+
+.. csv-table::
+   :header: "instance", "cell", "x (um)", "y (um)", "width (um)", "height (um)", "area (um²)", "flipped"
+
+   xsources1, ota_sources, 0, 91.495, 157.56, 17.275, 2721.8, yes
+   xmirror1, nmos_mirror, 0, 75.16, 140.42, 14.835, 2083.1, yes
+   xpair1, input_pair, 0, 55.135, 142.48, 18.525, 2639.4, no
+   xpair2, input_pair, 0, 35.11, 142.48, 18.525, 2639.4, yes
+   xmirror2, nmos_mirror, 0, 18.775, 140.42, 14.835, 2083.1, no
+   xsources2, ota_sources, 0, 0, 157.56, 17.275, 2721.8, no
+   core, vdta, 0, 0, 157.56, 108.77, 17137.8,
+
+The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, most of it as a strip of 15 to 17 um beside the pairs and mirrors on the right. The areas are signoff's (CELL.area_um2), and the core's is a prediction until the core layout exists.
+
+Each row spends a fixed height on its guard ring, source bus, gate bar, drain bus and track band, 7.275 um for the pair and the sources and 6.085 um for the mirror, whatever the width of its fingers. With the earlier splits (36 pair fingers of 3.75 um, 16 mirror fingers of 4.375 um) that fixed height was 1.9 times the pair's finger width and 1.4 times the mirror's, and the pair row was 381.84 um long. Wider fingers in fewer rows spend less of the box on it. ``studies/floorplan/run.py`` draws the pair and the mirror at other splits of the same W and L and plans the core with each:
+
+.. csv-table::
+   :header: "pair fingers", "pair box (um)", "mirror fingers", "mirror box (um)", "core (um)", "core area (um²)", "wiring share", "fits"
+
+   36, 381.84 × 11.025, 16, 274.18 × 10.46, 381.84 × 85.02, 32 464, 39.6 %, no
+   18, 209.4 × 14.775, 8, 140.42 × 14.835, 209.40 × 101.27, 21 206, 25.5 %, no
+   12, 142.48 × 18.525, 16, 274.18 × 10.46, 274.18 × 100.02, 27 423, 40.0 %, no
+   12, 142.48 × 18.525, 8, 140.42 × 14.835, 157.56 × 108.77, 17 138, 13.1 %, yes
+   12, 142.48 × 18.525, 4, 73.54 × 23.585, 157.56 × 126.27, 19 895, 28.7 %, yes
+   8, 104.16 × 24.15, 8, 140.42 × 14.835, 157.56 × 120.02, 18 910, 22.6 %, yes
+
+The study prints twelve combinations, and the table gives six of them. The chosen split, 12 pair fingers of 11.25 um and 8 mirror fingers of 8.75 um, gives the smallest core, and its pair and mirror rows come out within 1.5 % of one length. The sources row is 15 um longer. Its eight units of L = 16 um set its length, and only a smaller unit would shorten it. Folding the 36-finger pair and the 16-finger mirror into two rows each inside one ring would give rows of about 191 and 138 um, but each fold adds a second row inside the ring, 9.2 um high for the pair and 8.6 um for the mirror, of which only 3.75 and 4.375 um are fingers. By that arithmetic the core would be about 191 × 121 um, 23 100 um², over the area row, so no cell is folded.
+
+The finger width moves the devices into other model bins, so the window study and both Monte Carlo runs were made again (``doc/sizing.rst``). Every row of the specification still holds on the schematic at every point (Results below).
 
 Benches
 -------
@@ -64,28 +130,28 @@ From ``signoff run signoff/vdta.toml`` of this step (``build/signoff/vdta/spec/v
 .. csv-table::
    :header: "row", "limit", "tt, 27 °C", "worst", "at", "range over the 10 points"
 
-   "iq", "≤ 25 nA", "17.34 nA", "21.03 nA", "sf, 60 °C", "14.86 to 21.03 nA"
-   "gm1", "40 to 75 nA/V", "55.29 nA/V", "51.38 nA/V", "ss, 0 °C", "51.38 to 56.76 nA/V"
-   "gm2", "40 to 75 nA/V", "55.29 and 54.22 nA/V", "49.64 nA/V (xn)", "ss, 0 °C", "49.64 to 56.76 nA/V"
+   "iq", "≤ 25 nA", "17.37 nA", "21.03 nA", "sf, 60 °C", "14.67 to 21.03 nA"
+   "gm1", "40 to 75 nA/V", "55.85 nA/V", "50.79 nA/V", "sf, 0 °C", "50.79 to 57.23 nA/V"
+   "gm2", "40 to 75 nA/V", "55.85 and 54.48 nA/V", "49.10 nA/V (xn)", "sf, 0 °C", "49.10 to 57.23 nA/V"
    "gm1_dc_check", "≤ 5 %", "0.23 %", "0.28 %", "sf, 0 °C", "0.19 to 0.28 %"
-   "gm2_dc_check", "≤ 5 %", "0.23 %", "0.28 %", "sf, 0 °C", "0.19 to 0.28 %"
-   "gm1_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.03 kHz", "3.97 kHz", "sf, 0 °C", "3.97 to 4.35 kHz"
-   "gm2_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.03 and 4.01 kHz", "3.94 kHz (xn)", "sf, 0 °C", "3.94 to 4.35 kHz"
-   "gm1_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.29 nA/V", "", "", ""
-   "gm2_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.29 and 54.22 nA/V", "", "", ""
+   "gm2_dc_check", "≤ 5 %", "0.23 and 0.24 %", "0.28 %", "sf, 0 °C", "0.19 to 0.28 %"
+   "gm1_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 kHz", "4.18 kHz", "sf, 0 °C", "4.18 to 4.60 kHz"
+   "gm2_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 and 4.22 kHz", "4.15 kHz (xn)", "sf, 0 °C", "4.15 to 4.60 kHz"
+   "gm1_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 nA/V", "", "", ""
+   "gm2_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 and 54.48 nA/V", "", "", ""
 
-iq at tt, 27 °C comes from ``signoff sim signoff/vdta.toml dc --corner tt --schematic --at temp=27``, since the iq row holds at 0 and 60 °C only. Every row is met at every point on the schematic, and no point misses. The rows stay pending only because the replicas that bias them are bench elements.
+The figures at tt, 27 °C come from ``signoff sim signoff/vdta.toml dc ac --corner tt --schematic --at temp=27``, since the iq row holds at 0 and 60 °C only. Every row is met at every point on the schematic, and no point misses. The rows stay pending only because the replicas that bias them are bench elements.
 
-At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.118 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.03 nA/V against 55.29 nA/V simulated. The mirror diode has gm7 = 32.8 nS and Cgg7 = 300 fF, and M4 adds 46.6 fF of drain junction, which puts the mirror pole at 4.18 kHz against 4.03 kHz simulated. ``tests/test_benches.py`` holds these at tt, 27 °C, gm within 10 % and the pole within a factor of 1.25.
+At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.117 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.08 nA/V against 55.85 nA/V simulated. The mirror diode has gm7 = 33.3 nS and Cgg7 = 287 fF, and M4 adds 45.9 fF of drain junction, which puts the mirror pole at 4.44 kHz against 4.24 kHz simulated. ``tests/test_benches.py`` holds these at tt, 27 °C, gm within 10 % and the pole within a factor of 1.25.
 
 Against the window study
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The core table of ``make window`` (``build/window/design_core/table.csv``, ``doc/sizing.rst``, Rows) and the sign-off run agree within 0.025 % on iq, gm1, f3db_gm1, and gm2 and f3db_gm2 into xp, at all 11 points. The bench's agnd equals the study's within 0.01 mV where the clamp acts (for example −125.19 mV at sf, 0 °C and +123.33 mV at fs, 60 °C).
+The core table of ``make window`` (``build/window/design_core/table.csv``, ``doc/sizing.rst``, Rows) and the sign-off run agree within 0.035 % on iq, gm1, f3db_gm1, and gm2 and f3db_gm2 into xp, at all 11 points. The bench's agnd equals the study's within 0.01 mV where the clamp acts (for example −134.24 mV at sf, 0 °C and +110.56 mV at fs, 60 °C).
 
-The study reads gm2 into xp only. Into xn, gm2 lies 0.7 % to 3.5 % lower (3.5 % at tt, 0 °C, 3.4 % at ss, 0 °C) and its −3 dB frequency up to 0.8 % lower. z drives one input of OTA 2, so half of its swing is common mode. The common source follows it, and the tail's output conductance changes Ib by gds3·v(z)/2, which the mirrors turn into B·gds3·v(z)/4 out of both xp and xn. That adds to gm2 at xp and takes from it at xn, a difference of B·gds3/2. At tt, 27 °C the tail has gds3 = 0.727 nS, which gives 1.09 nA/V against the 1.08 nA/V between xp and xn, and ``tests/test_benches.py`` holds this within 25 %. gm1 is read the same way at z, so it carries the same common-mode share as gm2 at xp. The differential transconductance is the mean of the two outputs.
+The study reads gm2 into xp only. Into xn, gm2 lies 0.7 % to 3.5 % lower (3.5 % at tt, 0 °C, 3.4 % at ss, 0 °C) and its −3 dB frequency up to 0.9 % lower. z drives one input of OTA 2, so half of its swing is common mode. The common source follows it, and the tail's output conductance changes Ib by gds3·v(z)/2, which the mirrors turn into B·gds3·v(z)/4 out of both xp and xn. That adds to gm2 at xp and takes from it at xn, a difference of B·gds3/2. At tt, 27 °C the tail has gds3 = 0.918 nS, which gives 1.38 nA/V against the 1.36 nA/V between xp and xn, and ``tests/test_benches.py`` holds this within 25 %. gm1 is read the same way at z, so it carries the same common-mode share as gm2 at xp. The differential transconductance is the mean of the two outputs.
 
 Next
 ----
 
-The core layout places these cells, and then the benches run on the extracted core. Without wiring the mirror pole is set by the devices alone. ``doc/nmos_mirror.rst`` predicts by arithmetic that the cells' wiring on the mirror node lowers the pole by about 15 %, which leaves about 3.4 kHz at sf, 0 °C.
+The core layout places the cells as the floorplan shows, and then the benches run on the extracted core. Without wiring the mirror pole is set by the devices alone. ``doc/nmos_mirror.rst`` predicts by arithmetic that the wiring of the pair and mirror cells on the mirror node lowers it by about 10 %, from 4.44 to 4.02 kHz at tt, 27 °C, before the wiring between the cells.

@@ -2,8 +2,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_CELLS = ("input_pair", "nmos_mirror", "dtmos_nfet")   # cells beyond the stand-alone devices of devices.toml
-SCHEMATIC_CELLS = ("ota_sources", "vdta")                   # schematics only, until the core layout
+BLOCK_CELLS = ("input_pair", "nmos_mirror", "ota_sources", "dtmos_nfet")   # beyond the stand-alone devices of devices.toml
+SCHEMATIC_CELLS = ("vdta",)                                               # schematics only, until the core layout
 GENERATED = ("vdta", "bias")                                # written by make sizing
 PAIR_KEYS = ("device", "w", "l", "fingers")
 

@@ -136,16 +136,17 @@ def nmos_mirror_schematic(mirror, ratio):
 
 
 def ota_sources_schematic(chosen):
-    """M1, M2 and M3 of one OTA, one kit symbol per unit with its body on its gate, and a dummy unit at
+    """M1, M2 and M3 of one OTA, one kit symbol per unit with its body on its gate, and a dummy finger at
     each end with every pin at vdd. vss only reaches the guard ring."""
     source = spice.size_of(chosen["source"])
     device = chosen["source"]["device"]
     lines = HEADER.splitlines()
-    units = [(f"{item.name}_{unit}", {"d": item.drain, "g": item.gate, "s": "vdd", "b": item.gate})
+    units = [(f"{item.name}_{unit}", source, {"d": item.drain, "g": item.gate, "s": "vdd", "b": item.gate})
              for item in ota_sources.sources(chosen["ota"]) for unit in range(item.units)]
-    units = [("MD1", dict.fromkeys("dgsb", "vdd")), *units, ("MD2", dict.fromkeys("dgsb", "vdd"))]
-    for index, (name, nets) in enumerate(units):
-        lines += mos_instance(name, device, source, 200 * index, 0, nets)
+    dummy = ota_sources.dummy_size(chosen["source"])
+    units = [("MD1", dummy, dict.fromkeys("dgsb", "vdd")), *units, ("MD2", dummy, dict.fromkeys("dgsb", "vdd"))]
+    for index, (name, size, nets) in enumerate(units):
+        lines += mos_instance(name, device, size, 200 * index, 0, nets)
     lines += port_pins(ota_sources.PORTS)
     return "\n".join(lines) + "\n"
 

@@ -33,6 +33,13 @@ def input_pair_cell(tmp_path_factory):
     return design.load("vdta")["pair"], read_back(build.write_gds("input_pair", folder))
 
 
+@pytest.fixture(scope="session")
+def ota_sources_cell(tmp_path_factory):
+    """ota_sources written to GDS by make's own writer and read back, with the design it was drawn from."""
+    folder = tmp_path_factory.mktemp("sources")
+    return design.load("vdta"), read_back(build.write_gds("ota_sources", folder))
+
+
 def connectivity(layout, top):
     """Nets of poly, li1, met1 and met2 joined through their contacts and named by the met1 labels.
 

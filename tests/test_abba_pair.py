@@ -101,7 +101,7 @@ def test_halves_have_equal_diffusions(input_pair_cell):
 
 
 def test_every_tap_column_is_tied_to_its_gate(input_pair_cell):
-    _, (layout, top) = input_pair_cell
+    pair, (layout, top) = input_pair_cell
     l2n, layers = connectivity(layout, top)
     found = gate_nets(layout, top)
     taps = region(layout, top, "tap") & region(layout, top, "nsdm")
@@ -112,8 +112,9 @@ def test_every_tap_column_is_tied_to_its_gate(input_pair_cell):
             centre = tap.bbox().center()
             assert net_at(l2n, layers, "met1", db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)) == gate_net
             columns[gate_net] += 1
-    # four columns around three diffusions in each A half, seven around the six of B, two per dummy
-    assert columns == {"inp": 8, "inn": 7, "vdd": 4}
+    # one column more than diffusions in each A half and in B, two per dummy
+    diffusions = pair["fingers"] // pair["segment"]
+    assert columns == {"inp": diffusions + 2, "inn": diffusions + 1, "vdd": 4}
 
 
 # STRAPS AND PORTS

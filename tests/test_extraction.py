@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from laburnum_gm import design, devices, mirror_array
-from laburnum_gm.cells import dtmos_nfet, nmos_mirror
+from laburnum_gm.cells import dtmos_nfet, nmos_mirror, ota_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(design.load("devices"))
@@ -120,6 +120,50 @@ def test_wiring_of_the_mirror_nodes_is_matched(mirror_netlist):
     assert of_net["dp"] == pytest.approx(of_net["dn"], rel=0.05)
     assert of_net["z"] == pytest.approx(of_net["zb"], rel=0.1)
     assert between[("dp", "z")] == pytest.approx(between[("dn", "zb")], rel=0.1)
+
+
+@pytest.fixture(scope="module")
+def sources_netlist(tmp_path_factory):
+    return extracted("ota_sources", tmp_path_factory.mktemp("sources"))
+
+
+def schematic_junctions(chosen):
+    """AS and PS, or AD and PD, that the schematic of ota_sources carries on each net, summed."""
+    unit = devices.junction_geometry(devices.Size(chosen["source"]["w"], chosen["source"]["l"],
+                                                  chosen["source"]["fingers"]))
+    dummy = devices.junction_geometry(ota_sources.dummy_size(chosen["source"]))
+    totals = defaultdict(lambda: [0.0, 0.0])
+    for item in ota_sources.sources(chosen["ota"]):
+        totals[item.drain][0] += item.units * unit["ad"]
+        totals[item.drain][1] += item.units * unit["pd"]
+        totals["vdd"][0] += item.units * unit["as"]
+        totals["vdd"][1] += item.units * unit["ps"]
+    # a dummy's source and drain are both vdd
+    totals["vdd"][0] += 2 * (dummy["as"] + dummy["ad"])
+    totals["vdd"][1] += 2 * (dummy["ps"] + dummy["pd"])
+    return totals
+
+
+def test_magic_extracts_the_source_drains_we_simulate(sources_netlist):
+    totals = junctions_by_net(sources_netlist)
+    expected = schematic_junctions(design.load("vdta"))
+    assert set(totals) == {"z", "zb", "s", "vdd"}
+    for net in ("z", "zb", "s"):
+        assert totals[net] == pytest.approx(expected[net], rel=1e-3), net
+
+
+@pytest.mark.xfail(strict=True, reason="laburnum:miss:ota_sources_dummy_junctions the schematic gives each dummy "
+                   "AS and AD on vdd, and Magic gives its one node once, as AD")
+def test_magic_extracts_the_vdd_junctions_we_simulate(sources_netlist):
+    totals = junctions_by_net(sources_netlist)
+    expected = schematic_junctions(design.load("vdta"))
+    assert totals["vdd"] == pytest.approx(expected["vdd"], rel=1e-3)
+
+
+def test_wiring_of_the_outputs_is_matched(sources_netlist):
+    of_net, _ = wiring_capacitance(sources_netlist)
+    assert of_net["z"] > 10 and of_net["zb"] > 10
+    assert of_net["z"] == pytest.approx(of_net["zb"], rel=0.05)
 
 
 def test_magic_extracts_the_dtmos_nfet_with_its_body_on_the_gate(tmp_path):

@@ -22,6 +22,7 @@ EXPECTED = {
     "dtmos_pfet_w20_l8": "1 guard ring (p+ 1), 1 DTMOS well, 1 DTMOS device tied, 0 ordinary devices, schematic 1",
     "input_pair": "1 guard ring (p+ 1), 3 DTMOS wells, 2 DTMOS devices tied, 1 ordinary device, schematic 2",
     "nmos_mirror": "1 guard ring (p+ 1), 0 DTMOS wells, 0 DTMOS devices tied, 5 ordinary devices, schematic 0",
+    "ota_sources": "1 guard ring (p+ 1), 3 DTMOS wells, 3 DTMOS devices tied, 1 ordinary device, schematic 3",
     "dtmos_nfet": "2 guard rings (p+ 1, n+ 1), 1 DTMOS well, 1 DTMOS device tied, 0 ordinary devices, schematic 1",
 }
 

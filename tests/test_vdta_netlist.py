@@ -89,7 +89,7 @@ def test_cells_join_as_the_architecture_has_them(core):
 def test_device_table_lists_the_core(text):
     rows = netlist.table(netlist.core_devices(text)).splitlines()
     assert len(rows) == 19
-    assert re.match(r"M4\s+pfet_01v8_lvt\s+135\s+4.5\s+36\s+1\s+yes", rows[4])
+    assert re.match(r"M4\s+pfet_01v8_lvt\s+135\s+4.5\s+12\s+1\s+yes", rows[4])
 
 
 def test_a_missing_device_fails(text):

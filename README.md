@@ -2,7 +2,7 @@
 
 laburnum-gm is a Python library of SKY130 layout primitives for analog circuits that run from a 0.4 V supply. It draws MOS finger arrays, well and substrate taps, DTMOS gate-to-body ties and guard rings with `klayout.db`, and writes a matching xschem schematic for every cell by a separate code path, so that LVS compares two independent descriptions. The library is proved on the DTMOS VDTA of Uygur and Kuntman ("DTMOS based 0.4V Ultra Low Voltage Low Power VDTA Design and Its Application to EEG Data Processing", Section 3) with its own nanoamp bias generator and its EEG band-pass filter (same paper, Section 4).
 
-Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the substrate nfet and the DTMOS nfet (nfet_01v8_lvt in an isolated p-well on deep n-well, its gate tied to the p-well), well and substrate taps, p+ guard rings and n+ well rings, the ABBA common-centroid pair, the common-centroid mirror row and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), the VDTA's input pair `input_pair` (M4 and M5 of one OTA, `doc/input_pair.rst`), its nfet mirror `nmos_mirror` (M6 to M9) and the DTMOS nfet `dtmos_nfet` at the size of a mirror unit (`doc/nmos_mirror.rst`) pass the kit's DRC, LVS and extraction in the sign-off run. The whole core `vdta` (both OTAs, M1 to M18) has its xschem schematic, built on those cells and on `ota_sources` (M1, M2 and M3 of one OTA), and the sign-off run holds its dc and ac benches at every corner point on that schematic (`doc/vdta.rst`). The core and `ota_sources` are not laid out yet.
+Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the substrate nfet and the DTMOS nfet (nfet_01v8_lvt in an isolated p-well on deep n-well, its gate tied to the p-well), well and substrate taps, p+ guard rings and n+ well rings, the ABBA common-centroid pair, the common-centroid mirror row and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), the VDTA's input pair `input_pair` (M4 and M5 of one OTA, `doc/input_pair.rst`), its nfet mirror `nmos_mirror` (M6 to M9), the DTMOS nfet `dtmos_nfet` at the size of a mirror unit (`doc/nmos_mirror.rst`) and the sources `ota_sources` (M1, M2 and M3 of one OTA, `doc/vdta.rst`) pass the kit's DRC, LVS and extraction in the sign-off run. The whole core `vdta` (both OTAs, M1 to M18) has its xschem schematic, built on those cells, and the sign-off run holds its dc and ac benches at every corner point on that schematic. The core is floorplanned from the cells' drawn boxes but not laid out yet.
 
 ## Use
 
@@ -11,7 +11,7 @@ make          # sets up .venv and builds every view under build/
 make test     # runs pytest, then the sign-off run
 ```
 
-`make` creates a virtual environment in `.venv` with `python3 -m venv`, installs the package there with `pip install -e .` (numpy, scipy, klayout, pytest from PyPI), and runs the layout code with `.venv/bin/python`. It then writes one GDS per cell to `build/gds`, the xschem schematics and symbols to `build/xschem`, and netlists them with xschem in batch mode to `build/spice`. The stand-alone DTMOS cells and their sizes are listed in `design/devices.toml`. `input_pair` takes its size from `[pair]` of `design/vdta.toml`, `nmos_mirror` and `dtmos_nfet` from `[mirror]`, and `ota_sources` from `[source]` and the unit counts of `[ota]`. The netlist of `vdta` is followed by `build/spice/vdta.devices`, a table of M1 to M18 read back from it by `laburnum_gm/netlist.py`, which fails unless it finds exactly those 18 devices.
+`make` creates a virtual environment in `.venv` with `python3 -m venv`, installs the package there with `pip install -e .` (numpy, scipy, klayout, pytest from PyPI), and runs the layout code with `.venv/bin/python`. It then writes one GDS per cell to `build/gds`, the xschem schematics and symbols to `build/xschem`, and netlists them with xschem in batch mode to `build/spice`. The stand-alone DTMOS cells and their sizes are listed in `design/devices.toml`. `input_pair` takes its size from `[pair]` of `design/vdta.toml`, `nmos_mirror` and `dtmos_nfet` from `[mirror]`, and `ota_sources` from `[source]` and the unit counts of `[ota]`. The netlist of `vdta` is followed by `build/spice/vdta.devices`, a table of M1 to M18 read back from it by `laburnum_gm/netlist.py`, which fails unless it finds exactly those 18 devices. Last, `make floorplan` places the cells of the core by their GDS boxes in `build/floorplan/vdta.csv`, and fails if the core would exceed the specification's area row or leave less than 10 % of it for wiring.
 
 The machine must have the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic, Netgen, KLayout, ngspice and `signoff` on the PATH. `.ci/run` installs the Debian packages it uses (make) and runs `make test`.
 
@@ -28,7 +28,7 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | input_pair | pass | pass | pass |
 | nmos_mirror | pass | pass | pass |
 | dtmos_nfet | pass | pass | pass |
-| ota_sources | not laid out | not laid out | not laid out |
+| ota_sources | pass | pass | pass |
 | vdta | not laid out | not laid out | not laid out |
 
 The benches are plain ngspice decks in `benches/`. `dc.sp` prints iq and `ac.sp` prints gm1, gm2, their −3 dB frequencies and their DC checks, on the schematic of `vdta` until its layout exists. Until `vdta_bias` exists, agnd and vb1 to vb4 come from the replica circuits of the window study, placed in `benches/replica_bias.inc` and held by ideal loops there, so the rows they bias stay in `signoff/pending`.
@@ -61,7 +61,8 @@ The check prints one line per cell, the verdict first, and fails on a cell witho
 | `cells/input_pair.py` | M4 and M5 of one OTA as an ABBA pair with dummies, routed, inside a guard ring |
 | `cells/nmos_mirror.py` | M6 to M9 of one OTA as one mirror row, routed, inside a guard ring |
 | `cells/dtmos_nfet.py` | one DTMOS nfet on deep n-well, tied, inside its n-well ring and guard ring |
-| `cells/ota_sources.py` | M1, M2 and M3 of one OTA as units of one source device |
+| `cells/ota_sources.py` | M1, M3 and M2 of one OTA as units of one source device, each device in its own well with a dummy at each end, routed, inside a guard ring |
+| `floorplan.py` | the rows of the core placed by the cells' drawn boxes, with the core's area and the share left for wiring |
 | `netlist.py` | the core's netlist flattened and read back as M1 to M18, with a device table |
 | `layout_check.py` | the guard rings and gate-to-body ties of every cell, counted against its netlist |
 | `schematic.py` | xschem schematic and symbol of each cell, and of the core on its cells |
