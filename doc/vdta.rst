@@ -64,7 +64,7 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex`` and f
    "wiring of vb_out and vb_tail", "201.6 and 73.6 fF"
    "junctions of z and zb", "AD 8.7 um² each, three strips of 10 × 0.29 um"
 
-``make check-layout`` finds one guard ring, three DTMOS wells each tied to its gate, and the dummies as one ordinary device, which matches the schematic's three DTMOS devices. ``tests/test_ota_sources.py`` holds the order of the wells and their spacing, each device's gate area of its units times W·L, the tail's centroid on the centre of the row with M1 and M2 symmetric about it, every tap column tied to its well's gate, equal z and zb drains and tracks, and the cell's width against its wells, gaps and ring. ``tests/test_extraction.py`` holds Magic's junctions on z, zb and s against the schematic's and the wiring of z and zb within 5 %. Magic gives each dummy, whose two strips are both on vdd, one strip as its junction, where the schematic carries both. The dummies sit at zero bias, and this case is kept as a listed miss (``laburnum:miss:ota_sources_dummy_junctions``).
+``make check-layout`` finds one guard ring and three DTMOS wells, each tied to its gate, against the three DTMOS devices of the schematic, and counts the dummies as one ordinary device. ``tests/test_ota_sources.py`` holds the order of the wells and their spacing, each device's gate area of its units times W·L, the tail's centroid on the centre of the row with M1 and M2 symmetric about it, every tap column tied to its well's gate, equal z and zb drains and tracks, and the cell's width against its wells, gaps and ring. ``tests/test_extraction.py`` holds Magic's junctions on z, zb and s against the schematic's and the wiring of z and zb within 5 %. Magic gives each dummy, whose two strips are both on vdd, one strip as its junction, where the schematic carries both. The dummies sit at zero bias, and this case is kept as a listed miss (``laburnum:miss:ota_sources_dummy_junctions``).
 
 Floorplan
 ---------
@@ -82,7 +82,7 @@ Floorplan
    xsources2, ota_sources, 0, 0, 157.56, 17.275, 2721.8, no
    core, vdta, 0, 0, 157.56, 108.77, 17137.8,
 
-The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, most of it as a strip of 15 to 17 um beside the pairs and mirrors on the right. The areas are signoff's (CELL.area_um2), and the core's is a prediction until the core layout exists.
+The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, about half of it in the five channels and half as a strip of 15 to 17 um beside the pairs and mirrors on the right. The areas are signoff's (CELL.area_um2), and the core's is a prediction until the core layout exists.
 
 Each row spends a fixed height on its guard ring, source bus, gate bar, drain bus and track band, 7.275 um for the pair and the sources and 6.085 um for the mirror, whatever the width of its fingers. With the earlier splits (36 pair fingers of 3.75 um, 16 mirror fingers of 4.375 um) that fixed height was 1.9 times the pair's finger width and 1.4 times the mirror's, and the pair row was 381.84 um long. Wider fingers in fewer rows spend less of the box on it. ``studies/floorplan/run.py`` draws the pair and the mirror at other splits of the same W and L and plans the core with each:
 
