@@ -19,10 +19,6 @@ class AbbaPair:
     wells: list                    # (device, nwell box) from left to right
 
 
-def _well(array):
-    return array.cell.dbbox_per_layer(array.layout.layer(*tech.LAYERS["nwell"]))
-
-
 def _centre_x(port):
     return tech.snap(port.box.center().x)
 
@@ -80,19 +76,8 @@ def abba_pair(layout, device, w, l, fingers, segment=0, dummy_fingers=DUMMY_FING
     # PLACEMENT, WELL TO WELL
     order = [("dummy", dummy, False), ("A", a_half, False), ("B", b_pair, False), ("A", a_half, True),
              ("dummy", dummy, True)]
-    placed = []
-    right = None
-    for label, array, mirror in order:
-        well = _well(array)
-        left_edge = -well.right if mirror else well.left
-        x = 0.0 if right is None else tech.snap(right + tech.NWELL_SPACE - left_edge)
-        ports = pair.place(array, x, mirror=mirror)
-        if mirror:
-            pair_well = tech.box(x - well.right, well.bottom, x - well.left, well.top)
-        else:
-            pair_well = well.moved(x, 0)
-        right = pair_well.right
-        placed.append((label, array, ports, pair_well))
+    wells = devices.place_in_wells(pair, [(array, mirror) for _, array, mirror in order])
+    placed = [(label, array, ports, well) for (label, array, _), (ports, well) in zip(order, wells)]
 
     # STRAP SITES AT THE INNER ENDS
     a_sources = _strip_count(a_half, "s")

@@ -32,6 +32,11 @@ class Component:
     def add_port(self, name, layer_name, shape):
         self.ports[name] = Port(name, layer_name, shape)
 
+    def add_pin(self, name, layer_name, shape):
+        """A port that is also labelled in this cell."""
+        self.add_port(name, layer_name, shape)
+        self.label(self.ports[name])
+
     def place(self, child, x=0.0, y=0.0, mirror=False):
         """Instantiate child at (x, y), mirrored left to right if asked, and return its ports here."""
         transform = db.DCplxTrans(1.0, 180, True, x, y) if mirror else db.DCplxTrans(1.0, 0, False, x, y)

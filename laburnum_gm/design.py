@@ -5,7 +5,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_CELLS = ("input_pair", "nmos_mirror", "ota_sources", "dtmos_nfet")   # beyond the stand-alone devices of devices.toml
 SCHEMATIC_CELLS = ("vdta",)                                               # schematics only, until the core layout
 GENERATED = ("vdta", "bias")                                # written by make sizing
-PAIR_KEYS = ("device", "w", "l", "fingers")
+SIZE_KEYS = ("device", "w", "l", "fingers")
 
 
 def load(name):
@@ -26,10 +26,14 @@ def schematic_names():
     return [*cell_names(), *SCHEMATIC_CELLS]
 
 
-def check_pair(pair):
-    missing = [key for key in PAIR_KEYS if key not in pair]
+def check_keys(table, section, what, keys=SIZE_KEYS):
+    missing = [key for key in keys if key not in table]
     if missing:
-        raise ValueError(f"the input pair has no {', '.join(missing)} in design/vdta.toml [pair]")
+        raise ValueError(f"{what} has no {', '.join(missing)} in design/vdta.toml [{section}]")
+
+
+def check_pair(pair):
+    check_keys(pair, "pair", "the input pair")
 
 
 def load_vdta():

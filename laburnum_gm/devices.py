@@ -241,6 +241,29 @@ def mos_array(layout, device, w, l, fingers=1, multiplier=1, well="own", segment
     return component
 
 
+def well_box(array):
+    return array.cell.dbbox_per_layer(array.layout.layer(*tech.LAYERS["nwell"]))
+
+
+def place_in_wells(component, order):
+    """Place arrays of own n-wells from left to right, each given as (array, mirrored), with
+    neighbouring wells at the well spacing. Returns the ports and the well box of each."""
+    placed = []
+    right = None
+    for array, mirror in order:
+        well = well_box(array)
+        left_edge = -well.right if mirror else well.left
+        x = 0.0 if right is None else tech.snap(right + tech.NWELL_SPACE - left_edge)
+        ports = component.place(array, x, mirror=mirror)
+        if mirror:
+            placed_well = box(x - well.right, well.bottom, x - well.left, well.top)
+        else:
+            placed_well = well.moved(x, 0)
+        right = placed_well.right
+        placed.append((ports, placed_well))
+    return placed
+
+
 # GATE ROW PIECES, SHARED WITH THE MIRROR ROW
 
 @dataclass(frozen=True)

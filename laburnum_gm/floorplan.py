@@ -4,9 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
-
-from laburnum_gm import design
+from laburnum_gm import design, layout_check
 
 LIMITS = design.ROOT / "signoff" / "vdta.limits.toml"
 WIRING_SHARE_MIN = 0.10            # of the core's box, left free of cells for the wiring between them
@@ -75,18 +73,8 @@ class Floorplan:
 
 def cell_box(path):
     """Width and height of the one top cell of a GDS, in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no GDS at {path}: run make gds")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {path} ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{path} holds {len(tops)} top cells, not one")
-    box = tops[0].dbbox()
+    _, top = layout_check.read_layout(Path(path))
+    box = top.dbbox()
     if box.empty():
         raise ValueError(f"{path} draws nothing")
     return round(box.width(), 6), round(box.height(), 6)
@@ -102,7 +90,7 @@ def check_overlaps(placements):
 
 
 def plan(boxes, rows=ROWS, channel=CHANNEL):
-    """Stack the rows from the top down, left aligned, with a channel between neighbours.
+    """Stack the rows, the first on top, left aligned, with a channel between neighbours.
 
     boxes maps each cell to its (width, height) in um.
     """
@@ -110,16 +98,13 @@ def plan(boxes, rows=ROWS, channel=CHANNEL):
     if missing:
         raise ValueError(f"no box for cell {', '.join(missing)}")
     placements = []
-    top = 0.0
-    for instance, cell, flipped in rows:
+    y = 0.0
+    for instance, cell, flipped in reversed(rows):
         width, height = boxes[cell]
         if width <= 0 or height <= 0:
             raise ValueError(f"cell {cell} has an empty box of {width:g} x {height:g} um")
-        placements.append(Placement(instance, cell, 0.0, round(top - height, 6), width, height, flipped))
-        top = round(top - height - channel, 6)
-    bottom = min(item.y for item in placements)
-    placements = [Placement(item.instance, item.cell, item.x, round(item.y - bottom, 6), item.width, item.height,
-                            item.flipped) for item in placements]
+        placements.insert(0, Placement(instance, cell, 0.0, y, width, height, flipped))
+        y = round(y + height + channel, 6)
     check_overlaps(placements)
     return Floorplan(placements)
 

@@ -1,10 +1,9 @@
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
-from laburnum_gm import build, floorplan
+from laburnum_gm import build, floorplan, layout_check
 from laburnum_gm.component import new_layout
 
 BOXES = {"ota_sources": (10.0, 2.0), "nmos_mirror": (8.0, 1.0), "input_pair": (9.0, 3.0)}
@@ -123,17 +122,17 @@ def test_cell_box_is_the_drawn_box(cell_gds):
 
 
 def test_missing_garbled_or_empty_gds_fails(tmp_path):
-    with pytest.raises(FileNotFoundError, match="no GDS"):
+    with pytest.raises(layout_check.CheckError, match="no GDS"):
         floorplan.cell_box(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream")
-    with pytest.raises(ValueError, match="cannot read"):
+    with pytest.raises(layout_check.CheckError, match="cannot read"):
         floorplan.cell_box(garbled)
     layout = new_layout()
     layout.create_cell("one")
     layout.create_cell("two")
     layout.write(str(tmp_path / "two.gds"))
-    with pytest.raises(ValueError, match="2 top cells"):
+    with pytest.raises(layout_check.CheckError, match="2 top cells"):
         floorplan.cell_box(tmp_path / "two.gds")
     layout = new_layout()
     layout.create_cell("empty").shapes(layout.layer(68, 20))

@@ -1,5 +1,5 @@
 from laburnum_gm import abba_pair, design, guard_ring, strap_router, tech
-from laburnum_gm.component import Port, new_component
+from laburnum_gm.component import new_component
 
 PORTS = ("inp", "inn", "s", "dp", "dn", "vdd", "vss")
 NETS = {
@@ -28,8 +28,6 @@ def input_pair(layout, name, pair, kit=tech.KIT):
     ring = guard_ring.around(layout, top.bbox())
     ports = top.place(ring)
     for net, track in route.tracks.items():
-        top.add_port(net, "met1", track)
-        top.label(Port(net, "met1", track))
-    top.add_port("vss", "met1", ports["vss"].box)
-    top.label(ports["vss"])
+        top.add_pin(net, "met1", track)
+    top.add_pin("vss", "met1", ports["vss"].box)
     return top

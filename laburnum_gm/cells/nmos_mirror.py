@@ -1,5 +1,5 @@
 from laburnum_gm import guard_ring, mirror_array, strap_router, tech
-from laburnum_gm.component import Port, new_component
+from laburnum_gm.component import new_component
 from laburnum_gm.tech import box
 
 PORTS = ("dp", "dn", "z", "zb", "vss")
@@ -58,8 +58,6 @@ def nmos_mirror(layout, name, mirror, ratio, kit=tech.KIT):
     top.draw("met1", box(bus.left, vss.box.bottom, bus.right, bus.bottom))
 
     for net, track in route.tracks.items():
-        top.add_port(net, "met1", track)
-        top.label(Port(net, "met1", track))
-    top.add_port("vss", "met1", vss.box)
-    top.label(vss)
+        top.add_pin(net, "met1", track)
+    top.add_pin("vss", "met1", vss.box)
     return top

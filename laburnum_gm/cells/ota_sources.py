@@ -1,14 +1,13 @@
 from dataclasses import dataclass
 
-from laburnum_gm import devices, guard_ring, strap_router, tech, well_tie
-from laburnum_gm.component import Port, new_component
+from laburnum_gm import design, devices, guard_ring, strap_router, tech, well_tie
+from laburnum_gm.component import new_component
 
 PORTS = ("z", "zb", "s", "vb_out", "vb_tail", "vdd", "vss")
 # From the row upwards. z and zb each lie between two quiet nets, vdd or a vb, and the tail's
 # drain s sits farthest from the outputs. Every track but vdd spans the same stretch, or the
 # short vb_tail track would leave zb less wiring than z.
 TRACKS = ("vdd", "z", "vb_out", "zb", "vb_tail", "s")
-SOURCE_KEYS = ("device", "w", "l", "fingers")
 # The dummies keep a finger's edge beside each end device. Their gate is short because a whole
 # unit of 16 um would add 28 um to the row and change nothing that the end device sees.
 DUMMY_LENGTH = 2.0
@@ -35,9 +34,7 @@ def sources(ota):
 
 
 def check_sources(chosen):
-    missing = [key for key in SOURCE_KEYS if key not in chosen.get("source", {})]
-    if missing:
-        raise ValueError(f"the source unit has no {', '.join(missing)} in design/vdta.toml [source]")
+    design.check_keys(chosen.get("source", {}), "source", "the source unit")
     for key in ("output_units", "tail_units"):
         count = chosen.get("ota", {}).get(key)
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
@@ -63,10 +60,6 @@ def _sites(net_of, ports, gate, source, drain):
     chosen = (("g", ports[gate], ports[gate]), ("s", ports["s"], ports[source]), ("d", ports["d"], ports[drain]))
     return [strap_router.Strap(net_of[terminal], terminal_port, tech.snap(at.box.center().x))
             for terminal, terminal_port, at in chosen]
-
-
-def _well(array):
-    return array.cell.dbbox_per_layer(array.layout.layer(*tech.LAYERS["nwell"]))
 
 
 def ota_sources(layout, name, chosen, kit=tech.KIT):
@@ -96,15 +89,8 @@ def ota_sources(layout, name, chosen, kit=tech.KIT):
     # PLACEMENT, WELL TO WELL
     order = [("dummy", dummy, False), ("M1", arrays["M1"], False), ("M3", arrays["M3"], False),
              ("M2", arrays["M2"], True), ("dummy", dummy, True)]
-    placed = []
-    right = None
-    for label, drawn, mirror in order:
-        well = _well(drawn)
-        left_edge = -well.right if mirror else well.left
-        x = 0.0 if right is None else tech.snap(right + tech.NWELL_SPACE - left_edge)
-        ports = top.place(drawn, x, mirror=mirror)
-        right = x - well.left if mirror else x + well.right
-        placed.append((label, ports))
+    wells = devices.place_in_wells(top, [(drawn, mirror) for _, drawn, mirror in order])
+    placed = [(label, ports) for (label, _, _), (ports, _) in zip(order, wells)]
 
     # STRAPS, AT THE END OF EACH OUTPUT DEVICE THAT FACES THE TAIL
     straps = []
@@ -126,8 +112,6 @@ def ota_sources(layout, name, chosen, kit=tech.KIT):
 
     ring = top.place(guard_ring.around(layout, top.bbox()))
     for net, track in route.tracks.items():
-        top.add_port(net, "met1", track)
-        top.label(Port(net, "met1", track))
-    top.add_port("vss", "met1", ring["vss"].box)
-    top.label(ring["vss"])
+        top.add_pin(net, "met1", track)
+    top.add_pin("vss", "met1", ring["vss"].box)
     return top

@@ -37,7 +37,7 @@ Two faults are planted in a copy of the project on every run:
 
 | fault | patch | caught by |
 |---|---|---|
-| `dtmos_well_spacing` | `tests/cases/dtmos_well_spacing.patch` moves the B well of `input_pair` 0.2 um closer to its neighbour than nwell.2a allows | signoff's DRC of `input_pair` |
+| `dtmos_well_spacing` | `tests/cases/dtmos_well_spacing.patch` moves the third well of every row placed well to well, the B well of `input_pair`, 0.2 um closer to its neighbour than nwell.2a allows | signoff's DRC of `input_pair` |
 | `missing_guard_ring` | `tests/cases/missing_guard_ring.patch` draws `nmos_mirror` without its guard ring | `make check-layout`, which must print `nmos_mirror: fail (no guard ring)` |
 
 ## Layout check
@@ -51,7 +51,7 @@ The check prints one line per cell, the verdict first, and fails on a cell witho
 | module | contents |
 |---|---|
 | `tech.py` | layers, the 5 nm grid and the rule values the generators use, each beside the kit's rule name |
-| `devices.py` | MOS finger array from W, L, fingers, multiplier, well style (own n-well, shared, or isolated p-well on deep n-well) and segment (fingers between tap columns), and its junction geometry |
+| `devices.py` | MOS finger array from W, L, fingers, multiplier, well style (own n-well, shared, or isolated p-well on deep n-well) and segment (fingers between tap columns), its junction geometry, and arrays in own wells placed at the well spacing |
 | `well_tie.py` | contacted tap strips and the gate-to-body strap of a DTMOS device |
 | `guard_ring.py` | closed, contacted p+ ring around a cell, and the n+ ring of a deep n-well with its n-well ring |
 | `abba_pair.py` | two DTMOS devices as dummy, A, B B, A, dummy, each in a well of its own at the well spacing |
