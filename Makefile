@@ -5,9 +5,7 @@ export PDK_ROOT PDK
 
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror ota_sources dtmos_nfet
-# schematics only, until the core layout
-SCHEMATIC_CELLS := $(CELLS) vdta
+CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror ota_sources dtmos_nfet vdta
 VDTA_PARTS := input_pair nmos_mirror ota_sources
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
@@ -33,12 +31,12 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.build $* --out build/gds
 
 # SCHEMATICS AND NETLISTS
-schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.sch)
+schematics: $(CELLS:%=build/xschem/%.sch)
 
 build/xschem/%.sch: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.schematic $* --out build/xschem
 
-netlists: $(SCHEMATIC_CELLS:%=build/spice/%.spice) build/spice/vdta.devices
+netlists: $(CELLS:%=build/spice/%.spice) build/spice/vdta.devices
 
 build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 	@mkdir -p build/spice

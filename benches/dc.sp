@@ -2,7 +2,10 @@ VDTA dc bench: quiescent current of the core
 * z, xp and xn are held at agnd. vddc feeds the core alone, so iq leaves out the bench replicas, and it
 * holds the body current that flows from the DTMOS wells into vb1 to vb4 and the inputs.
 
-.option gmin=1e-15 abstol=1e-16 reltol=1e-5 itl1=500 itl2=2000 rshunt=1e15
+* KLU and a current tolerance of 10 fA take an operating point of the extracted core in seconds.
+* At 0.1 fA the many pieces of the extracted wiring held Newton for hundreds of iterations, and gmin
+* stepping for minutes, for the same figures within 0.03 %.
+.option klu gmin=1e-15 abstol=1e-14 reltol=1e-5 itl1=500 itl2=2000 rshunt=1e15
 .include benches/replica_bias.inc
 
 * DEVICE UNDER TEST

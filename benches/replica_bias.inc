@@ -33,8 +33,18 @@ xn agnd agnd nz agnd vb_out vb_tail vdd vss replica_ota
 bout vb_out 0 v = 3000*v(nz,agnd)/sqrt(1+(3000*v(nz,agnd)/0.35)**2)
 .ends replica_bias
 
-xbias1 agnd vb1 vb2 vdd vss replica_bias
-xbias2 agnd vb3 vb4 vdd vss replica_bias
+xbias1 agnd rb1 rb2 vdd vss replica_bias
+xbias2 agnd rb3 rb4 vdd vss replica_bias
+
+* HELD BIAS OF THE CORE
+* The core takes vb1 to vb4 from sources that the control lines below set to the replicas' values
+* after every operating point. The replicas hold their outputs as ideal sources, so the core cannot
+* load them, and the figures are those of the core wired to the loops. Newton then solves the core
+* at a fixed bias, where through the loops' swings it failed to converge on the extracted core.
+vheld1 vb1 0 0
+vheld2 vb2 0 0
+vheld3 vb3 0 0
+vheld4 vb4 0 0
 bmargin margin 0 v = clamp_k*8.617333262e-5*(temper+273.15)+clamp_extra
 bcentre centre 0 v = clamp_centre
 
@@ -49,6 +59,10 @@ bcentre centre 0 v = clamp_centre
 .control
 set num_threads=1
 op
+foreach index 1 2 3 4
+  let held = v(rb$index)
+  alter vheld$index $&held
+end
 let centre = v(centre)
 set ground = $&centre
 * TAIL LIMIT, BELOW THE CENTRE
@@ -63,6 +77,10 @@ if short < 0
     set ground = $&trial
     alter vagnd $ground
     op
+    foreach index 1 2 3 4
+      let held = v(rb$index)
+      alter vheld$index $&held
+    end
     let short = v(vdd) - v(xbias1.xr.cs) - v(margin)
     if abs(short) < 1e-6
       break
@@ -77,6 +95,10 @@ if short < 0
 end
 alter vagnd $ground
 op
+foreach index 1 2 3 4
+  let held = v(rb$index)
+  alter vheld$index $&held
+end
 * PAIR LIMIT, ABOVE THE CENTRE
 let short = v(xbias1.xr.cs) - v(xbias1.xr.d4) - v(margin)
 if short < 0
@@ -89,6 +111,10 @@ if short < 0
     set ground = $&trial
     alter vagnd $ground
     op
+    foreach index 1 2 3 4
+      let held = v(rb$index)
+      alter vheld$index $&held
+    end
     let short = v(xbias1.xr.cs) - v(xbias1.xr.d4) - v(margin)
     if abs(short) < 1e-6
       break
@@ -103,4 +129,8 @@ if short < 0
 end
 alter vagnd $ground
 op
+foreach index 1 2 3 4
+  let held = v(rb$index)
+  alter vheld$index $&held
+end
 .endc

@@ -29,7 +29,7 @@ First review
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The window study of the core: the gm pole is 4.18 to 4.60 kHz at all 15 points with the mirror at 70/1.8 um in 8 fingers (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 89.5 fF in ``nmos_mirror`` and 37.6 fF in ``input_pair``, would lower the pole by about 10 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the floorplan step, gives f3db_gm1 of 4.18 to 4.60 kHz and f3db_gm2 of 4.15 to 4.60 kHz at every corner at 0 and 60 °C, 4.24 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.44 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). The ac bench on the extracted core and on a laid-out vdta_top is not yet run.
+     - The window study of the core: the gm pole is 4.18 to 4.60 kHz at all 15 points with the mirror at 70/1.8 um in 8 fingers (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 89.5 fF in ``nmos_mirror`` and 37.6 fF in ``input_pair``, would lower the pole by about 10 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the floorplan step, gives f3db_gm1 of 4.18 to 4.60 kHz and f3db_gm2 of 4.15 to 4.60 kHz at every corner at 0 and 60 °C, 4.24 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.44 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). On the extracted core, in the sign-off run of the core layout step, f3db_gm1 is 3.78 to 4.16 kHz and f3db_gm2 3.72 to 4.17 kHz at every corner at 0 and 60 °C, and 3.83 kHz at tt, 27 °C, 9.3 to 10.6 % below the schematic. The wiring of d4, 131.0 fF in the extraction, predicts 9.9 % by hand, and ``tests/test_benches.py`` holds the extracted bandwidth to the schematic's scaled by the loads within 3 % (``doc/vdta.rst``, Results). The ac bench on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium
@@ -152,4 +152,4 @@ Review of the landed cells against the area row
      - The budget of 14 000 um² at tt was never checked against the cells as drawn. The input pair was 381.84 × 11.025 um (4 209.8 um²) and the mirror 274.18 × 10.46 um (2 867.9 um²), so two of each took 14 156 um², 71 % of the 20 000 um² row, before the sixteen source units and the wiring. Stacked as the floorplan stacks them, with the sources cell of this step, those rows give a core of 381.84 × 85.02 um, 32 464 um² (``studies/floorplan/run.py``).
      - high
      - The core is floorplanned from each cell's drawn box before it is assembled. The pair takes 12 fingers of 11.25 um and the mirror unit 8 fingers of 8.75 um at the same W and L, which shortens their rows to 142.48 and 140.42 um, and the sources of one OTA sit in one ring as ``ota_sources``. Device area is not traded, and the window study and both Monte Carlo runs were made again at the new finger widths.
-     - ``make floorplan`` (``laburnum_gm/floorplan.py``, ``build/floorplan/vdta.csv``) predicts a core of 157.56 × 108.77 um, 17 137.8 um², with 13.1 % of it free of cells, from the boxes of signoff's run of the floorplan step. ``tests/test_floorplan.py`` holds it against boxes summed for a small case, and ``studies/floorplan/run.py`` compares twelve finger splits (``doc/vdta.rst``, Floorplan). The area row in signoff is not yet run, because vdta is not laid out.
+     - ``make floorplan`` (``laburnum_gm/floorplan.py``, ``build/floorplan/vdta.csv``) predicts a core of 157.56 × 108.77 um, 17 137.8 um², with 13.1 % of it free of cells, from the boxes of signoff's run of the floorplan step. ``tests/test_floorplan.py`` holds it against boxes summed for a small case, and ``studies/floorplan/run.py`` compares twelve finger splits (``doc/vdta.rst``, Floorplan). The core layout (``laburnum_gm/cells/vdta.py``) places the rows as the floorplan gives them, and the area row in the sign-off run of that step reads 17 137.8 um² (vdta.area_um2), the prediction to the last digit, because the wiring between the rows stays inside their box. ``tests/test_vdta_layout.py`` holds the core's box against the floorplan and the area row.

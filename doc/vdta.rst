@@ -19,7 +19,7 @@ Schematic
    "xmirror1, xmirror2", "nmos_mirror", "M6 to M9 (M15 to M18)", "d4, d5, z, agnd", "d13, d14, xp, xn"
    "xsources1, xsources2", "ota_sources", "M1, M2, M3 (M10, M11, M12)", "z, agnd, s1, vb1, vb2", "xp, xn, s2, vb3, vb4"
 
-``ota_sources`` holds the output sources M1 and M2 (three units each) and the tail M3 (two units) of one OTA as repeated instances of the 10/16 um DTMOS pfet unit, each with its body on its gate, and a dummy finger at each end with every pin at vdd. Its layout is described under Sources cell below. ``vdta`` itself has no GDS yet, and signoff notes it as not laid out. No subcircuit of our own carries an m: every unit is its own instance.
+``ota_sources`` holds the output sources M1 and M2 (three units each) and the tail M3 (two units) of one OTA as repeated instances of the 10/16 um DTMOS pfet unit, each with its body on its gate, and a dummy finger at each end with every pin at vdd. Its layout is described under Sources cell below, and that of the core under Core layout. No subcircuit of our own carries an m: every unit is its own instance.
 
 .. csv-table::
    :header: "port", "direction", "meaning"
@@ -69,20 +69,20 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex`` and f
 Floorplan
 ---------
 
-``laburnum_gm/floorplan.py`` reads each cell's box from its GDS and stacks the six rows of the core from the top, left aligned, with a channel of 1.5 um between neighbouring guard rings. OTA 2 is OTA 1 mirrored about the middle, so the two input pairs meet there. Rows marked flipped are mirrored top to bottom. Each pair's track band then faces its mirror's, which makes dp and dn, the nets whose capacitance sets the gm pole, the shortest nets between cells, and each sources row's band faces its mirror for z and zb. ``make floorplan``, which ``make`` runs, writes ``build/floorplan/vdta.csv`` and fails if the core's box exceeds the area row or leaves less than 10 % of it free of cells for the wiring.
+``laburnum_gm/floorplan.py`` reads each cell's box from its GDS and stacks the six rows of the core from the top, with a channel of 1.5 um between neighbouring guard rings. Every row is centred on one vertical axis through the middle of its matched tracks (dp and dn of the pair and the mirror, z and zb of the sources), which ``floorplan.py`` reads from the labels of the cell's GDS. Wires placed in pairs about that axis then see mirrored neighbours in every row. OTA 2 is OTA 1 mirrored about the middle, so the two input pairs meet there. Rows marked flipped are mirrored top to bottom. Each pair's track band then faces its mirror's, which makes dp and dn, the nets whose capacitance sets the gm pole, the shortest nets between cells, and each sources row's band faces its mirror for z and zb. ``make floorplan``, which ``make`` runs, writes ``build/floorplan/vdta.csv`` and fails if the core's box exceeds the area row or leaves less than 10 % of it free of cells for the wiring.
 
 .. csv-table::
    :header: "instance", "cell", "x (um)", "y (um)", "width (um)", "height (um)", "area (um²)", "flipped"
 
    xsources1, ota_sources, 0, 91.495, 157.56, 17.275, 2721.8, yes
-   xmirror1, nmos_mirror, 0, 75.16, 140.42, 14.835, 2083.1, yes
-   xpair1, input_pair, 0, 55.135, 142.48, 18.525, 2639.4, no
-   xpair2, input_pair, 0, 35.11, 142.48, 18.525, 2639.4, yes
-   xmirror2, nmos_mirror, 0, 18.775, 140.42, 14.835, 2083.1, no
+   xmirror1, nmos_mirror, 9.09, 75.16, 140.42, 14.835, 2083.1, yes
+   xpair1, input_pair, 7.54, 55.135, 142.48, 18.525, 2639.4, no
+   xpair2, input_pair, 7.54, 35.11, 142.48, 18.525, 2639.4, yes
+   xmirror2, nmos_mirror, 9.09, 18.775, 140.42, 14.835, 2083.1, no
    xsources2, ota_sources, 0, 0, 157.56, 17.275, 2721.8, no
    core, vdta, 0, 0, 157.56, 108.77, 17137.8,
 
-The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, about half of it in the five channels and half as a strip of 15 to 17 um beside the pairs and mirrors on the right. The areas are signoff's (CELL.area_um2), and the core's is a prediction until the core layout exists.
+The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, about half of it in the five channels and half in strips of 7.5 to 8.6 um on either side of the pairs and mirrors. The cells' areas are signoff's (CELL.area_um2). The mirror's matched tracks lie 0.52 um left of the middle of its box, so its box sits that much right of centre, inside the width that the sources row sets.
 
 Each row spends a fixed height on its guard ring, source bus, gate bar, drain bus and track band, 7.275 um for the pair and the sources and 6.085 um for the mirror, whatever the width of its fingers. With the earlier splits (36 pair fingers of 3.75 um, 16 mirror fingers of 4.375 um) that fixed height was 1.9 times the pair's finger width and 1.4 times the mirror's, and the pair row was 381.84 um long. Wider fingers in fewer rows spend less of the box on it. ``studies/floorplan/run.py`` draws the pair and the mirror at other splits of the same W and L and plans the core with each:
 
@@ -98,7 +98,51 @@ Each row spends a fixed height on its guard ring, source bus, gate bar, drain bu
 
 The study prints twelve combinations, and the table gives six of them. The chosen split, 12 pair fingers of 11.25 um and 8 mirror fingers of 8.75 um, gives the smallest core, and its pair and mirror rows come out within 1.5 % of one length. The sources row is 15 um longer. Its eight units of L = 16 um set its length, and only a smaller unit would shorten it. Folding the 36-finger pair and the 16-finger mirror into two rows each inside one ring would give rows of about 191 and 138 um, but each fold adds a second row inside the ring, 9.2 um high for the pair and 8.6 um for the mirror, of which only 3.75 and 4.375 um are fingers. By that arithmetic the core would be about 191 × 121 um, 23 100 um², over the area row, so no cell is folded.
 
-The finger width moves the devices into other model bins, so the window study and both Monte Carlo runs were made again (``doc/sizing.rst``). Every row of the specification still holds on the schematic at every point (Results below).
+The finger width moves the devices into other model bins, so the window study and both Monte Carlo runs were made again (``doc/sizing.rst``). Every row of the specification still holds at every point (Results below).
+
+Core layout
+-----------
+
+``laburnum_gm/cells/vdta.py`` draws the pair, mirror and sources cells once and places each twice as the floorplan gives, so the core's box is the floorplan's. All wiring between the rows runs vertically, as pairs of wires at equal distances left and right of the axis:
+
+- met2 risers join the tracks of facing bands. d4 and d5 (d13 and d14) run from the pair's dp and dn tracks to the mirror's. The tail's drain s1 (s2) runs as two risers of one net from the pair's s track, through gaps between the mirror's straps and across the mirror row, to the sources' s track.
+- met3 columns carry the nets that cross rows whose straps fill met2, or that leave the core. A column lands on a track through a via and a via2 stacked on a met2 pad. z and agnd join the first mirror, the first sources row and the inputs of the second pair, and run on to the top edge. xp and xn join the second mirror and sources row and run to the bottom edge. vp and vn leave the first pair at the top, and vb1 to vb4 leave the sources rows at the nearer edge. Two vdd columns join the vdd tracks of both pairs and both sources rows.
+- met1 bridges join the guard rings of neighbouring rows across each channel, near both ends of the shorter ring.
+
+Each pair of wires goes to the least distance from the axis at which both wires keep the rule spacing to the cells' own metal and 1 um to every wire of another net drawn before them, and at which a via lands on every track that the wire joins. The pairs are placed in order of importance: the mirror nodes first, then z and agnd, the tails, the inputs, the biases and vdd. Both wires of a pair span the same height. The tracks of a band are not in mirrored order (the pair's band is vdd, inp, dp, s, dn, inn from its row), so the drain risers cross every track of the mirror's band and both input tracks of the pair, and the tail risers both drain tracks, and each wire of a pair crosses the same tracks.
+
+.. csv-table::
+   :header: "port", "edge", "layer"
+
+   "vp, vn, z, agnd, vb1, vb2, vdd", "top", "met3"
+   "xp, xn, vb3, vb4", "bottom", "met3"
+   "vss", "bottom", "met1, the lower side of the bottom guard ring"
+
+The figures come from ``signoff run signoff/vdta.toml`` of this step and from ``make check-layout``:
+
+.. csv-table::
+   :header: "item", "figure"
+
+   "size", "157.56 × 108.77 um"
+   "area (vdta.area_um2)", "17 137.8 um², 85.7 % of the 20 000 um² area row"
+   "drc, lvs, pex", "pass (40 devices and 12 ports match)"
+   "wiring capacitance (vdta.wiring_fF)", "1 864.2 fF"
+   "make check-layout", "6 guard rings, 12 DTMOS wells, 10 DTMOS devices tied, against 10 in the schematic"
+
+The area equals the floorplan's prediction, because every wire stays inside the rows' box. LVS compares the flattened layout with the hierarchical schematic of the pair, mirror and sources cells, with every size. ``make check-layout`` reads the hierarchical netlist through its subcircuits and asks that every gate lie inside a closed p+ ring, so it checks the six rings of the core as it checks one.
+
+The wiring of the matched nets comes from ``signoff extract signoff/vdta.toml vdta``, summed by net with the helpers of ``tests/conftest.py``, against the same nets of the rows' own extractions:
+
+.. csv-table::
+   :header: "nets", "core (fF)", "rows alone (fF)", "added between the rows (fF)"
+
+   "d4 and d5", "131.00 and 134.37", "127.06 and 128.68", "3.94 and 5.69"
+   "d13 and d14", "130.61 and 134.09", "127.06 and 128.68", "3.55 and 5.41"
+   "z and agnd", "236.58 and 238.18", "226.08 and 225.27", "10.50 and 12.91"
+   "xp and xn", "75.11 and 78.15", "70.03 and 72.91", "5.08 and 5.24"
+   "vp and vn", "161.46 and 162.62", "156.05 and 152.36", "5.41 and 10.26"
+
+The pair cell alone gives dn 1.6 fF more than dp, and the core adds 1.75 fF more to d5 than to d4. A riser of either drain crosses the same tracks, so the rest comes from the tracks' unequal order, which sets what each riser faces at its landings. xp and xn inherit 2.9 fF of difference from the mirror cell, whose zb track lies beside the ring. vn gains 3.4 fF to vdd in the core where vp gains 0.8 fF. This step has not traced that to a shape. The inputs are driven from low impedance, and their totals agree within 0.7 %. ``tests/test_extraction.py`` holds every pair within 5 % and the wiring between the rows below 5 % of each mirror node's own. ``tests/test_vdta_layout.py`` holds the ports on the top cell, the box against the floorplan and the area row, each row's matched tracks on the axis, every matched pair of wires at one length and mirrored about the axis, the drain risers across both bands, the spacing between wires and to the rows, a via under every landing, and the rings joined across every channel.
 
 Benches
 -------
@@ -120,29 +164,34 @@ Until ``vdta_bias`` exists, agnd and vb1 to vb4 come from the replica circuits o
 
 The loops have a gain of 3000 and are bounded to ±0.35 V, as in the study, but by x/√(1 + x²) rather than tanh. With tanh every operating point from a cold start needed gmin stepping, several hundred Newton iterations, where the bounded form needs a few tens, and that is what makes a bench on extracted cells take minutes. A linear loop of the same gain latched at ss, 60 °C with vb2 near 10⁶ V. The study finds the clamp by sweeping agnd. Every point of such a sweep restarts with gmin stepping under the HSPICE compatibility mode of signoff's runs, so the bench takes Newton steps of unit slope from 0 V instead, because the tail's VSD falls and the pair's rises one for one with agnd. A limit that does not settle in 20 steps voids the run, and ``tests/test_benches.py`` shows that with a copy of the bench cut to one step.
 
-Every row that these replicas bias stays in ``signoff/pending`` as "biased by bench replicas until vdta_bias exists".
+The core takes vb1 to vb4 from four held sources (vheld1 to vheld4), which the control lines set to the replicas' outputs after every operating point. The replicas hold their outputs as ideal sources, so the core cannot load them, and the figures are those of the core wired to the loops. Wired to the loops directly, the extracted core followed their swings during Newton's iterations, and at ss, 0 °C one operating point fell through dynamic to true gmin stepping and ran for more than five minutes. Both decks also select KLU and a current tolerance of 10 fA. At 0.1 fA the thousands of wiring resistors of the extracted core held Newton for hundreds of iterations at each operating point. The same 20 runs at both tolerances agreed within 0.03 %, and a whole run of the core's dc or ac bench now takes 4 to 63 s.
+
+signoff refuses a pending row under which nothing fails. Every row that these replicas bias is met on the extracted core at every point, so those rows left ``signoff/pending`` with the layout. The replicas stay bench elements, and the rows of ``vdta_bias`` and ``vdta_top`` in ``signoff/pending`` carry that until the benches instantiate ``vdta_top``.
 
 Results
 -------
 
-From ``signoff run signoff/vdta.toml`` of this step (``build/signoff/vdta/spec/values.csv``) on the schematic, at tt, ss, ff, sf and fs at 0 and 60 °C, and at tt, 27 °C for the stretch rows. gm2 has two values at each point, into xp and into xn, and the worst of both is given.
+From ``signoff run signoff/vdta.toml`` of this step (``build/signoff/vdta/spec/values.csv``) on the extracted core, and from ``signoff sim signoff/vdta.toml dc ac --schematic`` on the schematic, at tt, ss, ff, sf and fs at 0 and 60 °C. The figures at tt, 27 °C come from ``signoff sim signoff/vdta.toml dc ac --corner tt --at temp=27``, with ``--schematic`` for the schematic's, since the iq row holds at 0 and 60 °C only. gm2 has two values at each point, into xp and into xn, and the worst of both is given. Every worst point is sf, 0 °C, but that of iq, which is sf, 60 °C.
 
 .. csv-table::
-   :header: "row", "limit", "tt, 27 °C", "worst", "at", "range over the 10 points"
+   :header: "row", "limit", "schematic, tt 27 °C", "extracted, tt 27 °C", "schematic, worst", "extracted, worst", "extracted, range over the 10 points"
 
-   "iq", "≤ 25 nA", "17.37 nA", "21.03 nA", "sf, 60 °C", "14.67 to 21.03 nA"
-   "gm1", "40 to 75 nA/V", "55.85 nA/V", "50.79 nA/V", "sf, 0 °C", "50.79 to 57.23 nA/V"
-   "gm2", "40 to 75 nA/V", "55.85 and 54.48 nA/V", "49.10 nA/V (xn)", "sf, 0 °C", "49.10 to 57.23 nA/V"
-   "gm1_dc_check", "≤ 5 %", "0.23 %", "0.28 %", "sf, 0 °C", "0.19 to 0.28 %"
-   "gm2_dc_check", "≤ 5 %", "0.23 and 0.24 %", "0.28 %", "sf, 0 °C", "0.19 to 0.28 %"
-   "gm1_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 kHz", "4.18 kHz", "sf, 0 °C", "4.18 to 4.60 kHz"
-   "gm2_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 and 4.22 kHz", "4.15 kHz (xn)", "sf, 0 °C", "4.15 to 4.60 kHz"
-   "gm1_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 nA/V", "", "", ""
-   "gm2_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 and 54.48 nA/V", "", "", ""
+   "iq", "≤ 25 nA", "17.37 nA", "17.37 nA", "21.03 nA", "21.03 nA", "14.67 to 21.03 nA"
+   "gm1", "40 to 75 nA/V", "55.85 nA/V", "55.85 nA/V", "50.79 nA/V", "50.79 nA/V", "50.79 to 57.23 nA/V"
+   "gm2", "40 to 75 nA/V", "55.85 and 54.48 nA/V", "55.85 and 54.48 nA/V", "49.10 nA/V (xn)", "49.10 nA/V (xn)", "49.10 to 57.23 nA/V"
+   "gm1_dc_check", "≤ 5 %", "0.23 %", "0.23 %", "0.28 %", "0.28 %", "0.19 to 0.28 %"
+   "gm2_dc_check", "≤ 5 %", "0.23 and 0.24 %", "0.23 and 0.24 %", "0.28 %", "0.28 %", "0.19 to 0.28 %"
+   "gm1_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 kHz", "3.83 kHz", "4.18 kHz", "3.78 kHz", "3.78 to 4.16 kHz"
+   "gm2_bandwidth", "≥ 2 kHz (stretch 3.3)", "4.24 and 4.22 kHz", "3.84 and 3.77 kHz", "4.15 kHz (xn)", "3.72 kHz (xn)", "3.72 to 4.17 kHz"
+   "gm1_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 nA/V", "55.85 nA/V", "", "", ""
+   "gm2_typical (stretch)", "48.6 to 59.4 nA/V at tt", "55.85 and 54.48 nA/V", "55.85 and 54.48 nA/V", "", "", ""
+   "area", "≤ 20 000 um²", "", "17 137.8 um²", "", "", ""
 
-The figures at tt, 27 °C come from ``signoff sim signoff/vdta.toml dc ac --corner tt --schematic --at temp=27``, since the iq row holds at 0 and 60 °C only. Every row is met at every point on the schematic, and no point misses. The rows stay pending only because the replicas that bias them are bench elements.
+Every row is met at every point on the extracted core, with the stretch rows too (bandwidth 3.3 kHz or more).
 
-At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.117 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.08 nA/V against 55.85 nA/V simulated. The mirror diode has gm7 = 33.3 nS and Cgg7 = 287 fF, and M4 adds 45.9 fF of drain junction, which puts the mirror pole at 4.44 kHz against 4.24 kHz simulated. ``tests/test_benches.py`` holds these at tt, 27 °C, gm within 10 % and the pole within a factor of 1.25.
+The extraction moves the bandwidths alone. iq, gm1, gm2 and both DC checks agree with the schematic within 0.01 % at every point. The −3 dB frequency falls by 9.3 to 9.8 % at every point, for gm1 and for gm2 into xp, whose pole is that of d4 (d13), and by 10.5 to 10.6 % for gm2 into xn, whose pole is that of d14, which carries 3.5 fF more wiring.
+
+At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.117 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.08 nA/V against 55.85 nA/V simulated. The mirror diode has gm7 = 33.3 nS and Cgg7 = 287 fF, and M4 adds 45.9 fF of drain junction. The devices alone thus load d4 with (1 + B)·Cgg7 + Cdb4 = 1194 fF, for a mirror pole of 4.44 kHz against 4.24 kHz simulated on the schematic. The extraction adds 131.0 fF of wiring on d4, so the node carries 1325 fF and the pole falls to 4.00 kHz, by 9.9 %, against 3.83 kHz simulated on the extracted core, 9.7 % below the schematic. The hand pole lies 4.4 % above the simulated one with the wiring and 4.7 % above it without. ``tests/test_benches.py`` holds these at tt, 27 °C: gm within 10 % and the pole within a factor of 1.25 on the schematic, and on the netlist of ``signoff extract`` the bandwidth within 3 % of the schematic's scaled by 1194/1325 and within a factor of 1.25 of the hand pole with the wiring. The arithmetic of ``doc/nmos_mirror.rst``, with the wiring of the pair and mirror cells alone (127 fF), gave 4.02 kHz.
 
 Against the window study
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -154,4 +203,4 @@ The study reads gm2 into xp only. Into xn, gm2 lies 0.7 % to 3.5 % lower (3.5 % 
 Next
 ----
 
-The core layout places the cells as the floorplan shows, and then the benches run on the extracted core. Without wiring the mirror pole is set by the devices alone. ``doc/nmos_mirror.rst`` predicts by arithmetic that the wiring of the pair and mirror cells on the mirror node lowers it by about 10 %, from 4.44 to 4.02 kHz at tt, 27 °C, before the wiring between the cells.
+The bias generator ``vdta_bias`` replaces the bench replicas, and ``vdta_top`` joins it to the core, so that no ideal loop biases a figure of the benches.

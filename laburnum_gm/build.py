@@ -7,6 +7,7 @@ from laburnum_gm.cells.dtmos_pfet import dtmos_pfet
 from laburnum_gm.cells.input_pair import input_pair
 from laburnum_gm.cells.nmos_mirror import nmos_mirror
 from laburnum_gm.cells.ota_sources import ota_sources
+from laburnum_gm.cells.vdta import vdta
 from laburnum_gm.component import new_layout
 
 
@@ -18,6 +19,8 @@ def draw(layout, name):
         return nmos_mirror(layout, name, chosen["mirror"], chosen["ota"]["B"])
     if name == "ota_sources":
         return ota_sources(layout, name, design.load("vdta"))
+    if name == "vdta":
+        return vdta(layout, name, design.load("vdta"))
     if name == "dtmos_nfet":
         return dtmos_nfet(layout, name, design.load("vdta")["mirror"])
     devices = design.load("devices")

@@ -37,9 +37,9 @@ class Component:
         self.add_port(name, layer_name, shape)
         self.label(self.ports[name])
 
-    def place(self, child, x=0.0, y=0.0, mirror=False):
-        """Instantiate child at (x, y), mirrored left to right if asked, and return its ports here."""
-        transform = db.DCplxTrans(1.0, 180, True, x, y) if mirror else db.DCplxTrans(1.0, 0, False, x, y)
+    def place(self, child, x=0.0, y=0.0, mirror=False, flip=False):
+        """Instantiate child at (x, y), mirrored left to right or top to bottom if asked, and return its ports here."""
+        transform = db.DCplxTrans(1.0, 180 if mirror else 0, mirror != flip, x, y)
         self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform))
         return {name: port.moved(transform) for name, port in child.ports.items()}
 
@@ -47,7 +47,7 @@ class Component:
         return self.cell.dbbox()
 
     def label(self, port, text=None):
-        """Label a met1 or met2 port in this cell, as text and as a pin shape."""
+        """Label a metal port in this cell, as text and as a pin shape."""
         text = text or port.name
         metal = port.layer
         centre = port.box.center()

@@ -2,8 +2,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_CELLS = ("input_pair", "nmos_mirror", "ota_sources", "dtmos_nfet")   # beyond the stand-alone devices of devices.toml
-SCHEMATIC_CELLS = ("vdta",)                                               # schematics only, until the core layout
+BLOCK_CELLS = ("input_pair", "nmos_mirror", "ota_sources", "dtmos_nfet", "vdta")   # beyond the stand-alone devices of devices.toml
 GENERATED = ("vdta", "bias")                                # written by make sizing
 SIZE_KEYS = ("device", "w", "l", "fingers")
 
@@ -20,10 +19,6 @@ def load(name):
 def cell_names():
     """Cells with a layout."""
     return [*load("devices"), *BLOCK_CELLS]
-
-
-def schematic_names():
-    return [*cell_names(), *SCHEMATIC_CELLS]
 
 
 def check_keys(table, section, what, keys=SIZE_KEYS):

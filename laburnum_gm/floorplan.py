@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from laburnum_gm import design, layout_check
+from laburnum_gm import design, layout_check, tech
 
 LIMITS = design.ROOT / "signoff" / "vdta.limits.toml"
 WIRING_SHARE_MIN = 0.10            # of the core's box, left free of cells for the wiring between them
@@ -13,6 +13,9 @@ CHANNEL = 1.5                      # between the guard rings of neighbouring row
 # there. Flipped rows are mirrored top to bottom: the track bands of each mirror and its pair
 # face each other, so dp and dn are the shortest nets between cells, and each sources row's
 # band faces its mirror for z and zb.
+# Every row is centred on its matched tracks, whose label sits at their middle, so that wires
+# placed in pairs about that axis see mirrored neighbours in every row.
+AXIS_LABELS = {"input_pair": "dp", "nmos_mirror": "dp", "ota_sources": "z"}
 ROWS = (
     ("xsources1", "ota_sources", True),
     ("xmirror1", "nmos_mirror", True),
@@ -49,6 +52,7 @@ class Placement:
 @dataclass
 class Floorplan:
     placements: list
+    axis: float = 0.0              # x of the rows' common axis
 
     @property
     def width(self):
@@ -80,6 +84,16 @@ def cell_box(path):
     return round(box.width(), 6), round(box.height(), 6)
 
 
+def cell_axis(path, text):
+    """Distance of the met1 label text from the left edge of the cell's box, in um."""
+    layout, top = layout_check.read_layout(Path(path))
+    labels = top.shapes(layout.layer(*tech.LAYERS["met1_label"]))
+    found = [shape.dtext.x for shape in labels.each() if shape.is_text() and shape.text_string == text]
+    if len(found) != 1:
+        raise ValueError(f"{path} has {len(found)} met1 labels '{text}', not one")
+    return round(found[0] - top.dbbox().left, 6)
+
+
 def check_overlaps(placements):
     for index, first in enumerate(placements):
         for second in placements[index + 1:]:
@@ -89,24 +103,36 @@ def check_overlaps(placements):
                 raise ValueError(f"{first.instance} and {second.instance} overlap")
 
 
-def plan(boxes, rows=ROWS, channel=CHANNEL):
-    """Stack the rows, the first on top, left aligned, with a channel between neighbours.
+def plan(boxes, rows=ROWS, channel=CHANNEL, axes=None):
+    """Stack the rows, the first on top, on one vertical axis, with a channel between neighbours.
 
-    boxes maps each cell to its (width, height) in um.
+    boxes maps each cell to its (width, height) in um, and axes to the distance of its axis from
+    the left edge of its box. A cell without an axis is centred.
     """
     missing = sorted({cell for _, cell, _ in rows} - set(boxes))
     if missing:
         raise ValueError(f"no box for cell {', '.join(missing)}")
+    axes = axes or {}
+    for cell in {cell for _, cell, _ in rows}:
+        width, height = boxes[cell]
+        if width <= 0 or height <= 0:
+            raise ValueError(f"cell {cell} has an empty box of {width:g} x {height:g} um")
+        if not 0 <= axes.get(cell, 0) <= width:
+            raise ValueError(f"the axis of cell {cell} lies {axes[cell]:g} um from its left edge, outside its box")
+    # on the grid, so that a cell whose axis falls between two grid points is placed the same
+    # from its drawn ports and from its labels in the GDS
+    offsets = {cell: tech.snap(axes.get(cell, boxes[cell][0] / 2)) for _, cell, _ in rows}
+    axis = max(offsets.values())
+
     placements = []
     y = 0.0
     for instance, cell, flipped in reversed(rows):
         width, height = boxes[cell]
-        if width <= 0 or height <= 0:
-            raise ValueError(f"cell {cell} has an empty box of {width:g} x {height:g} um")
-        placements.insert(0, Placement(instance, cell, 0.0, y, width, height, flipped))
+        x = round(axis - offsets[cell], 6)
+        placements.insert(0, Placement(instance, cell, x, y, width, height, flipped))
         y = round(y + height + channel, 6)
     check_overlaps(placements)
-    return Floorplan(placements)
+    return Floorplan(placements, axis)
 
 
 def area_limit(path=LIMITS):
@@ -148,9 +174,11 @@ def main():
     parser.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args()
     cells = sorted({cell for _, cell, _ in ROWS})
-    boxes = {cell: cell_box(Path(arguments.gds) / f"{cell}.gds") for cell in cells}
+    paths = {cell: Path(arguments.gds) / f"{cell}.gds" for cell in cells}
+    boxes = {cell: cell_box(paths[cell]) for cell in cells}
+    axes = {cell: cell_axis(paths[cell], AXIS_LABELS[cell]) for cell in cells}
     limit = area_limit()
-    floorplan = plan(boxes)
+    floorplan = plan(boxes, axes=axes)
     text = report(floorplan, limit)
     print(text, end="")
     if arguments.out:

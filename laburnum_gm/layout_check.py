@@ -11,8 +11,9 @@ from laburnum_gm import design, tech
 SUPPLIES = {"vdd", "vss", "vdd_bias"}
 SUBSTRATE = "vss"                  # the substrate's net, in the layout and in the netlists
 KIT_MOS = "sky130_fd_pr__"
-DRAWN = ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "nsdm", "psdm")
-STACK = ("licon", "li", "mcon", "met1", "via", "met2")
+DRAWN = ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
+         "nsdm", "psdm")
+STACK = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 
 
 class CheckError(Exception):
@@ -76,7 +77,8 @@ def read_layout(path):
 
 
 def netlist_devices(path, cell):
-    """(model, d, g, s, b) of every kit MOS in the subcircuit cell of an xschem netlist."""
+    """(model, d, g, s, b) of every kit MOS in the subcircuit cell of an xschem netlist, and in the
+    subcircuits of the same netlist below it, with inner nets named by their instance path."""
     if not path.is_file():
         raise CheckError(f"no netlist at {path}")
     try:
@@ -91,28 +93,43 @@ def netlist_devices(path, cell):
         else:
             lines.append(line)
 
-    found = []
-    inside = False
-    ended = False
+    subckts = {}
+    current = None
     for line in lines:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
-            inside = True
-        elif keyword == ".ends" and inside:
-            inside = False
-            ended = True
-        elif inside and keyword[0] in "xm":
-            models = [index for index, value in enumerate(fields) if value.startswith(KIT_MOS) and "fet" in value]
-            if not models:
-                continue
-            if models[0] != 5:
-                raise CheckError(f"{path} gives {fields[0]} {models[0] - 1} nets, not d g s b")
-            found.append((fields[5], *fields[1:5]))
-    if not ended:
+        if keyword == ".subckt" and len(fields) > 1:
+            current = (fields[1], [field for field in fields[2:] if "=" not in field], [])
+        elif keyword == ".ends" and current is not None:
+            subckts[current[0]] = current[1:]
+            current = None
+        elif current is not None and keyword[0] in "xm":
+            current[2].append(fields)
+    if cell not in subckts:
         raise CheckError(f"{path} holds no complete .subckt {cell}")
+
+    found = []
+
+    def walk(name, nets, prefix, depth):
+        if depth > len(subckts):
+            raise CheckError(f"{path} instantiates {cell} inside itself")
+        for fields in subckts[name][1]:
+            local = [nets.get(field, prefix + field) for field in fields[1:]]
+            models = [index for index, value in enumerate(fields) if value.startswith(KIT_MOS) and "fet" in value]
+            if models:
+                if models[0] != 5:
+                    raise CheckError(f"{path} gives {fields[0]} {models[0] - 1} nets, not d g s b")
+                found.append((fields[5], *local[:4]))
+                continue
+            positional = [field for field in fields[1:] if "=" not in field]
+            if positional and positional[-1] in subckts:
+                ports = subckts[positional[-1]][0]
+                mapping = dict(zip(ports, [nets.get(net, prefix + net) for net in positional[:-1]]))
+                walk(positional[-1], mapping, f"{prefix}{fields[0]}/", depth + 1)
+
+    walk(cell, {port: port for port in subckts[cell][0]}, "", 0)
     if not found:
         raise CheckError(f"{path} holds no kit MOS in {cell}")
     return found
@@ -164,7 +181,8 @@ def sides_around(polygon, frame):
 
 
 def check_rings(shapes, gates, report):
-    """Closed tap loops around every gate, by implant; the p+ ones in the substrate are guard rings.
+    """Closed tap loops around gates, by implant; the p+ ones in the substrate are guard rings, and
+    every gate must lie inside one of them. A core of several cells has one ring in each.
 
     Returns the loops, so that their nets can be read once the netlist is extracted.
     """
@@ -172,14 +190,19 @@ def check_rings(shapes, gates, report):
     loops = []
     open_rings = 0
     frame = gates.bbox()
+    guarded = db.Region()
     for polygon in shapes["tap"].each():
         if polygon.holes():
-            if not any((gates - hole_region(polygon, index)).is_empty() for index in range(polygon.holes())):
+            holes = db.Region()
+            for index in range(polygon.holes()):
+                holes += hole_region(polygon, index)
+            if not gates.is_empty() and gates.inside(holes).is_empty():
                 continue
             ring = db.Region(polygon)
             if (ring - shapes["psdm"]).is_empty() and (ring & shapes["nwell"]).is_empty():
                 kinds["p+"] += 1
                 loops.append(("p+", polygon))
+                guarded += holes
             elif (ring - shapes["nsdm"]).is_empty():
                 kinds["n+"] += 1
                 loops.append(("n+", polygon))
@@ -190,10 +213,13 @@ def check_rings(shapes, gates, report):
         elif not gates.is_empty() and frame.inside(polygon.bbox()) and sides_around(polygon, frame) >= 3:
             open_rings += 1
     report.rings = kinds
+    outside = gates.not_inside(guarded).count()
     if open_rings:
         report.fail(f"{plural(open_rings, 'open guard ring')} around the devices")
     elif not kinds["p+"]:
         report.fail("no guard ring")
+    elif outside:
+        report.fail(f"{plural(outside, 'gate')} outside every guard ring")
     return loops
 
 

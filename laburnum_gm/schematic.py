@@ -202,7 +202,7 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--out", default="build/xschem")
     arguments = parser.parse_args()
-    for name in arguments.cells or design.schematic_names():
+    for name in arguments.cells or design.cell_names():
         print(write(name, arguments.out))
 
 

@@ -19,6 +19,8 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -29,6 +31,8 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
 }
 
 # WELLS
@@ -84,6 +88,15 @@ MET2_SPACE = 0.14                  # m2.2
 MET2_ENCLOSE_VIA = 0.055           # m2.4
 MET2_ENCLOSE_VIA_END = 0.085       # m2.5
 MET2_AREA = 0.0676                 # m2.6
+
+# VIA2 AND MET3
+VIA2_SIZE = 0.2                    # via2.1a
+MET2_ENCLOSE_VIA2 = 0.04           # via2.4
+MET2_ENCLOSE_VIA2_END = 0.085      # via2.4a
+MET3_ENCLOSE_VIA2 = 0.065          # met3.4
+MET3_WIDTH = 0.3                   # met3.1
+MET3_SPACE = 0.3                   # met3.2
+MET3_AREA = 0.24                   # met3.6
 
 # LVTN
 LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b

@@ -1,7 +1,15 @@
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from laburnum_gm import build, design, tech
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def region(layout, cell, name):
@@ -72,3 +80,39 @@ def cell_gds(tmp_path_factory):
     for name in design.cell_names():
         build.write_gds(name, folder)
     return folder
+
+
+# EXTRACTION
+
+def extracted(cell, folder):
+    """The netlist that signoff extracts from the built GDS of cell."""
+    assert shutil.which("signoff"), "signoff is not installed"
+    for view in (f"build/gds/{cell}.gds", f"build/spice/{cell}.spice"):
+        assert (ROOT / view).exists(), f"{view} is missing: run make first"
+    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(folder)],
+                   cwd=ROOT, check=True, capture_output=True, timeout=300)
+    return (folder / f"{cell}.spice").read_text()
+
+
+def wiring_capacitance(netlist):
+    """Extracted wiring capacitance of each net and of each pair of nets, in fF."""
+    of_net = defaultdict(float)
+    between = defaultdict(float)
+    for line in netlist.splitlines():
+        if not line.startswith("C"):
+            continue
+        fields = line.split()
+        first, second = (re.sub(r"__.*", "", net) for net in fields[1:3])
+        value = float(fields[3]) * 1e15
+        of_net[first] += value
+        of_net[second] += value
+        between[tuple(sorted((first, second)))] += value
+    if not of_net:
+        raise ValueError("the extracted netlist holds no capacitance")
+    return of_net, between
+
+
+@pytest.fixture(scope="session")
+def vdta_netlist(tmp_path_factory):
+    """The core as signoff extracts it, with the wiring between its rows."""
+    return extracted("vdta", tmp_path_factory.mktemp("vdta"))

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from laburnum_gm import design, sizing, spice
+from conftest import wiring_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = spice.KIT_PREFIX
@@ -34,12 +35,13 @@ def operating_point(chosen, sense=False):
     return lines
 
 
-def run_bench(name, folder, point="tt_27", probes=(), change=None):
+def run_bench(name, folder, point="tt_27", probes=(), change=None, cells=None):
     """One bench deck at one point with the model header of the sizing study and the built netlist
-    of the schematic, and probe lines run after its own. Values printed twice are kept in order."""
+    of the schematic, or the cells given, and probe lines run after its own. Values printed twice
+    are kept in order."""
     header = spice.read_header(ROOT / "build" / "models" / f"{point}.spice")
-    cells = ROOT / "build" / "spice" / "vdta.spice"
-    assert cells.is_file(), "build/spice/vdta.spice is missing: run make netlists"
+    cells = cells or ROOT / "build" / "spice" / "vdta.spice"
+    assert cells.is_file(), f"{cells} is missing: run make netlists"
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include benches/replica_bias.inc", (ROOT / "benches" / "replica_bias.inc").read_text())
     body = body.replace(".include build/", f".include {ROOT}/build/")
@@ -48,6 +50,8 @@ def run_bench(name, folder, point="tt_27", probes=(), change=None):
     last = body.rindex(".endc")
     body = body[:last] + "\n".join(probes) + "\n" + body[last:]
     folder.mkdir(parents=True, exist_ok=True)
+    # the HSPICE compatibility of signoff's runs, without which some operating points take minutes
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (folder / "run.sp").write_text(f"{name} bench at {point}\n{header}\n.include {cells}\n{body}")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(run.stdout + run.stderr)
@@ -121,6 +125,33 @@ def test_bandwidth_is_the_mirror_pole(ac):
         pole = sizing.mirror_pole(ac[f"gm7_{ota}"][0], ac[f"cgg7_{ota}"][0], ac[f"cdb4_{ota}"][0], ratio) * 1e-3
         for value in ac[figure]:
             assert 0.8 < value / pole < 1.25, (figure, value, pole)
+
+
+def gm1_only(body):
+    """The ac bench without its gm2 and DC parts."""
+    return body[:body.index("* GM2 INTO XP")] + body[body.rindex(".endc"):]
+
+
+@pytest.fixture(scope="module")
+def extracted_ac(tmp_path_factory, vdta_netlist):
+    folder = tmp_path_factory.mktemp("extracted_ac")
+    (folder / "vdta.spice").write_text(vdta_netlist)
+    return run_bench("ac", folder / "run", change=gm1_only, cells=folder / "vdta.spice")
+
+
+def test_extracted_bandwidth_is_the_mirror_pole_with_its_wiring(ac, extracted_ac, vdta_netlist):
+    # The devices load the mirror node with (1 + B) Cgg7 and the drain junction of M4, and the
+    # extraction adds the wiring of d4. The schematic's bandwidth scaled by the ratio of the two
+    # loads predicts the extracted one, and the hand pole with the wiring bounds it as on the schematic.
+    ratio = design.load("vdta")["ota"]["B"]
+    wiring, _ = wiring_capacitance(vdta_netlist)
+    devices_only = (1 + ratio) * ac["cgg7_1"][0] + ac["cdb4_1"][0]
+    loaded = devices_only + wiring["d4"] * 1e-15
+    predicted = ac["f3db_gm1"][0] * devices_only / loaded
+    assert extracted_ac["f3db_gm1"][0] == pytest.approx(predicted, rel=0.03)
+    pole = sizing.mirror_pole(ac["gm7_1"][0], ac["cgg7_1"][0], ac["cdb4_1"][0], ratio) * devices_only / loaded
+    assert 0.8 < extracted_ac["f3db_gm1"][0] / (pole * 1e-3) < 1.25
+    assert extracted_ac["gm1"][0] == pytest.approx(ac["gm1"][0], rel=0.01)
 
 
 def test_dc_error_is_the_curvature_of_the_pair(ac):

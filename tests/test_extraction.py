@@ -1,15 +1,12 @@
 import re
-import shutil
-import subprocess
 from collections import defaultdict
-from pathlib import Path
 
 import pytest
 
 from laburnum_gm import design, devices, mirror_array
 from laburnum_gm.cells import dtmos_nfet, nmos_mirror, ota_sources
+from conftest import extracted, wiring_capacitance
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(design.load("devices"))
 
 
@@ -27,16 +24,6 @@ def junctions_by_net(netlist):
         totals[source][0] += float(values["as"])
         totals[source][1] += float(values["ps"])
     return totals
-
-
-def extracted(cell, folder):
-    """The netlist that signoff extracts from the built GDS of cell."""
-    assert shutil.which("signoff"), "signoff is not installed"
-    for view in (f"build/gds/{cell}.gds", f"build/spice/{cell}.spice"):
-        assert (ROOT / view).exists(), f"{view} is missing: run make first"
-    subprocess.run(["signoff", "extract", "signoff/vdta.toml", cell, "--to", str(folder)],
-                   cwd=ROOT, check=True, capture_output=True, timeout=300)
-    return (folder / f"{cell}.spice").read_text()
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -66,24 +53,6 @@ def test_magic_extracts_the_input_pair_junctions_we_simulate(input_pair_netlist)
     assert totals["dn"] == pytest.approx([half["ad"], half["pd"]], rel=1e-3)
     # Magic gives a dummy, whose source and drain are one node, that node's strip once, as ad.
     # The dummies' junctions sit at zero bias, so they are not compared.
-
-
-def wiring_capacitance(netlist):
-    """Extracted wiring capacitance of each net and of each pair of nets, in fF."""
-    of_net = defaultdict(float)
-    between = defaultdict(float)
-    for line in netlist.splitlines():
-        if not line.startswith("C"):
-            continue
-        fields = line.split()
-        first, second = (re.sub(r"__.*", "", net) for net in fields[1:3])
-        value = float(fields[3]) * 1e15
-        of_net[first] += value
-        of_net[second] += value
-        between[tuple(sorted((first, second)))] += value
-    if not of_net:
-        raise ValueError("the extracted netlist holds no capacitance")
-    return of_net, between
 
 
 def test_wiring_of_the_halves_is_matched(input_pair_netlist):
@@ -182,3 +151,22 @@ def test_magic_extracts_the_dtmos_nfet_with_its_body_on_the_gate(tmp_path):
 def test_wiring_capacitance_needs_capacitors():
     with pytest.raises(ValueError, match="no capacitance"):
         wiring_capacitance("XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n")
+
+
+# THE CORE
+
+@pytest.mark.parametrize("first, second", [("d4", "d5"), ("d13", "d14"), ("z", "agnd"), ("xp", "xn"), ("vp", "vn")])
+def test_wiring_of_matched_nets_between_the_rows_is_matched(vdta_netlist, first, second):
+    of_net, _ = wiring_capacitance(vdta_netlist)
+    assert of_net[first] > 10 and of_net[second] > 10
+    assert of_net[first] == pytest.approx(of_net[second], rel=0.05)
+
+
+def test_wiring_between_the_rows_adds_little_to_the_mirror_nodes(vdta_netlist, input_pair_netlist, mirror_netlist):
+    core, _ = wiring_capacitance(vdta_netlist)
+    pair, _ = wiring_capacitance(input_pair_netlist)
+    mirror, _ = wiring_capacitance(mirror_netlist)
+    for nets, cell in ((("d4", "d13"), "dp"), (("d5", "d14"), "dn")):
+        rows = pair[cell] + mirror[cell]
+        for net in nets:
+            assert 0 < core[net] - rows < 0.05 * rows, net

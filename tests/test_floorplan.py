@@ -1,6 +1,7 @@
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from laburnum_gm import build, floorplan, layout_check
@@ -43,6 +44,35 @@ def test_core_is_as_wide_as_its_widest_row_wherever_it_lies(widest):
     assert floorplan.plan(boxes, channel=0.0).width == pytest.approx(7.0)
 
 
+def test_rows_without_an_axis_are_centred():
+    plan = floorplan.plan(BOXES, channel=0.5)
+    assert plan.axis == pytest.approx(5.0)
+    for item in plan.placements:
+        assert item.x + item.width / 2 == pytest.approx(5.0), item.instance
+
+
+def test_rows_share_their_axis_and_the_core_grows_by_the_offset():
+    # the mirror's axis 1 um left of its centre puts its box 1 um further right than centring would
+    axes = {"ota_sources": 5.0, "nmos_mirror": 3.0, "input_pair": 4.5}
+    plan = floorplan.plan(BOXES, channel=0.5, axes=axes)
+    by_cell = {item.cell: item for item in plan.placements}
+    assert plan.axis == pytest.approx(5.0)
+    assert by_cell["nmos_mirror"].x == pytest.approx(2.0)
+    assert by_cell["input_pair"].x == pytest.approx(0.5)
+    assert plan.width == pytest.approx(10.0)
+    # an axis far to the right of a narrow row makes the core wider than its widest row
+    plan = floorplan.plan(BOXES, channel=0.5, axes={**axes, "nmos_mirror": 7.5})
+    assert plan.axis == pytest.approx(7.5)
+    assert plan.width == pytest.approx(12.5)
+
+
+def test_axis_between_grid_points_is_placed_on_the_grid():
+    plan = floorplan.plan(BOXES, channel=0.5, axes={"nmos_mirror": 4.0025, "ota_sources": 5.0, "input_pair": 4.5})
+    mirror = next(item for item in plan.placements if item.cell == "nmos_mirror")
+    assert abs(mirror.x - 0.9975) <= 0.0025 + 1e-9
+    assert round(mirror.x / 0.005, 6) == round(mirror.x / 0.005)
+
+
 # REFUSALS
 
 def test_a_missing_cell_fails():
@@ -54,6 +84,12 @@ def test_a_missing_cell_fails():
 def test_an_empty_box_fails():
     with pytest.raises(ValueError, match="empty box"):
         floorplan.plan({**BOXES, "input_pair": (9.0, 0.0)})
+
+
+@pytest.mark.parametrize("axis", [-0.005, 8.005])
+def test_an_axis_outside_its_box_fails(axis):
+    with pytest.raises(ValueError, match="axis of cell nmos_mirror lies"):
+        floorplan.plan(BOXES, axes={"nmos_mirror": axis})
 
 
 def test_overlapping_rows_fail():
@@ -119,6 +155,26 @@ def test_cell_box_is_the_drawn_box(cell_gds):
     drawn = build.draw(layout, "ota_sources").bbox()
     assert floorplan.cell_box(cell_gds / "ota_sources.gds") == (pytest.approx(drawn.width()),
                                                                pytest.approx(drawn.height()))
+
+
+def test_cell_axis_is_the_middle_of_its_matched_tracks(cell_gds):
+    layout = new_layout()
+    drawn = build.draw(layout, "nmos_mirror")
+    middle = drawn.ports["dp"].box.center().x - drawn.bbox().left
+    assert floorplan.cell_axis(cell_gds / "nmos_mirror.gds", "dp") == pytest.approx(middle, abs=0.001)
+
+
+@pytest.mark.parametrize("text, found", [("dp", 0), ("vss", 2)])
+def test_cell_axis_needs_one_label(tmp_path, text, found):
+    layout = new_layout()
+    top = layout.create_cell("cell")
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 4, 1))
+    labels = top.shapes(layout.layer(68, 5))
+    labels.insert(db.DText("vss", 1, 0.5))
+    labels.insert(db.DText("vss", 3, 0.5))
+    layout.write(str(tmp_path / "cell.gds"))
+    with pytest.raises(ValueError, match=f"has {found} met1 labels '{text}', not one"):
+        floorplan.cell_axis(tmp_path / "cell.gds", text)
 
 
 def test_missing_garbled_or_empty_gds_fails(tmp_path):

@@ -24,6 +24,7 @@ EXPECTED = {
     "nmos_mirror": "1 guard ring (p+ 1), 0 DTMOS wells, 0 DTMOS devices tied, 5 ordinary devices, schematic 0",
     "ota_sources": "1 guard ring (p+ 1), 3 DTMOS wells, 3 DTMOS devices tied, 1 ordinary device, schematic 3",
     "dtmos_nfet": "2 guard rings (p+ 1, n+ 1), 1 DTMOS well, 1 DTMOS device tied, 0 ordinary devices, schematic 1",
+    "vdta": "6 guard rings (p+ 6), 12 DTMOS wells, 10 DTMOS devices tied, 10 ordinary devices, schematic 10",
 }
 
 
@@ -391,7 +392,7 @@ def test_guard_ring_without_its_vss_label_fails(tmp_path, cell_gds):
     assert report.failures == ["guard ring not tied to vss"]
 
 
-def test_ring_around_one_of_two_arrays_is_no_guard_ring(tmp_path):
+def test_ring_around_one_of_two_arrays_leaves_the_other_outside(tmp_path):
     layout = new_layout()
     top = new_component(layout, "cell")
     array = devices.mos_array(layout, *DEVICE)
@@ -402,4 +403,37 @@ def test_ring_around_one_of_two_arrays_is_no_guard_ring(tmp_path):
     outside = top.place(array, tech.snap(top.bbox().right + 5.0))
     well_tie.tie_every_column(top, outside)
     report = write_views(tmp_path, layout, DTMOS)
-    assert "no guard ring" in report.failures
+    assert "1 gate outside every guard ring" in report.failures
+
+
+def test_arrays_in_rings_of_their_own_pass(tmp_path):
+    layout = new_layout()
+    top = new_component(layout, "cell")
+    array = devices.mos_array(layout, *DEVICE)
+    for index, gate in enumerate(("g", "h")):
+        guarded = new_component(layout, f"guarded{index}")
+        ports = guarded.place(array)
+        well_tie.tie_every_column(guarded, ports)
+        guarded.label(Port(gate, "met1", ports["g"].box))
+        guarded.label(guarded.place(guard_ring.around(layout, guarded.bbox()))["vss"])
+        top.place(guarded, index * tech.snap(guarded.bbox().width() + 1.0))
+    report = write_views(tmp_path, layout, DTMOS, f"XM2 e h s h {MODEL}")
+    assert report.failures == []
+    assert "2 guard rings (p+ 2), 2 DTMOS wells, 2 DTMOS devices tied" in report.line()
+
+
+# HIERARCHICAL NETLISTS
+
+def test_netlist_devices_of_subcircuits_are_read_with_their_instance_path(tmp_path):
+    (tmp_path / "cell.spice").write_text(
+        ".subckt cell d g s vss\nX1 d g n half\nX2 n g s half\n.ends\n"
+        f".subckt half a b c\nXM1 a b m b {MODEL} L=2 W=5\nXM2 m b c b {MODEL} L=2 W=5\n.ends\n")
+    assert layout_check.netlist_devices(tmp_path / "cell.spice", "cell") == [
+        (MODEL, "d", "g", "X1/m", "g"), (MODEL, "X1/m", "g", "n", "g"),
+        (MODEL, "n", "g", "X2/m", "g"), (MODEL, "X2/m", "g", "s", "g")]
+
+
+def test_subcircuit_that_holds_itself_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(f".subckt cell d g s vss\nX1 d g s vss cell\nXM1 d g s g {MODEL}\n.ends\n")
+    with pytest.raises(layout_check.CheckError, match="instantiates cell inside itself"):
+        layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
