@@ -82,7 +82,7 @@ Floorplan
    xsources2, ota_sources, 0, 0, 157.56, 17.275, 2721.8, no
    core, vdta, 0, 0, 157.56, 108.77, 17137.8,
 
-The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, about half of it in the five channels and half in strips of 7.5 to 8.6 um on either side of the pairs and mirrors. The cells' areas are signoff's (CELL.area_um2). The mirror's matched tracks lie 0.52 um left of the middle of its box, so its box sits that much right of centre, inside the width that the sources row sets.
+The cells take 14 888.8 um², and the core's box 17 137.8 um², 85.7 % of the 20 000 um² area row. That leaves 13.1 % of the box for wiring, about half of it in the five channels and half in strips of 7.5 to 9.1 um on either side of the pairs and mirrors. The cells' areas are signoff's (CELL.area_um2). The mirror's matched tracks lie 0.52 um left of the middle of its box, so its box sits that much right of centre, inside the width that the sources row sets.
 
 Each row spends a fixed height on its guard ring, source bus, gate bar, drain bus and track band, 7.275 um for the pair and the sources and 6.085 um for the mirror, whatever the width of its fingers. With the earlier splits (36 pair fingers of 3.75 um, 16 mirror fingers of 4.375 um) that fixed height was 1.9 times the pair's finger width and 1.4 times the mirror's, and the pair row was 381.84 um long. Wider fingers in fewer rows spend less of the box on it. ``studies/floorplan/run.py`` draws the pair and the mirror at other splits of the same W and L and plans the core with each:
 
