@@ -29,7 +29,7 @@ First review
      - The published mirror gives 3.86 kHz at tt, 27 °C. Doubling M6 to M8 gives 2.07 kHz and tripling 1.42 kHz.
      - medium
      - The bandwidth budget starts from 3.9 kHz. Headroom is not bought by widening the mirror, and any drop in VGS comes from a shorter L at the same W/L.
-     - The window study of the core: the gm pole is 4.18 to 4.60 kHz at all 15 points with the mirror at 70/1.8 um in 8 fingers (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 89.5 fF in ``nmos_mirror`` and 37.6 fF in ``input_pair``, would lower the pole by about 10 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the floorplan step, gives f3db_gm1 of 4.18 to 4.60 kHz and f3db_gm2 of 4.15 to 4.60 kHz at every corner at 0 and 60 °C, 4.24 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.44 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). On the extracted core, in the sign-off run of the core layout step, f3db_gm1 is 3.78 to 4.16 kHz and f3db_gm2 3.72 to 4.17 kHz at every corner at 0 and 60 °C, and 3.83 kHz at tt, 27 °C, 9.3 to 10.6 % below the schematic. The wiring of d4, 131.0 fF in the extraction, predicts 9.9 % by hand, and ``tests/test_benches.py`` holds the extracted bandwidth to the schematic's scaled by the loads within 3 % (``doc/vdta.rst``, Results). The ac bench on a laid-out vdta_top is not yet run.
+     - The window study of the core: the gm pole is 4.18 to 4.60 kHz at all 15 points with the mirror at 70/1.8 um in 8 fingers (``make window``, ``doc/sizing.rst``). The wiring that ``signoff extract`` gives on dp, 89.5 fF in ``nmos_mirror`` and 37.6 fF in ``input_pair``, would lower the pole by about 10 % by arithmetic (``doc/nmos_mirror.rst``). The ac bench on the schematic of the core, in the sign-off run of the floorplan step, gives f3db_gm1 of 4.18 to 4.60 kHz and f3db_gm2 of 4.15 to 4.60 kHz at every corner at 0 and 60 °C, 4.24 kHz at tt, 27 °C, where the mirror pole from the bench's operating point is 4.44 kHz (``doc/vdta.rst``, ``tests/test_benches.py``). On the extracted core, in the sign-off run of the core layout step, f3db_gm1 is 3.78 to 4.16 kHz and f3db_gm2 3.72 to 4.17 kHz at every corner at 0 and 60 °C, and 3.83 kHz at tt, 27 °C, 9.3 to 10.6 % below the schematic. The wiring of d4, 131.0 fF in the extraction, predicts 9.9 % by arithmetic, and ``tests/test_benches.py`` holds the extracted bandwidth to the schematic's scaled by the loads within 3 % (``doc/vdta.rst``, Results). The ac bench on a laid-out vdta_top is not yet run.
    * - O4
      - ngspice 45 refuses the record as a PWL file, and the error voids all four eeg rows.
      - medium

@@ -47,7 +47,7 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex``, from
    "junctions of each device", "AS 26.1 um², AD 19.6 um²"
    "fault dtmos_well_spacing", "caught by drc:input_pair (nwell.2a)"
 
-dp is the mirror node, whose capacitance sets the gm pole, and its 37.6 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node with gm7 = 33.3 nS. That is (1 + B)·Cgg7 + Cdb4 with B = 3, or 4 × 286.8 + 45.9 fF. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.31 kHz by this arithmetic, which is about 3 %. The ac bench on the extracted core will measure it.
+dp is the mirror node, whose capacitance sets the gm pole, and its 37.6 fF of wiring is not in the window study. At tt, 27 °C the window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node with gm7 = 33.3 nS. That is (1 + B)·Cgg7 + Cdb4 with B = 3, or 4 × 286.8 + 45.9 fF. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.31 kHz by this arithmetic, which is about 3 %. The ac bench on the extracted core measures the effect of all the wiring on that node (``doc/vdta.rst``, Results).
 
 Tests
 -----

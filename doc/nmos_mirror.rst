@@ -51,7 +51,7 @@ The figures come from ``signoff run signoff/vdta.toml --only drc,lvs,pex`` and f
    "coupling dp to z and dn to zb", "30.7 and 29.1 fF", ""
    "junctions of the drains", "dp and dn 10.15 um², z and zb 30.45 um²", "d 10.15 um², s 12.69 um²"
 
-The wiring on dp adds to the mirror node, whose capacitance sets the gm pole. Together with the 37.6 fF of dp in ``input_pair`` (``doc/input_pair.rst``) it comes to 127 fF. The window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node at tt, 27 °C with gm7 = 33.3 nS, and ``doc/input_pair.rst`` gives its terms. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.02 kHz by this arithmetic, about 10 %. The coupling of dp to z sets a zero near gm6/(2π·30.7 fF), which lies above 500 kHz with gm6 = 3·gm7, far beyond the pole. No simulation has measured either, and the ac bench on the extracted core will.
+The wiring on dp adds to the mirror node, whose capacitance sets the gm pole. Together with the 37.6 fF of dp in ``input_pair`` (``doc/input_pair.rst``) it comes to 127 fF. The window study's core (``make window``, ``build/window/design_core/tt_27``) holds 1.19 pF on that node at tt, 27 °C with gm7 = 33.3 nS, and ``doc/input_pair.rst`` gives its terms. The wiring lowers the predicted pole gm7/(2π·C) from 4.44 to 4.02 kHz by this arithmetic, about 10 %. The coupling of dp to z sets a zero near gm6/(2π·30.7 fF), which lies above 500 kHz with gm6 = 3·gm7, far beyond the pole. The ac bench on the extracted core (``doc/vdta.rst``, Results) measures 3.83 kHz at tt, 27 °C against 4.24 kHz on the schematic, 9.7 % lower, with 131.0 fF of wiring on d4 once the wiring between the rows is in.
 
 Tests
 -----

@@ -98,7 +98,7 @@ Each row spends a fixed height on its guard ring, source bus, gate bar, drain bu
 
 The study prints twelve combinations, and the table gives six of them. The chosen split, 12 pair fingers of 11.25 um and 8 mirror fingers of 8.75 um, gives the smallest core, and its pair and mirror rows come out within 1.5 % of one length. The sources row is 15 um longer. Its eight units of L = 16 um set its length, and only a smaller unit would shorten it. Folding the 36-finger pair and the 16-finger mirror into two rows each inside one ring would give rows of about 191 and 138 um, but each fold adds a second row inside the ring, 9.2 um high for the pair and 8.6 um for the mirror, of which only 3.75 and 4.375 um are fingers. By that arithmetic the core would be about 191 × 121 um, 23 100 um², over the area row, so no cell is folded.
 
-The finger width moves the devices into other model bins, so the window study and both Monte Carlo runs were made again (``doc/sizing.rst``). Every row of the specification still holds at every point (Results below).
+The finger width moves the devices into other model bins, so the window study and both Monte Carlo runs were made again (``doc/sizing.rst``). Every row that the benches measure still holds at every point (Results below).
 
 Core layout
 -----------
@@ -109,7 +109,7 @@ Core layout
 - met3 columns carry the nets that cross rows whose straps fill met2, or that leave the core. A column lands on a track through a via and a via2 stacked on a met2 pad. z and agnd join the first mirror, the first sources row and the inputs of the second pair, and run on to the top edge. xp and xn join the second mirror and sources row and run to the bottom edge. vp and vn leave the first pair at the top, and vb1 to vb4 leave the sources rows at the nearer edge. Two vdd columns join the vdd tracks of both pairs and both sources rows.
 - met1 bridges join the guard rings of neighbouring rows across each channel, near both ends of the shorter ring.
 
-Each pair of wires goes to the least distance from the axis at which both wires keep the rule spacing to the cells' own metal and 1 um to every wire of another net drawn before them, and at which a via lands on every track that the wire joins. The pairs are placed in order of importance: the mirror nodes first, then z and agnd, the tails, the inputs, the biases and vdd. Both wires of a pair span the same height. The tracks of a band are not in mirrored order (the pair's band is vdd, inp, dp, s, dn, inn from its row), so the drain risers cross every track of the mirror's band and both input tracks of the pair, and the tail risers both drain tracks, and each wire of a pair crosses the same tracks.
+Each pair of wires goes to the least distance from the axis at which both wires keep the rule spacing to the cells' own metal and 1 um to every wire of another net drawn before them, and at which a via lands on every track that the wire joins. The pairs of OTA 1 are placed first, in the order mirror nodes, outputs, tail, inputs and biases, then those of OTA 2 in the same order, and vdd last. Both wires of a pair span the same height. The tracks of a band are not in mirrored order (the pair's band is vdd, inp, dp, s, dn, inn from its row), so the drain risers cross every track of the mirror's band and both input tracks of the pair, and the tail risers both drain tracks, and each wire of a pair crosses the same tracks.
 
 .. csv-table::
    :header: "port", "edge", "layer"
@@ -142,7 +142,7 @@ The wiring of the matched nets comes from ``signoff extract signoff/vdta.toml vd
    "xp and xn", "75.11 and 78.15", "70.03 and 72.91", "5.08 and 5.24"
    "vp and vn", "161.46 and 162.62", "156.05 and 152.36", "5.41 and 10.26"
 
-The pair cell alone gives dn 1.6 fF more than dp, and the core adds 1.75 fF more to d5 than to d4. A riser of either drain crosses the same tracks, so the rest comes from the tracks' unequal order, which sets what each riser faces at its landings. xp and xn inherit 2.9 fF of difference from the mirror cell, whose zb track lies beside the ring. vn gains 3.4 fF to vdd in the core where vp gains 0.8 fF. This step has not traced that to a shape. The inputs are driven from low impedance, and their totals agree within 0.7 %. ``tests/test_extraction.py`` holds every pair within 5 % and the wiring between the rows below 5 % of each mirror node's own. ``tests/test_vdta_layout.py`` holds the ports on the top cell, the box against the floorplan and the area row, each row's matched tracks on the axis, every matched pair of wires at one length and mirrored about the axis, the drain risers across both bands, the spacing between wires and to the rows, a via under every landing, and the rings joined across every channel.
+The pair cell alone gives dn 1.6 fF more than dp, and the core adds 1.75 fF more to d5 than to d4. A riser of either drain crosses the same tracks, so the rest comes from the tracks' unequal order, which sets what each riser faces at its landings. xp and xn inherit 2.9 fF of difference from the mirror cell, whose zb track lies beside the ring. vn gains 3.4 fF to vdd in the core where vp gains 0.8 fF. This step has not traced that to a shape. The inputs are driven from low impedance, and their totals agree within 0.8 %. ``tests/test_extraction.py`` holds every pair within 5 % and the wiring between the rows below 5 % of each mirror node's own. ``tests/test_vdta_layout.py`` holds the ports on the top cell, the box against the floorplan and the area row, each row's matched tracks on the axis, both wires of every pair at one length and mirrored about the axis, the drain risers across both bands, the spacing between wires and to the rows, a via on its track and wire at every landing, and the rings joined across every channel. It also holds the router's choices on rows made up for the test: an obstacle on either side gives the same offset, the landing room is the overlap of the tracks in either order, and a track out of reach, rings too short to bridge or a ring that is not symmetric are refused.
 
 Benches
 -------
@@ -189,9 +189,9 @@ From ``signoff run signoff/vdta.toml`` of this step (``build/signoff/vdta/spec/v
 
 Every row is met at every point on the extracted core, with the stretch rows too (bandwidth 3.3 kHz or more).
 
-The extraction moves the bandwidths alone. iq, gm1, gm2 and both DC checks agree with the schematic within 0.01 % at every point. The −3 dB frequency falls by 9.3 to 9.8 % at every point, for gm1 and for gm2 into xp, whose pole is that of d4 (d13), and by 10.5 to 10.6 % for gm2 into xn, whose pole is that of d14, which carries 3.5 fF more wiring.
+The extraction moves the bandwidths alone. iq, gm1 and gm2 agree with the schematic within 0.001 % at every point, and both DC checks within 0.001 percentage points. The −3 dB frequency falls by 9.3 to 9.8 % at every point for gm1 and for gm2 into xp, whose poles are those of d4 and d13, and by 10.5 to 10.6 % for gm2 into xn, whose pole is that of d14. d14 carries 3.5 fF more wiring than d13, which accounts for 0.3 % of that further fall. d13 also couples 23 fF to z, the input of the gm2 measurement, where d14 couples its 24 fF to agnd, which the bench holds, and that coupling may carry the rest. No run has separated the two.
 
-At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.117 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.08 nA/V against 55.85 nA/V simulated. The mirror diode has gm7 = 33.3 nS and Cgg7 = 287 fF, and M4 adds 45.9 fF of drain junction. The devices alone thus load d4 with (1 + B)·Cgg7 + Cdb4 = 1194 fF, for a mirror pole of 4.44 kHz against 4.24 kHz simulated on the schematic. The extraction adds 131.0 fF of wiring on d4, so the node carries 1325 fF and the pole falls to 4.00 kHz, by 9.9 %, against 3.83 kHz simulated on the extracted core, 9.7 % below the schematic. The hand pole lies 4.4 % above the simulated one with the wiring and 4.7 % above it without. ``tests/test_benches.py`` holds these at tt, 27 °C: gm within 10 % and the pole within a factor of 1.25 on the schematic, and on the netlist of ``signoff extract`` the bandwidth within 3 % of the schematic's scaled by 1194/1325 and within a factor of 1.25 of the hand pole with the wiring. The arithmetic of ``doc/nmos_mirror.rst``, with the wiring of the pair and mirror cells alone (127 fF), gave 4.02 kHz.
+At tt, 27 °C the operating point that ``tests/test_benches.py`` probes in the ac bench gives n = 1.117 and Ib = 2.121 nA, so B·Ib/(4·n·UT) = 55.08 nA/V against 55.85 nA/V simulated. The mirror diode has gm7 = 33.3 nS and Cgg7 = 287 fF, and M4 adds 45.9 fF of drain junction. The devices alone thus load d4 with (1 + B)·Cgg7 + Cdb4 = 1194 fF, for a mirror pole of 4.44 kHz against 4.24 kHz simulated on the schematic. The extraction adds 131.0 fF of wiring on d4, so the node carries 1325 fF and the pole falls to 4.00 kHz, by 9.9 %, against 3.83 kHz simulated on the extracted core, 9.7 % below the schematic. The predicted pole lies 4.4 % above the simulated one with the wiring and 4.7 % above it without. ``tests/test_benches.py`` holds these at tt, 27 °C: gm within 10 % and the pole within a factor of 1.25 on the schematic, and on the netlist of ``signoff extract`` the bandwidth within 3 % of the schematic's scaled by 1194/1325 and within a factor of 1.25 of the predicted pole with the wiring. The arithmetic of ``doc/nmos_mirror.rst``, with the wiring of the pair and mirror cells alone (127 fF), gave 4.02 kHz.
 
 Against the window study
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -113,6 +113,9 @@ def plan(boxes, rows=ROWS, channel=CHANNEL, axes=None):
     if missing:
         raise ValueError(f"no box for cell {', '.join(missing)}")
     axes = axes or {}
+    unknown = sorted(set(axes) - {cell for _, cell, _ in rows})
+    if unknown:
+        raise ValueError(f"an axis for {', '.join(unknown)}, which no row holds")
     for cell in {cell for _, cell, _ in rows}:
         width, height = boxes[cell]
         if width <= 0 or height <= 0:

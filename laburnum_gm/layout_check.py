@@ -112,11 +112,15 @@ def netlist_devices(path, cell):
 
     found = []
 
+    def net(name, nets, prefix):
+        # the supplies are global, so a subcircuit may use them without a port
+        return nets.get(name, name if name in SUPPLIES else prefix + name)
+
     def walk(name, nets, prefix, depth):
         if depth > len(subckts):
-            raise CheckError(f"{path} instantiates {cell} inside itself")
+            raise CheckError(f"{path} nests subcircuit {name} inside itself")
         for fields in subckts[name][1]:
-            local = [nets.get(field, prefix + field) for field in fields[1:]]
+            local = [net(field, nets, prefix) for field in fields[1:]]
             models = [index for index, value in enumerate(fields) if value.startswith(KIT_MOS) and "fet" in value]
             if models:
                 if models[0] != 5:
@@ -124,10 +128,17 @@ def netlist_devices(path, cell):
                 found.append((fields[5], *local[:4]))
                 continue
             positional = [field for field in fields[1:] if "=" not in field]
-            if positional and positional[-1] in subckts:
-                ports = subckts[positional[-1]][0]
-                mapping = dict(zip(ports, [nets.get(net, prefix + net) for net in positional[:-1]]))
-                walk(positional[-1], mapping, f"{prefix}{fields[0]}/", depth + 1)
+            model = positional[-1] if positional else ""
+            if model in subckts:
+                ports = subckts[model][0]
+                if len(ports) != len(positional) - 1:
+                    raise CheckError(f"{path} gives {fields[0]} {len(positional) - 1} nets, but {model} "
+                                     f"has {len(ports)} ports")
+                mapping = dict(zip(ports, [net(field, nets, prefix) for field in positional[:-1]]))
+                walk(model, mapping, f"{prefix}{fields[0]}/", depth + 1)
+            elif fields[0][0] in "xX" and not model.startswith(KIT_MOS):
+                raise CheckError(f"{path} gives {fields[0]} the subcircuit {model or 'of no name'}, which it does "
+                                 "not hold")
 
     walk(cell, {port: port for port in subckts[cell][0]}, "", 0)
     if not found:
@@ -181,7 +192,7 @@ def sides_around(polygon, frame):
 
 
 def check_rings(shapes, gates, report):
-    """Closed tap loops around gates, by implant; the p+ ones in the substrate are guard rings, and
+    """Closed tap loops around gates, by implant. The p+ ones in the substrate are guard rings, and
     every gate must lie inside one of them. A core of several cells has one ring in each.
 
     Returns the loops, so that their nets can be read once the netlist is extracted.

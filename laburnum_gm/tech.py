@@ -94,9 +94,7 @@ VIA2_SIZE = 0.2                    # via2.1a
 MET2_ENCLOSE_VIA2 = 0.04           # via2.4
 MET2_ENCLOSE_VIA2_END = 0.085      # via2.4a
 MET3_ENCLOSE_VIA2 = 0.065          # met3.4
-MET3_WIDTH = 0.3                   # met3.1
 MET3_SPACE = 0.3                   # met3.2
-MET3_AREA = 0.24                   # met3.6
 
 # LVTN
 LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b

@@ -142,7 +142,7 @@ def extracted_ac(tmp_path_factory, vdta_netlist):
 def test_extracted_bandwidth_is_the_mirror_pole_with_its_wiring(ac, extracted_ac, vdta_netlist):
     # The devices load the mirror node with (1 + B) Cgg7 and the drain junction of M4, and the
     # extraction adds the wiring of d4. The schematic's bandwidth scaled by the ratio of the two
-    # loads predicts the extracted one, and the hand pole with the wiring bounds it as on the schematic.
+    # loads predicts the extracted one, and the pole of gm7 over the loaded node bounds it as on the schematic.
     ratio = design.load("vdta")["ota"]["B"]
     wiring, _ = wiring_capacitance(vdta_netlist)
     devices_only = (1 + ratio) * ac["cgg7_1"][0] + ac["cdb4_1"][0]

@@ -86,6 +86,11 @@ def test_an_empty_box_fails():
         floorplan.plan({**BOXES, "input_pair": (9.0, 0.0)})
 
 
+def test_an_axis_for_a_cell_in_no_row_fails():
+    with pytest.raises(ValueError, match="an axis for dtmos_nfet, which no row holds"):
+        floorplan.plan(BOXES, axes={"dtmos_nfet": 1.0})
+
+
 @pytest.mark.parametrize("axis", [-0.005, 8.005])
 def test_an_axis_outside_its_box_fails(axis):
     with pytest.raises(ValueError, match="axis of cell nmos_mirror lies"):

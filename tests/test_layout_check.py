@@ -435,5 +435,41 @@ def test_netlist_devices_of_subcircuits_are_read_with_their_instance_path(tmp_pa
 
 def test_subcircuit_that_holds_itself_fails(tmp_path):
     (tmp_path / "cell.spice").write_text(f".subckt cell d g s vss\nX1 d g s vss cell\nXM1 d g s g {MODEL}\n.ends\n")
-    with pytest.raises(layout_check.CheckError, match="instantiates cell inside itself"):
+    with pytest.raises(layout_check.CheckError, match="nests subcircuit cell inside itself"):
         layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
+
+
+def test_subcircuit_instance_with_too_few_nets_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(
+        f".subckt cell d g s vss\nX1 d g half\n.ends\n.subckt half a b c\nXM1 a b c b {MODEL}\n.ends\n")
+    with pytest.raises(layout_check.CheckError, match="gives X1 2 nets, but half has 3 ports"):
+        layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
+
+
+def test_subcircuit_the_netlist_does_not_hold_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(f".subckt cell d g s vss\nX1 d g s other\nXM1 d g s g {MODEL}\n.ends\n")
+    with pytest.raises(layout_check.CheckError, match="gives X1 the subcircuit other, which it does not hold"):
+        layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
+
+
+def test_supplies_inside_a_subcircuit_keep_their_names(tmp_path):
+    (tmp_path / "cell.spice").write_text(
+        f".subckt cell d g s vss\nX1 d g half\n.ends\n.subckt half a b\nXM1 a b vdd vdd {MODEL}\n.ends\n")
+    assert layout_check.netlist_devices(tmp_path / "cell.spice", "cell") == [(MODEL, "d", "g", "vdd", "vdd")]
+    assert layout_check.schematic_dtmos(layout_check.netlist_devices(tmp_path / "cell.spice", "cell")) == 0
+
+
+def test_core_with_one_row_ring_opened_fails(tmp_path, cell_gds):
+    layout, top = flat_cell(cell_gds, "vdta")
+    tap = region(layout, top, "tap")
+    rings = sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.bbox().bottom)
+    assert len(rings) == 6
+    outer = rings[0].bbox()
+    middle = (outer.bottom + outer.top) // 2
+    cut = db.Region(db.Box(outer.left - um(0.2), middle, outer.left + um(1.0), middle + um(tech.GRID)))
+    for name in ("tap", "psdm"):
+        replace(layout, top, name, region(layout, top, name) - cut)
+    layout.write(str(tmp_path / "vdta.gds"))
+    report = layout_check.check("vdta", tmp_path, NETLISTS)
+    assert report.rings == {"p+": 5}
+    assert any(failure.endswith("gates outside every guard ring") for failure in report.failures)

@@ -82,8 +82,8 @@ def test_matched_tracks_of_every_row_lie_on_the_axis(core):
 # WIRES BETWEEN THE ROWS
 
 @pytest.mark.parametrize("left, right", [("d4", "d5"), ("d13", "d14"), ("z", "agnd"), ("xp", "xn"), ("vp", "vn"),
-                                         ("s1", "s1"), ("s2", "s2")])
-def test_matched_wires_are_one_length_and_mirrored_about_the_axis(core, left, right):
+                                         ("s1", "s1"), ("s2", "s2"), ("vb1", "vb2"), ("vb3", "vb4"), ("vdd", "vdd")])
+def test_wires_of_a_pair_are_one_length_and_mirrored_about_the_axis(core, left, right):
     found = wires(core)
     shapes = {net: [shape for _, shape in found[net]] for net in (left, right)}
     if left == right:
@@ -130,16 +130,26 @@ def test_wires_keep_the_rule_space_to_the_rows(core):
         assert (ours.sized(round(space / tech.DBU) - 1) & rows).is_empty()
 
 
-def test_every_landing_has_a_via_and_each_column_a_stacked_via2(core):
+def test_every_landing_has_a_via_on_its_track_and_wire(core):
     vias = top_level(core, "via")
     vias2 = top_level(core, "via2")
-    landings = sum(len(route.left.landings) + len(route.right.landings) for route in vdta.routes())
-    assert len(vias) == landings
-    columns = sum(len(route.left.landings) + len(route.right.landings)
-                  for route in vdta.routes() if route.layer == "met3")
-    assert len(vias2) == columns
+    metal2 = db.Region(core.top.cell.shapes(tech.layer(core.layout, "met2")))
+    metal3 = db.Region(core.top.cell.shapes(tech.layer(core.layout, "met3")))
+    landings = [(route, landing) for route in vdta.routes() for wire in (route.left, route.right)
+                for landing in wire.landings]
+    assert len(vias) == len(landings)
+    assert len(vias2) == sum(route.layer == "met3" for route, _ in landings)
+    for via in vias:
+        cut = db.Region(via.to_itype(core.layout.dbu))
+        tracks = {landing for _, landing in landings if core.track(landing).contains(via.center())}
+        assert len(tracks) == 1, via
+        track = core.track(tracks.pop())
+        assert track.contains(via.p1) and track.contains(via.p2)
+        assert (cut - metal2).is_empty()
     for via2 in vias2:
+        cut = db.Region(via2.to_itype(core.layout.dbu))
         assert any(via.center() == via2.center() for via in vias)
+        assert (cut - metal2).is_empty() and (cut - metal3).is_empty()
 
 
 def test_guard_rings_are_joined_across_every_channel(cell_gds):
@@ -223,3 +233,62 @@ def test_core_that_leaves_a_port_unlabelled_fails(monkeypatch):
     monkeypatch.setattr(vdta, "routes", lambda: drawn()[:-1])
     with pytest.raises(ValueError, match="are not its ports"):
         vdta.core(new_layout(), "vdta", design.load("vdta"))
+
+
+# THE ROUTER'S CHOICES
+
+def bare_core(obstacles=(), tracks=None):
+    """A core without rows: an axis at x = 10 um, met1 tracks of instance x and met2 obstacles."""
+    drawn = vdta.Core.__new__(vdta.Core)
+    drawn.axis = 10.0
+    drawn.plan = vdta.Plan({"met2": list(obstacles)})
+    tracks = tracks or {"a": (0.0, 20.0), "b": (0.0, 20.0)}
+    drawn.ports = {"x": {name: Port(name, "met1", db.DBox(left, 5.0, right, 5.3)) for name, (left, right) in
+                         tracks.items()}}
+    return drawn
+
+
+def pair_route():
+    return vdta.Route(vdta.Wire("vp", (("x", "a"),)), vdta.Wire("vn", (("x", "b"),)), "met2")
+
+
+@pytest.mark.parametrize("obstacle", [db.DBox(10.5, 0.0, 11.0, 10.0), db.DBox(9.0, 0.0, 9.5, 10.0)])
+def test_offset_clears_an_obstacle_on_either_side_alike(obstacle):
+    # a riser 0.26 um wide keeps 0.14 um from the cell's strap, so its centre lies 0.27 um beyond it
+    drawn = bare_core([obstacle])
+    assert drawn.offset(pair_route(), 4.0, 6.0) == pytest.approx(1.27)
+
+
+def test_offset_keeps_the_wire_space_between_the_two_wires():
+    assert bare_core().offset(pair_route(), 4.0, 6.0) == pytest.approx((vdta.RISER_WIDTH + vdta.WIRE_SPACE) / 2)
+
+
+@pytest.mark.parametrize("tracks", [{"a": (0.0, 12.0), "b": (2.0, 20.0)}, {"a": (2.0, 20.0), "b": (0.0, 12.0)}])
+def test_landing_room_is_where_both_tracks_overlap_in_either_order(tracks):
+    drawn = bare_core(tracks=tracks)
+    wire = vdta.Wire("vp", (("x", "a"), ("x", "b")))
+    margin = tech.VIA_SIZE / 2 + tech.MET1_ENCLOSE_VIA_END
+    assert drawn.landing_room(wire) == (pytest.approx(2.0 + margin), pytest.approx(12.0 - margin))
+
+
+def test_route_whose_track_lies_wholly_on_the_other_side_fails():
+    drawn = bare_core(tracks={"a": (12.0, 20.0), "b": (0.0, 20.0)})
+    with pytest.raises(ValueError, match="no room for the wires of vp and vn"):
+        drawn.offset(pair_route(), 4.0, 6.0)
+
+
+def test_rings_too_short_to_bridge_twice_fail(core):
+    drawn = vdta.Core.__new__(vdta.Core)
+    drawn.__dict__.update(core.__dict__)
+    item = core.floorplan.placements[-2]
+    drawn.ring_bands = lambda instance: (db.DBox(core.axis - 1.0, 0.0, core.axis + 1.0, 0.2),) * 2
+    with pytest.raises(ValueError, match=f"the rings of xsources2 and {item.instance} are too short to bridge twice"):
+        drawn.bridges()
+
+
+def test_ring_whose_other_side_is_not_where_symmetry_puts_it_fails(core):
+    drawn = vdta.Core.__new__(vdta.Core)
+    drawn.__dict__.update(core.__dict__)
+    drawn.metal = core.metal - db.Region(core.ring_bands("xpair1")[1].to_itype(core.layout.dbu))
+    with pytest.raises(ValueError, match="the guard ring of xpair1 has no met1 where its vss band mirrored would lie"):
+        drawn.ring_bands("xpair1")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -11,7 +12,7 @@ from laburnum_gm.tech import box
 
 PORTS = ("vp", "vn", "z", "xp", "xn", "agnd", "vdd", "vss", "vb1", "vb2", "vb3", "vb4")
 RISER_WIDTH = strap_router.STRAP_WIDTH
-COLUMN_WIDTH = 0.4
+COLUMN_WIDTH = 0.4                 # over the via2 landing of met3.4 and the width of met3.1
 PAD_WIDTH = tech.snap(tech.VIA2_SIZE + 2 * tech.MET2_ENCLOSE_VIA2)
 PAD_HEIGHT = tech.snap(tech.VIA2_SIZE + 2 * tech.MET2_ENCLOSE_VIA2_END)
 PIN_LENGTH = 0.5
@@ -162,7 +163,7 @@ class Core:
             region = db.Region(self.top.cell.begin_shapes_rec(tech.layer(layout, layer))).merged()
             shapes[layer] = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
         self.plan = Plan(shapes)
-        self.offsets = []
+        self.metal = db.Region(self.top.cell.begin_shapes_rec(tech.layer(layout, "met1")))
 
     def track(self, landing):
         instance, port = landing
@@ -205,15 +206,16 @@ class Core:
     def offset(self, route, low, high):
         """The least offset from the axis at which both wires are clear and land."""
         width = RISER_WIDTH if route.layer == "met2" else COLUMN_WIDTH
-        least = 0.0 if route.left.net == route.right.net else (width + WIRE_SPACE) / 2
+        apart = 0.0 if route.left.net == route.right.net else (width + WIRE_SPACE) / 2
+        least = round(math.ceil(apart / tech.GRID - 1e-9) * tech.GRID, 6)
         sides = []
         for wire, sign in ((route.left, -1), (route.right, 1)):
             blocked = self.plan.blocked(wire.net, self.pieces(route, wire, low, high))
             room = self.landing_room(wire)
             sides.append((sign, blocked, room))
 
-        # candidates: the least offset and every edge of a blocked stretch, on the grid
-        candidates = {tech.snap(least + tech.GRID / 2)}
+        # candidates: the least offset, and every edge of a blocked stretch or of the landing room
+        candidates = {least}
         for sign, blocked, room in sides:
             for edge in [*(x for stretch in blocked for x in stretch), *room]:
                 offset = sign * (edge - self.axis)
@@ -243,8 +245,6 @@ class Core:
                     via2(self.top, x, y)
             if route.edge and (sign < 0 or wire.net != route.left.net):
                 self.pin(wire.net, x, route.edge)
-        self.offsets.append(offset)
-        return offset
 
     def pin(self, net, x, edge):
         half = COLUMN_WIDTH / 2
@@ -263,6 +263,9 @@ class Core:
         band = self.ports[instance]["vss"].box
         # the ring is symmetric, so its other side lies as far inside the opposite edge
         mirrored = box(band.left, frame.top + frame.bottom - band.top, band.right, frame.top + frame.bottom - band.bottom)
+        side = db.Region(mirrored.to_itype(self.layout.dbu))
+        if not (side - self.metal).is_empty():
+            raise ValueError(f"the guard ring of {instance} has no met1 where its vss band mirrored would lie")
         return (band, mirrored) if band.center().y < frame.center().y else (mirrored, band)
 
     def bridges(self):
@@ -273,6 +276,8 @@ class Core:
             lower, _ = self.ring_bands(above.instance)
             reach = min(self.axis - upper.left, upper.right - self.axis, self.axis - lower.left, lower.right - self.axis)
             offset = reach - BRIDGE_INSET - BRIDGE_WIDTH / 2
+            if offset < BRIDGE_WIDTH:
+                raise ValueError(f"the rings of {below.instance} and {above.instance} are too short to bridge twice")
             for sign in (-1, 1):
                 x = self.axis + sign * offset
                 left, right = tech.snap(x - BRIDGE_WIDTH / 2), tech.snap(x + BRIDGE_WIDTH / 2)
