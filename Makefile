@@ -27,7 +27,9 @@ $(VENV)/.installed: pyproject.toml
 # LAYOUT
 gds: $(CELLS:%=build/gds/%.gds)
 
+# a cell that fails to draw leaves no GDS from an earlier build behind
 build/gds/%.gds: $(SOURCES) $(VENV)/.installed
+	rm -f $@
 	$(PY) -m laburnum_gm.build $* --out build/gds
 
 # SCHEMATICS AND NETLISTS
@@ -66,8 +68,11 @@ build/floorplan/vdta.csv: $(VDTA_PARTS:%=build/gds/%.gds) signoff/vdta.limits.to
 	$(PY) -m laburnum_gm.floorplan --gds build/gds --out $@
 
 # LAYOUT CHECK
+# Every cell that draws is checked even when another does not, and the check fails on the
+# cell whose GDS is missing.
 .PHONY: check-layout
-check-layout: gds netlists
+check-layout: netlists
+	-$(MAKE) -k gds
 	$(PY) -m laburnum_gm.layout_check $(CELLS)
 
 # TESTS AND SIGN-OFF

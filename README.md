@@ -43,7 +43,7 @@ Three faults are planted in a copy of the project on every run:
 
 ## Layout check
 
-`make check-layout` runs `laburnum_gm/layout_check.py` on every built GDS, and `make test` runs it before pytest. It reads each cell's GDS with `klayout.db`, flattens it and extracts its devices and nets, with the met1 labels as net names. A guard ring is a closed p+ tap loop on the substrate around gates, contacted and labelled vss, and every gate must lie inside one, so the six rings of the core count as one ring counts for a row cell. An n+ loop, such as the ring of a deep n-well, is counted beside it and must sit on a supply. A DTMOS device sits alone in a well (an n-well, or a p-well that an n-well ring closes over deep n-well) whose net is its gate and no supply. Its count must equal that of the cell's xschem netlist, where the same rule reads gate, body and supply from the device line, through the subcircuits of the netlist for the core. Parallel devices count once on both sides. A well at vdd, vss or vdd_bias holds ordinary devices, as do nfets on the substrate, so the input pair's dummies at vdd count as ordinary.
+`make check-layout` runs `laburnum_gm/layout_check.py` on every cell, and `make test` runs it before pytest. Every cell that draws is checked even when another fails to draw, and a cell without its GDS fails the check. It reads each cell's GDS with `klayout.db`, flattens it and extracts its devices and nets, with the met1 labels as net names. A guard ring is a closed p+ tap loop on the substrate around gates, contacted and labelled vss, and every gate must lie inside one, so the six rings of the core count as one ring counts for a row cell. An n+ loop, such as the ring of a deep n-well, is counted beside it and must sit on a supply. A DTMOS device sits alone in a well (an n-well, or a p-well that an n-well ring closes over deep n-well) whose net is its gate and no supply. Its count must equal that of the cell's xschem netlist, where the same rule reads gate, body and supply from the device line, through the subcircuits of the netlist for the core. Parallel devices count once on both sides. A well at vdd, vss or vdd_bias holds ordinary devices, as do nfets on the substrate, so the input pair's dummies at vdd count as ordinary.
 
 The check prints one line per cell, the verdict first, and fails on a cell without a guard ring, with a gate outside every ring, with an open ring or a ring without contacts or off vss, with a deep n-well that no n-well ring closes, with a DTMOS device that lacks its tie or shares its well, with a GDS or netlist that is missing or cannot be read, or that it cannot classify (a gate without an implant or under both, a pfet outside an n-well, no devices).
 
