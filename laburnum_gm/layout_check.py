@@ -6,11 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from laburnum_gm import design, tech
+from laburnum_gm import design, netlist, spice, tech
 
 SUPPLIES = {"vdd", "vss", "vdd_bias"}
 SUBSTRATE = "vss"                  # the substrate's net, in the layout and in the netlists
-KIT_MOS = "sky130_fd_pr__"
+KIT_MOS = spice.KIT_PREFIX
 DRAWN = ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
          "nsdm", "psdm")
 STACK = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -77,70 +77,20 @@ def read_layout(path):
 
 
 def netlist_devices(path, cell):
-    """(model, d, g, s, b) of every kit MOS in the subcircuit cell of an xschem netlist, and in the
-    subcircuits of the same netlist below it, with inner nets named by their instance path."""
+    """(model, d, g, s, b) of every kit MOS in the subcircuit cell of an xschem netlist and in the
+    subcircuits below it, with inner nets named by their instance path and the supplies global."""
     if not path.is_file():
         raise CheckError(f"no netlist at {path}")
     try:
         text = path.read_bytes().decode("utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"cannot read {path} as a netlist ({error.__class__.__name__})") from None
-
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    subckts = {}
-    current = None
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1:
-            current = (fields[1], [field for field in fields[2:] if "=" not in field], [])
-        elif keyword == ".ends" and current is not None:
-            subckts[current[0]] = current[1:]
-            current = None
-        elif current is not None and keyword[0] in "xm":
-            current[2].append(fields)
-    if cell not in subckts:
-        raise CheckError(f"{path} holds no complete .subckt {cell}")
-
-    found = []
-
-    def net(name, nets, prefix):
-        # the supplies are global, so a subcircuit may use them without a port
-        return nets.get(name, name if name in SUPPLIES else prefix + name)
-
-    def walk(name, nets, prefix, depth):
-        if depth > len(subckts):
-            raise CheckError(f"{path} nests subcircuit {name} inside itself")
-        for fields in subckts[name][1]:
-            local = [net(field, nets, prefix) for field in fields[1:]]
-            models = [index for index, value in enumerate(fields) if value.startswith(KIT_MOS) and "fet" in value]
-            if models:
-                if models[0] != 5:
-                    raise CheckError(f"{path} gives {fields[0]} {models[0] - 1} nets, not d g s b")
-                found.append((fields[5], *local[:4]))
-                continue
-            positional = [field for field in fields[1:] if "=" not in field]
-            model = positional[-1] if positional else ""
-            if model in subckts:
-                ports = subckts[model][0]
-                if len(ports) != len(positional) - 1:
-                    raise CheckError(f"{path} gives {fields[0]} {len(positional) - 1} nets, but {model} "
-                                     f"has {len(ports)} ports")
-                mapping = dict(zip(ports, [net(field, nets, prefix) for field in positional[:-1]]))
-                walk(model, mapping, f"{prefix}{fields[0]}/", depth + 1)
-            elif fields[0][0] in "xX" and not model.startswith(KIT_MOS):
-                raise CheckError(f"{path} gives {fields[0]} the subcircuit {model or 'of no name'}, which it does "
-                                 "not hold")
-
-    walk(cell, {port: port for port in subckts[cell][0]}, "", 0)
+    try:
+        devices = netlist.flatten(netlist.parse(text), cell, global_nets=SUPPLIES)
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
+    found = [(KIT_MOS + device.model, *(device.nets[terminal] for terminal in netlist.TERMINALS))
+             for device in devices if "fet" in device.model]
     if not found:
         raise CheckError(f"{path} holds no kit MOS in {cell}")
     return found

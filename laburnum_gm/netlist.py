@@ -70,13 +70,16 @@ def parse(text):
     return subckts
 
 
-def flatten(subckts, top):
-    """Every kit device below top, with its nets named from the top cell down ("xpair1/s" inside)."""
+def flatten(subckts, top, global_nets=()):
+    """Every kit device below top, with its nets named from the top cell down ("xpair1/s" inside).
+
+    A net of global_nets keeps its name in every subcircuit, port or not.
+    """
     if top not in subckts:
         raise ValueError(f"the netlist has no subcircuit {top}")
     found = []
 
-    def walk(name, nets, path):
+    def walk(name, nets, path, within):
         for words in subckts[name].lines:
             if not words[0].upper().startswith("X"):
                 raise ValueError(f"element {words[0]} in {name} is not a kit device or a subcircuit")
@@ -85,7 +88,7 @@ def flatten(subckts, top):
             if not positional:
                 raise ValueError(f"unreadable line '{' '.join(words)}' in {name}")
             *pins, model = positional
-            local = [nets.get(pin, "/".join([*path, pin])) for pin in pins]
+            local = [nets.get(pin, pin if pin in global_nets else "/".join([*path, pin])) for pin in pins]
             if model.startswith(spice.KIT_PREFIX):
                 if len(local) != len(TERMINALS):
                     raise ValueError(f"{words[0]} in {name} has {len(local)} pins, not {len(TERMINALS)}")
@@ -95,12 +98,14 @@ def flatten(subckts, top):
                 ports = subckts[model].ports
                 if len(ports) != len(local):
                     raise ValueError(f"{words[0]} in {name} has {len(local)} pins, but {model} has {len(ports)} ports")
-                walk(model, dict(zip(ports, local)), (*path, words[0]))
+                if model in within:
+                    raise ValueError(f"{words[0]} in {name} places {model} inside itself")
+                walk(model, dict(zip(ports, local)), (*path, words[0]), (*within, model))
             else:
                 raise ValueError(f"{words[0]} in {name} instantiates {model}, which is neither a kit device "
                                  "nor a subcircuit of the netlist")
 
-    walk(top, {port: port for port in subckts[top].ports}, ())
+    walk(top, {port: port for port in subckts[top].ports}, (), (top,))
     return found
 
 

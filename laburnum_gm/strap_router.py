@@ -39,6 +39,11 @@ def via(component, x, y):
     return component.draw("via", box(tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half)))
 
 
+def via2(component, x, y):
+    half = tech.VIA2_SIZE / 2
+    return component.draw("via2", box(tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half)))
+
+
 def route(component, straps, nets, bottom, equal=()):
     """Join each strap's terminal to the met1 track of its net, in a band of tracks above bottom.
 

@@ -73,6 +73,15 @@ def net_at(l2n, layers, name, point):
     return net.name if net is not None and net.name else None
 
 
+def labelled_nets(layout, top):
+    """The met1 labels of a cell and the names of the nets they sit on, which read "a,b" where two
+    labels share one net."""
+    texts = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
+    l2n, layers = connectivity(layout, top)
+    names = {net_at(l2n, layers, "met1", db.DPoint(text.x * layout.dbu, text.y * layout.dbu)) for text in texts}
+    return sorted(text.string for text in texts), names
+
+
 @pytest.fixture(scope="session")
 def cell_gds(tmp_path_factory):
     """Folder of every cell of design.cell_names() written to GDS by make's own writer."""

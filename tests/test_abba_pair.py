@@ -6,7 +6,7 @@ import pytest
 from laburnum_gm import abba_pair, devices, tech
 from laburnum_gm.cells.input_pair import PORTS, input_pair
 from laburnum_gm.component import new_layout
-from conftest import connectivity, net_at, region, um
+from conftest import connectivity, labelled_nets, net_at, region, um
 
 PAIR = {"device": "pfet_01v8_lvt", "w": 135.0, "l": 4.5, "fingers": 36, "segment": 6}
 
@@ -121,10 +121,8 @@ def test_every_tap_column_is_tied_to_its_gate(input_pair_cell):
 
 def test_every_port_is_one_labelled_net(input_pair_cell):
     _, (layout, top) = input_pair_cell
-    texts = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
-    assert sorted(text.string for text in texts) == sorted(PORTS)
-    l2n, layers = connectivity(layout, top)
-    names = {net_at(l2n, layers, "met1", db.DPoint(text.x * layout.dbu, text.y * layout.dbu)) for text in texts}
+    labels, names = labelled_nets(layout, top)
+    assert labels == sorted(PORTS)
     # two labels on one net would name it "a,b"
     assert names == set(PORTS)
 

@@ -281,10 +281,11 @@ def test_missing_netlist_fails(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (random.Random(2).randbytes(4096), "cannot read {path} as a netlist (UnicodeDecodeError)"),
-    (f".subckt cell d g s vss\n{DTMOS}\n".encode(), "{path} holds no complete .subckt cell"),
-    (f".subckt other d g s vss\n{DTMOS}\n.ends\n".encode(), "{path} holds no complete .subckt cell"),
-    (f".subckt cell d g s vss\nXM1 d g s {MODEL} L=2 W=5\n.ends\n".encode(), "{path} gives XM1 3 nets, not d g s b"),
-    (b".subckt cell d g s vss\nR1 d s 1k\n.ends\n", "{path} holds no kit MOS in cell"),
+    (f".subckt cell d g s vss\n{DTMOS}\n".encode(), "{path}: subcircuit cell has no .ends"),
+    (f".subckt other d g s vss\n{DTMOS}\n.ends\n".encode(), "{path}: the netlist has no subcircuit cell"),
+    (f".subckt cell d g s vss\nXM1 d g s {MODEL} L=2 W=5\n.ends\n".encode(), "{path}: XM1 in cell has 3 pins, not 4"),
+    (b".subckt cell d g s vss\nR1 d s 1k\n.ends\n", "{path}: element R1 in cell is not a kit device or a subcircuit"),
+    (b".subckt cell d g s vss\n.ends\n", "{path} holds no kit MOS in cell"),
 ])
 def test_garbled_netlist_fails(text, message, tmp_path):
     layout, _ = flat_dtmos_pfet()
@@ -433,22 +434,16 @@ def test_netlist_devices_of_subcircuits_are_read_with_their_instance_path(tmp_pa
         (MODEL, "n", "g", "X2/m", "g"), (MODEL, "X2/m", "g", "s", "g")]
 
 
-def test_subcircuit_that_holds_itself_fails(tmp_path):
-    (tmp_path / "cell.spice").write_text(f".subckt cell d g s vss\nX1 d g s vss cell\nXM1 d g s g {MODEL}\n.ends\n")
-    with pytest.raises(layout_check.CheckError, match="nests subcircuit cell inside itself"):
-        layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
-
-
-def test_subcircuit_instance_with_too_few_nets_fails(tmp_path):
-    (tmp_path / "cell.spice").write_text(
-        f".subckt cell d g s vss\nX1 d g half\n.ends\n.subckt half a b c\nXM1 a b c b {MODEL}\n.ends\n")
-    with pytest.raises(layout_check.CheckError, match="gives X1 2 nets, but half has 3 ports"):
-        layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
-
-
-def test_subcircuit_the_netlist_does_not_hold_fails(tmp_path):
-    (tmp_path / "cell.spice").write_text(f".subckt cell d g s vss\nX1 d g s other\nXM1 d g s g {MODEL}\n.ends\n")
-    with pytest.raises(layout_check.CheckError, match="gives X1 the subcircuit other, which it does not hold"):
+@pytest.mark.parametrize("text, message", [
+    (f".subckt cell d g s vss\nX1 d g s vss cell\nXM1 d g s g {MODEL}\n.ends\n", "X1 in cell places cell inside itself"),
+    (f".subckt cell d g s vss\nX1 d g half\n.ends\n.subckt half a b c\nXM1 a b c b {MODEL}\n.ends\n",
+     "X1 in cell has 2 pins, but half has 3 ports"),
+    (f".subckt cell d g s vss\nX1 d g s other\nXM1 d g s g {MODEL}\n.ends\n",
+     "X1 in cell instantiates other, which is neither a kit device nor a subcircuit"),
+])
+def test_garbled_hierarchy_fails(tmp_path, text, message):
+    (tmp_path / "cell.spice").write_text(text)
+    with pytest.raises(layout_check.CheckError, match=message):
         layout_check.netlist_devices(tmp_path / "cell.spice", "cell")
 
 

@@ -8,7 +8,7 @@ import pytest
 from laburnum_gm import design, devices, guard_ring, tech, well_tie
 from laburnum_gm.cells.ota_sources import DUMMY_LENGTH, PORTS, ota_sources, sources
 from laburnum_gm.component import new_layout
-from conftest import connectivity, net_at, region, um
+from conftest import connectivity, labelled_nets, net_at, region, um
 
 ORDER = ("M1", "M3", "M2")
 
@@ -143,17 +143,19 @@ def track_under(layout, top, text):
     return found[0]
 
 
+def label_texts(layout, top):
+    return {shape.text.string: shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each()}
+
+
 def test_tracks_are_labelled_with_the_ports(ota_sources_cell):
     _, (layout, top) = ota_sources_cell
-    texts = [shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each() if shape.is_text()]
-    assert sorted(text.string for text in texts) == sorted(PORTS)
-    l2n, layers = connectivity(layout, top)
-    names = {net_at(l2n, layers, "met1", db.DPoint(text.x * layout.dbu, text.y * layout.dbu)) for text in texts}
+    labels, names = labelled_nets(layout, top)
+    assert labels == sorted(PORTS)
     assert names == set(PORTS)
 
     # vss is the closed ring around every well
     ring = region(layout, top, "tap") & region(layout, top, "psdm")
-    vss = track_under(layout, top, next(text for text in texts if text.string == "vss"))
+    vss = track_under(layout, top, label_texts(layout, top)["vss"])
     assert ring.count() == 1 and vss.holes() == 1
     assert not (db.Region(vss) & ring).is_empty()
     assert region(layout, top, "nwell").bbox().inside(vss.bbox())
@@ -161,7 +163,7 @@ def test_tracks_are_labelled_with_the_ports(ota_sources_cell):
 
 def test_z_and_zb_tracks_have_equal_length(ota_sources_cell):
     _, (layout, top) = ota_sources_cell
-    texts = {shape.text.string: shape.text for shape in top.shapes(tech.layer(layout, "met1_label")).each()}
+    texts = label_texts(layout, top)
     z, zb = (track_under(layout, top, texts[net]).bbox() for net in ("z", "zb"))
     assert z.width() == zb.width() > 0
     assert (z.left, z.right) == (zb.left, zb.right)

@@ -119,6 +119,7 @@ def test_a_device_beyond_the_eighteen_fails(text):
     (".subckt vdta a b\nr1 a b 1k\n.ends\n", "is not a kit device"),
     (".subckt vdta a b\n", "has no .ends"),
     (".subckt other a\n.ends\n", "has no subcircuit vdta"),
+    (".subckt vdta a b\nx1 a b half\n.ends\n.subckt half c d\nx2 c d vdta\n.ends\n", "places vdta inside itself"),
 ])
 def test_garbled_netlists_fail(broken, message):
     with pytest.raises(ValueError, match=message):

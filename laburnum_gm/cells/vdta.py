@@ -242,7 +242,7 @@ class Core:
                 y = self.track(landing).center().y
                 strap_router.via(self.top, x, y)
                 if route.layer == "met3":
-                    via2(self.top, x, y)
+                    strap_router.via2(self.top, x, y)
             if route.edge and (sign < 0 or wire.net != route.left.net):
                 self.pin(wire.net, x, route.edge)
 
@@ -282,11 +282,6 @@ class Core:
                 x = self.axis + sign * offset
                 left, right = tech.snap(x - BRIDGE_WIDTH / 2), tech.snap(x + BRIDGE_WIDTH / 2)
                 self.top.draw("met1", box(left, upper.bottom, right, lower.top))
-
-
-def via2(component, x, y):
-    half = tech.VIA2_SIZE / 2
-    return component.draw("via2", box(tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half)))
 
 
 def core(layout, name, chosen, kit=tech.KIT):
