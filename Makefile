@@ -7,6 +7,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror ota_sources dtmos_nfet vdta
 VDTA_PARTS := input_pair nmos_mirror ota_sources
+# schematics only, until the bias layout
+BIAS_PARTS := bias_reference bias_resistor bias_amplifier bias_startup bias_tree bias_compensation
+BIAS_CELLS := $(BIAS_PARTS) vdta_bias
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
@@ -33,12 +36,12 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.build $* --out build/gds
 
 # SCHEMATICS AND NETLISTS
-schematics: $(CELLS:%=build/xschem/%.sch)
+schematics: $(CELLS:%=build/xschem/%.sch) $(BIAS_CELLS:%=build/xschem/%.sch)
 
 build/xschem/%.sch: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.schematic $* --out build/xschem
 
-netlists: $(CELLS:%=build/spice/%.spice) build/spice/vdta.devices
+netlists: $(CELLS:%=build/spice/%.spice) $(BIAS_CELLS:%=build/spice/%.spice) build/spice/vdta.devices
 
 build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 	@mkdir -p build/spice
@@ -50,6 +53,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 build/spice/vdta.spice: $(VDTA_PARTS:%=build/xschem/%.sch)
+build/spice/vdta_bias.spice: $(BIAS_PARTS:%=build/xschem/%.sch)
 
 # DEVICE TABLE OF THE CORE
 build/spice/vdta.devices: build/spice/vdta.spice
@@ -118,6 +122,11 @@ build/window/design_core_resistor/table.csv: $(WINDOW_INPUTS)
 
 window-attempts: $(VENV)/.installed $(MODELS_IF_MISSING)
 	for attempt in $(WINDOW_ATTEMPTS); do $(PY) -m laburnum_gm.window --attempt $$attempt --jobs $(JOBS) > /dev/null || exit 1; done
+
+# BIAS AT THE RESISTOR SECTIONS
+.PHONY: bias-sections
+bias-sections: netlists
+	signoff sim studies/bias_sections/sections.toml bias --schematic
 
 # MONTE CARLO
 SEED ?= 1

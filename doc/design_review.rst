@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3, and a review of the landed cells against the area row added A1. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
+The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3, a review of the landed cells against the area row added A1, and a review of the bias generator's plan added N1 to N7. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
 
 First review
 ------------
@@ -124,17 +124,17 @@ These cases came from a second reading of the plan and the specification. Where 
      - MP2, the DTMOS pfet diode of the reference, is sized for sf at 0 °C, but a saturated 40/4 um device at 1 nA needs VSG = −57 mV at fs, 60 °C. As a diode it settles at VSD = 5.1 mV, deep in triode, and a saturated copy carries 6.4 times its current (2.7 times at 3 nA). It already falls below 3·UT at tt, 60 °C and fs, 0 °C. A W/L of 30 at 3 nA behaves the same, and resizing cannot serve both ends, so the reference current and with it gm and Iq run far high at fast, hot points.
      - high
      - The reference's pfet gates are driven by a loop that holds both mirror drains equal and saturated, as for vb, with the pfets sized so that the gate stays inside the supply at every corner and temperature.
-     - ``studies/second_review/dtmos_diode.spice`` at sf, tt and fs for 0, 27 and 60 °C, run in this step. The bias bench at every point is not yet run, because the bias generator is not built. The rule stands in the pending row ``laburnum:cell:vdta_bias``.
+     - ``studies/second_review/dtmos_diode.spice`` at sf, tt and fs for 0, 27 and 60 °C. The bias bench on the schematic of ``vdta_bias`` at every point (``doc/bias.rst``): the loop holds iref within 0.9 % of the ideal-loop study, 2.540 to 3.096 nA, and the pfet gate within 47.4 mV of vss and 49.7 mV of vdd_bias. The layout is not yet drawn, and the rule stands in the pending row ``laburnum:cell:vdta_bias``.
    * - R2
      - A start-up device too weak at ss or sf, 0 °C leaves the reference in its zero-current state. The core then draws only leakage, which is already the final value when the ramp ends, so settle passes at about 0 ms. The other benches start from an operating point that ngspice solves in the running state, and Iq has only a maximum, so a dead block meets every row.
      - high
      - The startup bench ramps from discharged nodes and fails unless the final core current lies within 5 % of the running operating point at that corner and temperature. A planted fault removes the start-up device.
-     - The startup bench and its fault. Not yet run, because the bias generator is not built. The rule stands in the pending row ``vdta:spec:startup``.
+     - ``benches/startup.sp`` on ``vdta_bias`` alone ramps from discharged nodes and prints iref_settle only when the run ends within 5 % of the operating point. It settles in 1.55 ms or less at every point, and with the start-up switch removed iref stays below 0.13 nA at seven of ten points (``doc/bias.rst``). The bench on the VDTA's own current and the fault come with vdta_top, and the rule stands in the pending row ``vdta:spec:startup``.
    * - R3
      - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
      - medium
      - The dc, ac and bias benches also run at the kit's high and low resistor sections (hh and ll) at 0 and 60 °C as a project study. With the typical resistor, gm must stay between 46.0 and 63.75 nA/V at every transistor corner and temperature, and the gm pole at 2.3 kHz or more, before the resistor TC of F4 is added (about 2.5 kHz with it, at 0 °C).
-     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 50.79 and 57.23 nA/V and the pole at 4.18 kHz or more. The corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.
+     - ``studies/second_review/xhigh_po_corner.spice`` at tt, ll and hh, run in this step. The sizing budget is in ``doc/sizing.rst``, where gm with the typical resistor lies between 50.79 and 57.23 nA/V and the pole at 4.18 kHz or more. The bias bench at hh and ll for 0 and 60 °C (``studies/bias_sections``, ``doc/bias.rst``) gives iref of 2.209 to 3.615 nA. The rest of the corner-crossing study is not yet run, and the rule stands in the pending row ``laburnum:study:corner_crossings``.
 
 Review of the landed cells against the area row
 -----------------------------------------------
@@ -153,3 +153,53 @@ Review of the landed cells against the area row
      - high
      - The core is floorplanned from each cell's drawn box before it is assembled. The pair takes 12 fingers of 11.25 um and the mirror unit 8 fingers of 8.75 um at the same W and L, which shortens their rows to 142.48 and 140.42 um, and the sources of one OTA sit in one ring as ``ota_sources``. Device area is not traded, and the window study and both Monte Carlo runs were made again at the new finger widths.
      - ``make floorplan`` (``laburnum_gm/floorplan.py``, ``build/floorplan/vdta.csv``) predicts a core of 157.56 × 108.77 um, 17 137.8 um², with 13.1 % of it free of cells, from the boxes of signoff's run of the floorplan step. ``tests/test_floorplan.py`` holds it against boxes summed for a small case, and ``studies/floorplan/run.py`` compares twelve finger splits (``doc/vdta.rst``, Floorplan). The core layout (``laburnum_gm/cells/vdta.py``) places the rows as the floorplan gives them, and the area row in the sign-off run of that step reads 17 137.8 um² (vdta.area_um2), the prediction to the last digit, because the wiring between the rows stays inside their box. ``tests/test_vdta_layout.py`` holds the core's box against the floorplan and the area row.
+
+Review of the bias generator plan
+---------------------------------
+
+One reviewer read the plan of the bias generator before any of it was drawn, with each plant measured by breaking one ideal loop of the reference study or of the bench replicas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - An amplifier that drives a bias node directly must keep its unity gain near 10 Hz behind plants of gain 15 to 70 and poles of 0.8 to 8 kHz, and then slews at about 4 V/s, so the reference gate and vb would take 25 to 40 ms from discharged nodes.
+     - high
+     - Every loop-driven node is low-impedance: the amplifier's output current feeds a diode of the unit that the loop sets, and the sensed drains carry the low poles. The start-up precharges the reference gate and every vb node.
+     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. The vb loops and their precharge are not yet run.
+   * - N2
+     - The sensed nodes sit 161.1 mV (reference drains) and 95.6 mV (replica common source) below vdd at sf, 0 °C, so a DTMOS pfet input cannot work, and a single-stage nfet OTA whose output is an input drain cannot bring the gate within 70.6 mV of vss.
+     - medium
+     - A symmetric current-mirror OTA with nfet inputs, whose DTMOS mirrors are sized at sf, 0 °C.
+     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd and vb amplifiers are not yet run.
+   * - N3
+     - The plan quoted the gate's distance from the rails as 27 and 29 mV, which included a 20 mV guard.
+     - low
+     - The gate sits 47.0 mV above vss at sf, 0 °C and 49.2 mV below vdd at fs, 60 °C in the ideal-loop study.
+     - The bias bench prints gate_mv and gate_to_vdd_mv at every point: 47.4 mV at sf, 0 °C and 49.7 mV at fs, 60 °C.
+   * - N4
+     - With only a tail and one input device, the agnd replica leaves M4 with 0.5 mV at fs, 60 °C.
+     - medium
+     - The agnd replica holds a tail unit, an input device and the M7 diode at Ib/2.
+     - Not yet run. It comes with the agnd generator.
+   * - N5
+     - The clamp's centre of 0 V is a bench ground that a block fed from vdd and vss alone does not have.
+     - medium
+     - vdta_top takes the 0 V as a reference port that feeds gates only, or makes the midpoint itself.
+     - Not yet run. It comes with the agnd generator.
+   * - N6
+     - The resistor's TC is −2.47·10⁻³/K in the kit's model, not −1.47·10⁻³/K.
+     - medium
+     - The plan uses the model's value, and the bias note applies the factor by arithmetic.
+     - ``doc/bias.rst`` (Resistor sections) applies R(25 °C)/R(T) to the bias bench at tt, hh and ll for 0 and 60 °C: iref at tt becomes 2.395 nA at 0 °C and 3.341 nA at 60 °C.
+   * - N7
+     - A drop between vdd and vdd_bias moves Ib by about 2.9 % per mV.
+     - low
+     - The vb loops sense the same supply as the sources that copy them, or vdta_top joins the supplies at one point, and the dc bench shows the sensitivity once.
+     - Not yet run. It comes with the vb loops and vdta_top. The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).

@@ -1,12 +1,16 @@
 import argparse
 from pathlib import Path
 
-from laburnum_gm import design, devices, mirror_array, spice, tech
+from laburnum_gm import bias, design, devices, mirror_array, spice, tech
 from laburnum_gm.abba_pair import DUMMY_FINGERS, half_segment
 from laburnum_gm.cells import dtmos_nfet, nmos_mirror, ota_sources
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym", "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym"}
+KIT_SYMBOLS = {"pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym", "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym",
+               "cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym", "xhigh_po_0p35": "sky130_fd_pr/res_xhigh_po_0p35.sym"}
+# pin offsets of the kit's MIM (top plate c0 first) and xhigh_po symbols
+MIM_PINS = {"c0": (0, -30), "c1": (0, 30)}
+RESISTOR_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
 # pin offsets of the kit's MOS symbols: d, g, s, b
 MOS_PINS = {
     "p": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
@@ -175,6 +179,35 @@ def vdta_schematic(kit=tech.KIT):
     return "\n".join(lines) + "\n"
 
 
+def labels(name, x, y, pins, nets):
+    return [f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}"
+            for pin, (dx, dy) in pins.items()]
+
+
+def bias_schematic(cell):
+    """One cell of the bias block from its description in bias.py: kit devices and instances of its cells."""
+    lines = HEADER.splitlines()
+    for index, item in enumerate(cell.items):
+        x, y = 200 * (index % 8), 400 * (index // 8)
+        if isinstance(item, bias.Mos):
+            lines += mos_instance(item.name, item.device, item.size, x, y, item.nets())
+        elif isinstance(item, bias.Mim):
+            lines.append(f"C {{{KIT_SYMBOLS['cap_mim_m3_1']}}} {x} {y} 0 0 {{name={item.name} model=cap_mim_m3_1 "
+                         f"W={number(item.side)} L={number(item.side)} MF=1 spiceprefix=X}}")
+            lines += labels(item.name, x, y, MIM_PINS, {"c0": item.top, "c1": item.bottom})
+        elif isinstance(item, bias.Resistor):
+            lines.append(f"C {{{KIT_SYMBOLS[item.device]}}} {x} {y} 0 0 {{name={item.name} L={number(item.length)} "
+                         f"model=res_{item.device} spiceprefix=X mult=1}}")
+            lines += labels(item.name, x, y, RESISTOR_PINS, {"m": item.r0, "p": item.r1, "b": item.sub})
+        else:
+            lines.append(f"C {{{item.cell}.sym}} {x} {y} 0 0 {{name={item.name}}}")
+            for pin, net in enumerate(item.nets):
+                dx, dy = pin_offset(pin)
+                lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{item.name}_{pin} lab={net}}}")
+    lines += port_pins(cell.ports)
+    return "\n".join(lines) + "\n"
+
+
 def write(name, out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -190,6 +223,9 @@ def write(name, out_dir):
     elif name == "vdta":
         design.load("vdta")
         text, ports = vdta_schematic(), VDTA_PORTS
+    elif name in bias.CELLS:
+        cell = bias.cell(name)
+        text, ports = bias_schematic(cell), cell.ports
     else:
         text, ports = dtmos_pfet_schematic(design.load("devices")[name]), PORTS
     (out / f"{name}.sch").write_text(text)
@@ -202,7 +238,7 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--out", default="build/xschem")
     arguments = parser.parse_args()
-    for name in arguments.cells or design.cell_names():
+    for name in arguments.cells or [*design.cell_names(), *bias.CELLS]:
         print(write(name, arguments.out))
 
 

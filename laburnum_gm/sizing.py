@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy import constants
 
-from laburnum_gm import tech
+from laburnum_gm import resistor, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
@@ -355,11 +355,35 @@ def bias_design(choices, design, kit=tech.KIT):
     bias = {"reference": {"iref_nA": round(iref * 1e9, 4), "K": k, "M": round(ratio, 4),
                           "ib_units": units[0], "iref_units": units[1], "ib_nA": round(ib * 1e9, 4)},
             "resistor": {"device": reference["resistor"], "ohms": float(resistance), "l": reference["resistor_l"]}}
+    bias["resistor"]["segments"] = reference["resistor_segments"]
+    bias["resistor"]["segment_l"] = resistor.segment_length(reference["resistor_l"], reference["resistor_segments"])
     bias["mn1"] = size_table(reference["mn1"], kit)
     bias["mn2"] = {**bias["mn1"], "units": k}
-    for name in ("mp1", "mp2"):
+    for name in ("mp1", "mp2", "gate_diode"):
         bias[name] = size_table(reference[name], kit)
+    if bias["mp1"]["fingers"] != units[1]:
+        raise ValueError(f"MP1 has {bias['mp1']['fingers']} fingers, but the mirror counts Iref as {units[1]} "
+                         "units; one unit of the tree is one finger of MP1")
+
+    amplifier, startup = choices["amplifier"], choices["startup"]
+    bias["amplifier"] = {"ratio": whole(amplifier["ratio"], "amplifier ratio")}
+    for name in ("tail", "pair", "load", "mirror"):
+        bias[f"amp_{name}"] = size_table(amplifier[name], kit)
+    bias["startup"] = {"kick_side": float(startup["kick_side"])}
+    for name in ("sense", "detect", "switch"):
+        bias[f"startup_{name}"] = size_table(startup[name], kit)
+    compensation = choices["compensation"]
+    bias["compensation"] = {"unit_side": float(compensation["unit_side"]),
+                            "d1_units": whole(compensation["d1_units"], "d1_units"),
+                            "d2_units": whole(compensation["d2_units"], "d2_units")}
+    bias["tree"] = {"outputs": whole(choices["tree"]["outputs"], "tree outputs")}
     return bias
+
+
+def whole(value, what):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise ValueError(f"{what} must be a whole number of 1 or more, not {value!r}")
+    return value
 
 
 def toml_value(value):

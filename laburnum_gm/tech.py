@@ -49,6 +49,10 @@ PTAP_SPACE_NWELL = 0.13            # diff/tap.11
 GATE_WIDTH_MIN = 0.42              # diff/tap.2
 IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a and 5b, psd.5a and 5b
 
+# XHIGH_PO RESISTOR
+XHIGH_PO_WIDTH = 0.35
+XHIGH_PO_LENGTH_MIN = 0.5          # lmin of Magic's sky130_fd_pr__res_xhigh_po_0p35 generator
+
 # POLY
 PFET_LVT_LENGTH_MIN = 0.35         # poly.1b
 NFET_LENGTH_MIN = 0.15             # poly.1a

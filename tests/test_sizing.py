@@ -382,6 +382,22 @@ def test_garbled_mirror_units_fail(units):
         sizing.bias_design(choice, sizing.vdta_design(choice))
 
 
+def test_resistor_segments_off_the_grid_fail():
+    choice = sizing.load_sizing()
+    choice["reference"]["resistor_segments"] = 16
+    with pytest.raises(ValueError, match="does not split into 16 segments"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+@pytest.mark.parametrize("fingers", [2, 5])
+def test_mp1_fingers_other_than_iref_units_fail(fingers):
+    choice = sizing.load_sizing()
+    units = choice["reference"]["mirror"][1]
+    choice["reference"]["mp1"]["fingers"] = fingers
+    with pytest.raises(ValueError, match=f"MP1 has {fingers} fingers, but the mirror counts Iref as {units} units"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
 # RESCALING THE PUBLISHED SIZES
 def test_rescale_at_the_published_ib_gives_the_published_sizes():
     gm = sizing.ota_gm(3e-9, 2, 1.18)

@@ -1,0 +1,48 @@
+Bias bench: reference current of vdta_bias and its Ib outputs
+* ib1 and ib2 sink into 0 V sources at the middle of the supply, where the tail replicas will sit.
+* The nodeset starts Newton near the running state, which takes every point there in a few
+* iterations (the start-up bench shows the block reaching it from 0 V).
+
+.option klu gmin=1e-15 abstol=1e-14 reltol=1e-5 itl1=500 itl2=2000 rshunt=1e15
+
+* SOURCES
+vdd vdd_bias 0 {vdd/2}
+vss vss 0 {-vdd/2}
+vib1 0 ib1 0
+vib2 0 ib2 0
+
+* DEVICE UNDER TEST
+xdut ib1 ib2 vdd_bias vss vdta_bias
+.nodeset v(xdut.pg)=0 v(xdut.d1)=0.04 v(xdut.d2)=0.04
+
+* Thermal voltage for the ratio, whose ln K is ln 8
+bthermal thermal 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19
+
+.control
+op
+let iref_a = @m.xdut.xreference.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+let resistance = v(xdut.rt, vss)/iref_a
+let iref = iref_a*1e9
+let ratio = iref_a*resistance/(v(thermal)*ln(8))
+let ib1 = i(vib1)*1e9
+let ib2 = i(vib2)*1e9
+let gate_mv = (v(xdut.pg) - v(vss))*1e3
+let gate_to_vdd_mv = (v(vdd_bias) - v(xdut.pg))*1e3
+let drain_error_mv = v(xdut.d2, xdut.d1)*1e3
+let r_mohm = resistance*1e-6
+let i_block = -i(vdd)*1e9
+let i_amp = (abs(@m.xdut.xamplifier.xml1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xml2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))*1e9
+let i_startup = @m.xdut.xstartup.xmsu.msky130_fd_pr__nfet_01v8_lvt[id]*1e12
+echo iref = $&iref
+echo ratio = $&ratio
+echo ib1 = $&ib1
+echo ib2 = $&ib2
+echo r_mohm = $&r_mohm
+echo gate_mv = $&gate_mv
+echo gate_to_vdd_mv = $&gate_to_vdd_mv
+echo drain_error_mv = $&drain_error_mv
+echo i_block = $&i_block
+echo i_amplifier = $&i_amp
+echo startup_leak_pa = $&i_startup
+.endc
+.end

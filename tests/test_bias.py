@@ -1,0 +1,431 @@
+import importlib.util
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from laburnum_gm import bias, resistor, sizing, tech
+from test_benches import ROOT, run_bench
+
+CELLS = ROOT / "build" / "spice" / "vdta_bias.spice"
+POINTS = ["tt_27"] + [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 60)]
+BENCHES = ("bias", "startup", "loop")
+JOBS = 4
+LOOP_INSTANCES = {"xreference": "bias_reference", "xamplifier": "bias_amplifier", "xstartup": "bias_startup",
+                  "xtree": "bias_tree"}
+STEP = 1e-9                        # current step into ao, A
+WINDOW = 0.2e-6                    # slope of pg, s; the gate diode's time constant on pg is about 16 us
+CAPACITANCES = ("cgg", "cgd", "cgb", "cdg", "cdd", "cbg", "cbb", "css", "capbd", "capbs")
+MIM_DENSITY = 2e-15                # F/um2 of cap_mim_m3_1
+MIM_GROWTH = 0.15                  # um that the kit's MIM model adds to each side
+RAMP = 1e-3                        # supply ramp of the start-up bench, s
+BAND = 0.05                        # start-up settling band
+BEFORE, RISE, END = 0.99e-3, 1e-3, 6e-3   # loop bench: iref read before vdd_bias rises, the rise, the end, s
+CALM = 1e-3                        # loop bench: step settling band
+
+
+@pytest.fixture(scope="module")
+def table():
+    return bias.load()
+
+
+def device_names(table):
+    """ngspice's name of each MOS of the loop bench, by its lower-case name in the cells (mp1, ma1, ...)."""
+    names = {}
+    for instance, cell in LOOP_INSTANCES.items():
+        for item in bias.cell(cell, table).items:
+            if isinstance(item, bias.Mos):
+                name = item.name.lower()
+                names[name] = f"@m.{instance}.x{name}.msky130_fd_pr__{item.device}"
+    return names
+
+
+def device_probes(table, devices, quantities):
+    """Probe lines that print each quantity of each device as DEVICE_QUANTITY."""
+    names = device_names(table)
+    lines = []
+    for device in devices:
+        for quantity in quantities:
+            key = f"{device}_{quantity}"
+            lines += [f"let {key} = {names[device]}[{quantity}]", f"echo {key} = $&{key}"]
+    return lines
+
+
+def once(values):
+    return {name: printed[0] for name, printed in values.items()}
+
+
+# REFERENCE CURRENT
+@pytest.fixture(scope="module")
+def bias_tt(tmp_path_factory):
+    return once(run_bench("bias", tmp_path_factory.mktemp("bias"), cells=CELLS))
+
+
+def load_study():
+    path = ROOT / "studies" / "reference" / "run.py"
+    spec = importlib.util.spec_from_file_location("reference_study", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_iref_is_ut_ln_k_over_r(table, bias_tt):
+    hand = sizing.reference_current(table["resistor"]["ohms"], table["reference"]["K"]) * 1e9
+    assert bias_tt["iref"] == pytest.approx(hand, rel=0.1), f"{bias_tt['iref']:.3f} nA against {hand:.3f} nA"
+
+
+def test_iref_is_that_of_the_ideal_loop(table, bias_tt, tmp_path):
+    study = load_study()
+    text = study.deck(bias.size(table["mp1"]), bias.size(table["mn1"]), table["reference"]["K"],
+                      table["resistor"]["l"])
+    ideal = study.simulate("tt_27", tmp_path, text)["iref"] * 1e9
+    assert bias_tt["iref"] == pytest.approx(ideal, rel=0.02), f"{bias_tt['iref']:.3f} nA against {ideal:.3f} nA"
+
+
+# LOOP GAIN
+@pytest.fixture(scope="module")
+def loop_tt(tmp_path_factory, table):
+    # meas keeps its results in the plot of the second ac run, and the op of the bench is gone by now
+    probes = ["let gain_1hz = ac2.loop_gain_1hz", "echo gain_1hz = $&gain_1hz", "op"]
+    devices = ("mp1", "mp2", "mdg", "mn1", "mn2", "mt", "ma1", "ma2", "mc2", "md2", "msu")
+    probes += device_probes(table, devices, ("id", "gm", "gmbs", "gds"))
+    probes += device_probes(table, devices + ("msy", "mb", "msn"), CAPACITANCES)
+    return once(run_bench("loop", tmp_path_factory.mktemp("loop"), cells=CELLS, probes=probes))
+
+
+def plant_gain(op, resistance):
+    """d(v(d2) - v(d1))/d(v(pg)) at dc, with gate and body of the DTMOS pfets moving together."""
+    pfet = op["mp2_gm"] + op["mp2_gmbs"]
+    diode = op["mn1_gm"] + op["mn1_gds"] + op["mp1_gds"]
+    degeneration = 1 + (op["mn2_gm"] + op["mn2_gmbs"] + op["mn2_gds"]) * resistance
+    sink = op["mn2_gm"] / degeneration
+    drain = op["mp2_gds"] + op["mn2_gds"] / degeneration
+    return -pfet * (1 - sink / diode) / drain + pfet / diode
+
+
+def amplifier_gm(op, ratio):
+    """Current into ao per volt of v(d2) - v(d1).
+
+    The amplifier sinks the gate diode's current, so MA1 carries almost twice the current of MA2.
+    The common source then moves with a differential input, and each half is weighted by the
+    gm + gmbs of the other.
+    """
+    gm1, gm2 = op["ma1_gm"], op["ma2_gm"]
+    source1, source2 = gm1 + op["ma1_gmbs"], gm2 + op["ma2_gmbs"]
+    return ratio * (gm1 * source2 + gm2 * source1) / (source1 + source2)
+
+
+def gate_conductance(op):
+    """Conductance of pg and ao with the loop open: the gate diode and the drains on them."""
+    diode = op["mdg_gm"] + op["mdg_gmbs"] + op["mdg_gds"]
+    return diode + op["mc2_gds"] + op["md2_gds"] + op["msu_gds"]
+
+
+def test_plant_feeds_back_negatively(loop_tt, table):
+    # a rise of pg lowers d2 against d1, and the amplifier turns that into a fall of ao
+    assert plant_gain(loop_tt, table["resistor"]["ohms"]) < 0 < amplifier_gm(loop_tt, table["amplifier"]["ratio"])
+
+
+def test_loop_gain_is_amplifier_times_plant(loop_tt, table):
+    plant = plant_gain(loop_tt, table["resistor"]["ohms"])
+    hand = amplifier_gm(loop_tt, table["amplifier"]["ratio"]) * abs(plant) / gate_conductance(loop_tt)
+    simulated = loop_tt["gain_1hz"]
+    assert 1 / 1.5 < hand / simulated < 1.5, f"loop gain {hand:.1f} by hand, {simulated:.1f} in ngspice"
+
+
+# SLEW OF THE GATE NODE
+def current_step(body):
+    """The loop bench's circuit with iinj stepping by STEP at 1 us, and none of its analyses."""
+    body, count = re.subn(r"^iinj 0 ao .*$", f"iinj 0 ao dc 0 pulse(0 {STEP} 1u 1n 1n 1 2)", body, flags=re.M)
+    assert count == 1, "the loop bench has no iinj into ao"
+    return body[:body.index(".control")] + ".control\n.endc\n.end\n"
+
+
+@pytest.fixture(scope="module")
+def step_tt(tmp_path_factory, table):
+    probes = ["op"]
+    probes += device_probes(table, ("mp1", "mp2", "msy", "mb"), ("cgg", "cgb", "cbg", "cbb", "capbs", "capbd"))
+    probes += device_probes(table, ("mdg",), ("css", "capbs"))
+    probes += device_probes(table, ("mc2", "md2", "msu"), ("cdd", "capbd"))
+    end = 1e-6 + WINDOW
+    probes += [f"tran 1n {end}", "meas tran before find v(pg) at=1u", f"meas tran after find v(pg) at={end}",
+               f"let slope = (after - before)/{WINDOW}", "echo slope = $&slope"]
+    return once(run_bench("loop", tmp_path_factory.mktemp("step"), cells=CELLS, change=current_step,
+                          probes=probes))
+
+
+def gate_capacitance(op):
+    """Capacitance of pg with d1, d2, the rails and the amplifier's inner nodes held."""
+    total = 0.0
+
+    # DTMOS pfets, gate and body on pg
+    for device in ("mp1", "mp2", "msy", "mb"):
+        total += sum(op[f"{device}_{name}"] for name in ("cgg", "cgb", "cbg", "cbb", "capbs", "capbd"))
+
+    # gate diode, everything but its source on pg
+    total += op["mdg_css"] + op["mdg_capbs"]
+
+    # drains on pg and ao
+    for device in ("mc2", "md2", "msu"):
+        total += op[f"{device}_cdd"] + op[f"{device}_capbd"]
+    return total
+
+
+def test_gate_slews_at_current_over_capacitance(step_tt):
+    # In weak inversion the gate of a DTMOS device images its charge in the body under it, so
+    # cgg alone would count about five times the capacitance that the node has.
+    hand = STEP / gate_capacitance(step_tt)
+    simulated = step_tt["slope"]
+    assert 1 / 1.5 < hand / simulated < 1.5, \
+        f"pg slews at {hand * 1e-3:.3f} mV/us by hand, {simulated * 1e-3:.3f} mV/us in ngspice"
+
+
+# SMALL-SIGNAL LOOP
+def amplifier_weights(op, ratio):
+    """Current into ao per volt of d2 and per volt of d1.
+
+    MT's gate is d1, and the tail current that it adds splits by the gm + gmbs of each half. MA1 takes
+    the larger share and sinks it at ao, so d1 weighs more than d2.
+    """
+    gm1, gm2 = op["ma1_gm"], op["ma2_gm"]
+    source1, source2 = gm1 + op["ma1_gmbs"], gm2 + op["ma2_gmbs"]
+    both = source1 + source2
+    into_d2 = ratio * 2 * gm2 * source1 / both
+    into_d1 = -ratio * (2 * gm1 * source2 + op["mt_gm"] * (source1 - source2)) / both
+    return into_d2, into_d1
+
+
+def drain_capacitances(op, table):
+    entry = table["compensation"]
+    unit = MIM_DENSITY * (entry["unit_side"] + MIM_GROWTH) ** 2
+
+    # d1: MIM units, the diode MN1, the gates of MN2, MA1, MT and MSN, the drain of MP1
+    diode = sum(op[f"mn1_{name}"] for name in ("cgg", "cgd", "cdg", "cdd", "capbd"))
+    gates = sum(op[f"{device}_cgg"] for device in ("mn2", "ma1", "mt", "msn"))
+    d1 = entry["d1_units"] * unit + diode + gates + op["mp1_cdd"] + op["mp1_capbd"]
+
+    # d2: MIM units, the gate of MA2, the drains of MP2 and MN2
+    drains = sum(op[f"{device}_cdd"] + op[f"{device}_capbd"] for device in ("mp2", "mn2"))
+    d2 = entry["d2_units"] * unit + op["ma2_cgg"] + drains
+    return d1, d2
+
+
+def loop_gain(op, table, frequency):
+    """Loop gain at pg from the operating point, at each frequency in Hz.
+
+    d1 and d2 are single nodes on their capacitance, MN2 is degenerated by R, the amplifier is the two
+    transconductances of amplifier_weights, and pg is the gate diode on the gate capacitance. The
+    amplifier's inner nodes, whose poles lie between 60 and 130 kHz, are left out.
+    """
+    s = 2j * np.pi * frequency
+    c1, c2 = drain_capacitances(op, table)
+    degeneration = 1 + (op["mn2_gm"] + op["mn2_gmbs"] + op["mn2_gds"]) * table["resistor"]["ohms"]
+
+    # volts of d1 and d2 per volt of pg
+    d1 = -(op["mp1_gm"] + op["mp1_gmbs"]) / (op["mn1_gm"] + op["mn1_gds"] + op["mp1_gds"] + s * c1)
+    d2 = -(op["mp2_gm"] + op["mp2_gmbs"] + op["mn2_gm"] / degeneration * d1) \
+        / (op["mp2_gds"] + op["mn2_gds"] / degeneration + s * c2)
+
+    into_d2, into_d1 = amplifier_weights(op, table["amplifier"]["ratio"])
+    return -(into_d2 * d2 + into_d1 * d1) / (gate_conductance(op) + s * gate_capacitance(op))
+
+
+def unity_crossing(frequency, gain):
+    """Frequency at which |gain| first falls through 1, and the phase margin there."""
+    magnitude = np.abs(gain)
+    index = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    fraction = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
+    crossing = frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction
+    phase = np.interp(fraction, (0, 1), np.unwrap(np.angle(gain))[index:index + 2])
+    return crossing, 180 + np.degrees(phase)
+
+
+def test_loop_crosses_unity_as_its_small_signal_model(loop_tt, table):
+    frequency = np.logspace(1, 5, 4001)
+    crossing, margin = unity_crossing(frequency, loop_gain(loop_tt, table, frequency))
+    simulated = loop_tt["ugf_khz"] * 1e3
+    assert 1 / 1.5 < crossing / simulated < 1.5, \
+        f"unity gain at {crossing * 1e-3:.2f} kHz in the model, {simulated * 1e-3:.2f} kHz in ngspice"
+    assert margin == pytest.approx(loop_tt["phase_margin"], abs=15), \
+        f"phase margin {margin:.1f} degrees in the model, {loop_tt['phase_margin']:.1f} in ngspice"
+
+
+# IREF AGAINST TIME
+def transient(name, folder, change=None):
+    """Figures of one bench at tt_27, and its iref against time."""
+    values = once(run_bench(name, folder, cells=CELLS, change=change, probes=["wrdata iref.txt iref"]))
+    time, current = np.loadtxt(folder / "iref.txt", unpack=True)
+    return values, time, current
+
+
+def settling(time, current, target, band):
+    """Time after which current stays within band of target, interpolated past the last sample outside."""
+    excess = np.abs(current / target - 1) - band
+    last = np.flatnonzero(excess > 0)[-1]
+    assert last + 1 < len(time), "current ends outside the band"
+    return time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
+
+
+def startup_band(fraction):
+    """The start-up bench with its settling band changed to fraction."""
+    def change(body):
+        for test in ("error gt 0.05", "< 0.05"):
+            assert body.count(test) == 1, f"the start-up bench has no single '{test}'"
+            body = body.replace(test, test.replace("0.05", f"{fraction:g}"))
+        return body
+    return change
+
+
+@pytest.fixture(scope="module")
+def startup_tt(tmp_path_factory):
+    return transient("startup", tmp_path_factory.mktemp("startup"))
+
+
+@pytest.fixture(scope="module")
+def supply_step_tt(tmp_path_factory):
+    return transient("loop", tmp_path_factory.mktemp("supply_step"))
+
+
+def test_start_up_settles_when_iref_last_enters_the_band(startup_tt):
+    # The bench takes the last sample outside the band, up to one 20 us step before the crossing.
+    values, time, current = startup_tt
+    settled = (settling(time, current, values["iref_op"] * 1e-9, BAND) - RAMP) * 1e3
+    assert settled == pytest.approx(values["iref_settle"], abs=0.02), \
+        f"settles {settled:.3f} ms after the ramp from the waveform, {values['iref_settle']:.3f} ms in the bench"
+
+
+def test_narrower_band_settles_later(startup_tt, tmp_path):
+    values, time, current = startup_tt
+    narrow = once(run_bench("startup", tmp_path, cells=CELLS, change=startup_band(BAND / 10)))
+    settled = (settling(time, current, values["iref_op"] * 1e-9, BAND / 10) - RAMP) * 1e3
+    assert narrow["iref_settle"] > values["iref_settle"]
+    assert settled == pytest.approx(narrow["iref_settle"], abs=0.02)
+
+
+def test_run_that_ends_outside_the_band_prints_no_settling(tmp_path):
+    # a band far under the solver's tolerance, which the last point of the run cannot meet
+    values = once(run_bench("startup", tmp_path, cells=CELLS, change=startup_band(1e-9)))
+    assert "iref_end_na" in values and "iref_settle" not in values
+
+
+def test_iref_rises_with_vdd_bias(supply_step_tt):
+    values, time, current = supply_step_tt
+    before, after = np.interp((BEFORE, END), time, current)
+    step = 100 * (after - before) / before
+    assert step > 0
+    assert step == pytest.approx(values["iref_step_pct"], rel=0.01), \
+        f"iref steps {step:.4f} % in the waveform, {values['iref_step_pct']:.4f} % in the bench"
+
+
+def test_supply_step_settles_when_iref_last_enters_the_band(supply_step_tt):
+    values, time, current = supply_step_tt
+    final = np.interp(END, time, current)
+    settled = (settling(time, current, final, CALM) - RISE) * 1e3
+    assert settled == pytest.approx(values["step_settle_ms"], abs=0.02), \
+        f"settles {settled:.3f} ms after the step from the waveform, {values['step_settle_ms']:.3f} ms in the bench"
+
+
+# CORNER POINTS
+@pytest.fixture(scope="module")
+def corners(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("corners")
+
+    def run(job):
+        point, name = job
+        return once(run_bench(name, folder / point / name, point, cells=CELLS))
+
+    jobs = [(point, name) for point in POINTS for name in BENCHES]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(run, jobs))
+    figures = {point: {} for point in POINTS}
+    for (point, name), values in zip(jobs, results):
+        figures[point][name] = values
+    return figures
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_phase_margin(corners, point):
+    assert corners[point]["loop"]["phase_margin"] >= 45
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_startup_settles(corners, point):
+    values = corners[point]["startup"]
+    assert "iref_settle" in values, f"iref ends outside the 5 % band at {point}"
+    assert values["iref_settle"] <= 5
+    assert values["iref_end_na"] == pytest.approx(values["iref_op"], rel=1e-3)
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_startup_switch_leaks_under_one_percent(corners, point):
+    values = corners[point]["bias"]
+    assert values["startup_leak_pa"] < 0.01 * values["iref"] * 1e3
+
+
+# DESIGN FILE
+def garbled(tmp_path, pattern, replacement):
+    """design/bias.toml with the one match of pattern replaced, written into tmp_path."""
+    text, count = re.subn(pattern, replacement, bias.PATH.read_text(), flags=re.M)
+    assert count == 1, f"{pattern!r} matches design/bias.toml {count} times"
+    path = tmp_path / "bias.toml"
+    path.write_text(text)
+    return path
+
+
+def test_design_file_loads(table):
+    assert table["resistor"]["segment_l"] * table["resistor"]["segments"] == pytest.approx(table["resistor"]["l"])
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^\[resistor\]$", "[resistor", r"bias.toml is not valid TOML"),
+    (r"^\[amplifier\]\n[^\[]*", "", r"bias.toml has no \[amplifier\]"),
+    (r"^ohms = .*\n", "", r"bias.toml \[resistor\] has no ohms"),
+    (r"^ohms = .*$", 'ohms = "19.02 MOhm"', r"bias.toml \[resistor\] ohms = '19.02 MOhm' is not a number"),
+    (r"^K = .*$", "K = 8.0", r"bias.toml \[reference\] K = 8.0 is not a whole number"),
+    (r"^ohms = .*$", "ohms = 0.0", r"bias.toml \[resistor\] ohms = 0.0 must be positive"),
+    (r"^segments = .*$", "segments = 16", r"bias.toml \[resistor\]: L = 2579 um does not split into 16 segments"),
+])
+def test_garbled_design_file_fails(tmp_path, pattern, replacement, message):
+    with pytest.raises(ValueError, match=message):
+        bias.load(garbled(tmp_path, pattern, replacement))
+
+
+def test_section_given_as_a_value_fails(tmp_path):
+    # a top-level key in place of the table, before the first table header
+    path = garbled(tmp_path, r"^\[tree\]\noutputs = 2\n", "")
+    path.write_text("tree = 2\n" + path.read_text())
+    with pytest.raises(ValueError, match=r"bias.toml has no \[tree\]"):
+        bias.load(path)
+
+
+def test_segment_length_one_grid_step_off_fails(tmp_path, table):
+    segment, count = table["resistor"]["segment_l"] + tech.GRID, table["resistor"]["segments"]
+    path = garbled(tmp_path, r"^segment_l = .*$", f"segment_l = {segment}")
+    with pytest.raises(ValueError, match=rf"bias.toml \[resistor\] segment_l = {segment} um, but {count} segments"):
+        bias.load(path)
+
+
+def test_missing_design_file_names_its_cause(tmp_path):
+    with pytest.raises(FileNotFoundError, match="run make sizing"):
+        bias.load(tmp_path / "bias.toml")
+
+
+# RESISTOR SEGMENTS
+@pytest.mark.parametrize("length, segments, piece", [(2579.0, 20, 128.95), (10.0, 20, 0.5), (0.5, 1, 0.5)])
+def test_segment_length_passes(length, segments, piece):
+    assert resistor.segment_length(length, segments) == piece
+
+
+@pytest.mark.parametrize("length, segments, message", [
+    (2579.0, 16, "does not split into 16 segments"),
+    (20 * (128.95 + tech.GRID / 2), 20, "does not split into 20 segments"),
+    (2579.0, 0, "whole number"),
+    (2579.0, 2.5, "whole number"),
+    (2579.0, True, "whole number"),
+    (0.0, 20, "positive number"),
+    (9.9, 20, "0.495 um are shorter than the 0.5 um"),
+])
+def test_segment_length_refuses(length, segments, message):
+    with pytest.raises(ValueError, match=message):
+        resistor.segment_length(length, segments)
