@@ -50,7 +50,7 @@ The loop is low-impedance at pg (design review N1). A symmetric current-mirror O
 
 When d1 rises above d2, the reference carries too little current, the output sinks more from pg, and pg falls. The required diode current leaves the pair 11 to 29 mV off balance (``drain_error_mv``). In the ideal-loop study an offset between the drains moves Iref by 0.026 % per mV at tt, 27 °C, so the 19.5 mV there cost about 0.5 %.
 
-Every node of this amplifier and the gate node are held by diodes. At tt, 27 °C the amplifier's nodes sit at 60 to 130 kHz and pg at 9.7 kHz (20.9 nS over 0.343 pF), from the operating point in ``tests/test_bias.py``. The plant's own node d2 is the only high-impedance one, which makes it the place for the dominant pole. A capacitor on d2 alone is not enough, because the amplifier also reads d1, and pg reaches d1 through MP1 and the diode MN1 with a gain of about one. That path is positive feedback, and with the amplifier's gain of about 2 from its inputs to pg (a hand figure) it rises above unity wherever d2 has been slowed. It also carries the self-biasing of the amplifier, whose tail follows Iref. So both drains carry a capacitor, d1 the larger one. At high frequency MP1 and MP2 then feed equal currents into 10.1 and 3.8 pF, and d2 moves 2.7 times more than d1, which keeps the loop negative above the pole of d2. MIM capacitors hold their value over the corners and can sit over the resistor in the layout.
+Every node of this amplifier and the gate node are held by diodes. At tt, 27 °C the amplifier's nodes sit at 60 to 130 kHz and pg at 9.7 kHz (20.9 nS over 0.343 pF), from the operating point in ``tests/test_bias.py``. The plant's own node d2 is the only high-impedance one, which makes it the place for the dominant pole. A capacitor on d2 alone is not enough, because the amplifier also reads d1, and pg reaches d1 through MP1 and the diode MN1 with a gain of about one. That path is positive feedback, and with the amplifier's gain of about 1.7 from its inputs to pg (36.5 nS over 20.9 nS at tt, 27 °C, from the same operating point) it rises above unity wherever d2 has been slowed. It also carries the self-biasing of the amplifier, whose tail follows Iref. So both drains carry a capacitor, d1 the larger one. At high frequency MP1 and MP2 then feed equal currents into 10.1 and 3.8 pF, and d2 moves 2.7 times more than d1, which keeps the loop negative above the pole of d2. MIM capacitors hold their value over the corners and can sit over the resistor in the layout.
 
 We tried other forms on the way, in decks that are not kept in the repository. The same amplifier with 10 or 40 pF on d2 alone, or with no capacitor, crossed unity between 7 and 37 kHz with a negative phase margin at every point but fs, 60 °C. A folded amplifier whose pfet sources copy pg puts a fast positive path of gain Ia/(Ia − It/2), above one, around the gate diode, and also failed. A replica of the MN1 branch as the slow input, with the start-up of that time, stayed near zero current after the ramp at most points.
 

@@ -1,7 +1,7 @@
 import tomllib
 from dataclasses import dataclass, field
 
-from laburnum_gm import design, resistor
+from laburnum_gm import design, resistor, spice
 from laburnum_gm.devices import Size
 
 PATH = design.ROOT / "design" / "bias.toml"
@@ -107,24 +107,24 @@ def load(path=PATH):
 
 
 def size(entry, units=1):
-    return Size(entry["w"] * units, entry["l"], entry["fingers"] * units)
+    """A size table, or units of it side by side."""
+    one = spice.size_of(entry)
+    return Size(one.w * units, one.l, one.fingers * units)
 
 
-def unit_of(entry):
-    """One finger of a size table."""
-    return Size(entry["w"] / entry["fingers"], entry["l"], 1)
+def mos(name, entry, d, g, s, b, units=1):
+    return Mos(name, entry["device"], size(entry, units), d, g, s, b)
 
 
 # CELLS
 def reference(table):
     """MP1 and MP2 on the loop-driven pfet gate pg, the gate diode, MN1 and MN2 (K units of MN1)."""
-    p, n = table["mp1"]["device"], table["mn1"]["device"]
     cell = Cell("bias_reference", ("pg", "d1", "d2", "rt", "vdd", "vss"))
-    cell.items += [Mos("MP1", p, size(table["mp1"]), "d1", "pg", "vdd", "pg"),
-                   Mos("MP2", table["mp2"]["device"], size(table["mp2"]), "d2", "pg", "vdd", "pg"),
-                   Mos("MDG", table["gate_diode"]["device"], size(table["gate_diode"]), "pg", "pg", "vdd", "pg"),
-                   Mos("MN1", n, size(table["mn1"]), "d1", "d1", "vss", "vss"),
-                   Mos("MN2", n, size(table["mn1"], table["mn2"]["units"]), "d2", "d1", "rt", "vss")]
+    cell.items += [mos("MP1", table["mp1"], "d1", "pg", "vdd", "pg"),
+                   mos("MP2", table["mp2"], "d2", "pg", "vdd", "pg"),
+                   mos("MDG", table["gate_diode"], "pg", "pg", "vdd", "pg"),
+                   mos("MN1", table["mn1"], "d1", "d1", "vss", "vss"),
+                   mos("MN2", table["mn1"], "d2", "d1", "rt", "vss", table["mn2"]["units"])]
     return cell
 
 
@@ -143,17 +143,16 @@ def amplifier(table):
     """Symmetric current-mirror OTA with nfet inputs: inp raises the current that out sinks, inn the current
     that it sources. The tail copies MN1 from inp."""
     ratio = table["amplifier"]["ratio"]
-    n, p = table["amp_pair"]["device"], table["amp_load"]["device"]
     cell = Cell("bias_amplifier", ("inp", "inn", "out", "vdd", "vss"))
-    cell.items += [Mos("MT", table["amp_tail"]["device"], size(table["amp_tail"]), "cs", "inp", "vss", "vss"),
-                   Mos("MA1", n, size(table["amp_pair"]), "a1", "inp", "cs", "vss"),
-                   Mos("MA2", n, size(table["amp_pair"]), "a2", "inn", "cs", "vss"),
-                   Mos("ML1", p, size(table["amp_load"]), "a1", "a1", "vdd", "a1"),
-                   Mos("ML2", p, size(table["amp_load"]), "a2", "a2", "vdd", "a2"),
-                   Mos("MC1", p, size(table["amp_load"], ratio), "n1", "a1", "vdd", "a1"),
-                   Mos("MC2", p, size(table["amp_load"], ratio), "out", "a2", "vdd", "a2"),
-                   Mos("MD1", table["amp_mirror"]["device"], size(table["amp_mirror"]), "n1", "n1", "vss", "vss"),
-                   Mos("MD2", table["amp_mirror"]["device"], size(table["amp_mirror"]), "out", "n1", "vss", "vss")]
+    cell.items += [mos("MT", table["amp_tail"], "cs", "inp", "vss", "vss"),
+                   mos("MA1", table["amp_pair"], "a1", "inp", "cs", "vss"),
+                   mos("MA2", table["amp_pair"], "a2", "inn", "cs", "vss"),
+                   mos("ML1", table["amp_load"], "a1", "a1", "vdd", "a1"),
+                   mos("ML2", table["amp_load"], "a2", "a2", "vdd", "a2"),
+                   mos("MC1", table["amp_load"], "n1", "a1", "vdd", "a1", ratio),
+                   mos("MC2", table["amp_load"], "out", "a2", "vdd", "a2", ratio),
+                   mos("MD1", table["amp_mirror"], "n1", "n1", "vss", "vss"),
+                   mos("MD2", table["amp_mirror"], "out", "n1", "vss", "vss")]
     return cell
 
 
@@ -161,9 +160,9 @@ def startup(table):
     """A copy of MP1 against a copy of MN1 on node x: while the MN1 side lags, x is high and MSU pulls pg
     to vss. CKICK lifts x with the supply ramp."""
     cell = Cell("bias_startup", ("pg", "d1", "vdd", "vss"))
-    cell.items += [Mos("MSY", table["startup_sense"]["device"], size(table["startup_sense"]), "x", "pg", "vdd", "pg"),
-                   Mos("MSN", table["startup_detect"]["device"], size(table["startup_detect"]), "x", "d1", "vss", "vss"),
-                   Mos("MSU", table["startup_switch"]["device"], size(table["startup_switch"]), "pg", "x", "vss", "vss"),
+    cell.items += [mos("MSY", table["startup_sense"], "x", "pg", "vdd", "pg"),
+                   mos("MSN", table["startup_detect"], "x", "d1", "vss", "vss"),
+                   mos("MSU", table["startup_switch"], "pg", "x", "vss", "vss"),
                    Mim("CKICK", table["startup"]["kick_side"], "x", "vdd")]
     return cell
 
@@ -175,13 +174,14 @@ def tree_ports(table):
 def tree(table):
     """Ib = ib_units/iref_units of Iref: fingers of MP1 into an nfet diode of MN1's size, copied once for
     each output."""
-    units, n = table["reference"]["ib_units"], table["mn1"]["device"]
+    units = table["reference"]["ib_units"]
     outputs = tree_ports(table)
     cell = Cell("bias_tree", ("pg", *outputs, "vdd", "vss"))
-    cell.items.append(Mos("MB", table["mp1"]["device"], Size(unit_of(table["mp1"]).w * units, table["mp1"]["l"], units),
+    finger = spice.size_of(table["mp1"])
+    cell.items.append(Mos("MB", table["mp1"]["device"], Size(finger.finger_width * units, finger.l, units),
                           "nb", "pg", "vdd", "pg"))
-    cell.items.append(Mos("MNB", n, size(table["mn1"]), "nb", "nb", "vss", "vss"))
-    cell.items += [Mos(f"MO{index + 1}", n, size(table["mn1"]), port, "nb", "vss", "vss")
+    cell.items.append(mos("MNB", table["mn1"], "nb", "nb", "vss", "vss"))
+    cell.items += [mos(f"MO{index + 1}", table["mn1"], port, "nb", "vss", "vss")
                    for index, port in enumerate(outputs)]
     return cell
 

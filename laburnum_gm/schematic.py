@@ -41,9 +41,19 @@ def mos_instance(name, device, size, x, y, nets, junctions=None):
                   "model": device, "spiceprefix": "X"}
     text = " ".join(f"{key}={value}" for key, value in attributes.items())
     lines = [f"C {{{KIT_SYMBOLS[device]}}} {x} {y} 0 0 {{{text}}}"]
-    for pin, (dx, dy) in MOS_PINS[devices.DEVICES[device]["polarity"]].items():
-        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}")
-    return lines
+    return lines + labels(name, x, y, MOS_PINS[devices.DEVICES[device]["polarity"]], nets)
+
+
+def labels(name, x, y, pins, nets):
+    """A net label on each pin, at the pin's offset from the symbol's origin."""
+    return [f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}"
+            for pin, (dx, dy) in pins.items()]
+
+
+def subcell_instance(name, cell, nets, x, y):
+    """One box symbol of our own cells, with its nets in the cell's port order."""
+    pins = {index: pin_offset(index) for index in range(len(nets))}
+    return [f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}", *labels(name, x, y, pins, dict(enumerate(nets)))]
 
 
 def port_pins(ports, x=-200, y=-100, step=40):
@@ -170,18 +180,9 @@ def vdta_schematic(kit=tech.KIT):
     tech.check_kit(kit)
     lines = HEADER.splitlines()
     for index, (name, cell, nets) in enumerate(vdta_instances()):
-        x, y = 300 * (index % 3), 600 * (index // 3)
-        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
-        for pin, net in enumerate(nets):
-            dx, dy = pin_offset(pin)
-            lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{name}_{pin} lab={net}}}")
+        lines += subcell_instance(name, cell, nets, 300 * (index % 3), 600 * (index // 3))
     lines += port_pins(VDTA_PORTS)
     return "\n".join(lines) + "\n"
-
-
-def labels(name, x, y, pins, nets):
-    return [f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{name}_{pin} lab={nets[pin]}}}"
-            for pin, (dx, dy) in pins.items()]
 
 
 def bias_schematic(cell):
@@ -200,10 +201,7 @@ def bias_schematic(cell):
                          f"model=res_{item.device} spiceprefix=X mult=1}}")
             lines += labels(item.name, x, y, RESISTOR_PINS, {"m": item.r0, "p": item.r1, "b": item.sub})
         else:
-            lines.append(f"C {{{item.cell}.sym}} {x} {y} 0 0 {{name={item.name}}}")
-            for pin, net in enumerate(item.nets):
-                dx, dy = pin_offset(pin)
-                lines.append(f"C {{lab_pin.sym}} {x + dx:g} {y + dy:g} 0 0 {{name=l_{item.name}_{pin} lab={net}}}")
+            lines += subcell_instance(item.name, item.cell, item.nets, x, y)
     lines += port_pins(cell.ports)
     return "\n".join(lines) + "\n"
 

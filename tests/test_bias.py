@@ -71,8 +71,8 @@ def load_study():
 
 
 def test_iref_is_ut_ln_k_over_r(table, bias_tt):
-    hand = sizing.reference_current(table["resistor"]["ohms"], table["reference"]["K"]) * 1e9
-    assert bias_tt["iref"] == pytest.approx(hand, rel=0.1), f"{bias_tt['iref']:.3f} nA against {hand:.3f} nA"
+    estimate = sizing.reference_current(table["resistor"]["ohms"], table["reference"]["K"]) * 1e9
+    assert bias_tt["iref"] == pytest.approx(estimate, rel=0.1), f"{bias_tt['iref']:.3f} nA against {estimate:.3f} nA"
 
 
 def test_iref_is_that_of_the_ideal_loop(table, bias_tt, tmp_path):
@@ -129,9 +129,10 @@ def test_plant_feeds_back_negatively(loop_tt, table):
 
 def test_loop_gain_is_amplifier_times_plant(loop_tt, table):
     plant = plant_gain(loop_tt, table["resistor"]["ohms"])
-    hand = amplifier_gm(loop_tt, table["amplifier"]["ratio"]) * abs(plant) / gate_conductance(loop_tt)
+    estimate = amplifier_gm(loop_tt, table["amplifier"]["ratio"]) * abs(plant) / gate_conductance(loop_tt)
     simulated = loop_tt["gain_1hz"]
-    assert 1 / 1.5 < hand / simulated < 1.5, f"loop gain {hand:.1f} by hand, {simulated:.1f} in ngspice"
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"loop gain {estimate:.1f} from the small-signal gains, {simulated:.1f} in ngspice"
 
 
 # SLEW OF THE GATE NODE
@@ -175,10 +176,10 @@ def gate_capacitance(op):
 def test_gate_slews_at_current_over_capacitance(step_tt):
     # In weak inversion the gate of a DTMOS device images its charge in the body under it, so
     # cgg alone would count about five times the capacitance that the node has.
-    hand = STEP / gate_capacitance(step_tt)
+    estimate = STEP / gate_capacitance(step_tt)
     simulated = step_tt["slope"]
-    assert 1 / 1.5 < hand / simulated < 1.5, \
-        f"pg slews at {hand * 1e-3:.3f} mV/us by hand, {simulated * 1e-3:.3f} mV/us in ngspice"
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"pg slews at {estimate * 1e-3:.3f} mV/us as step over capacitance, {simulated * 1e-3:.3f} mV/us in ngspice"
 
 
 # SMALL-SIGNAL LOOP
