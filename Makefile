@@ -8,7 +8,8 @@ PY := $(VENV)/bin/python
 CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) input_pair nmos_mirror ota_sources dtmos_nfet vdta
 VDTA_PARTS := input_pair nmos_mirror ota_sources
 # schematics only, until the bias layout
-BIAS_PARTS := bias_reference bias_resistor bias_amplifier bias_startup bias_tree bias_compensation
+BIAS_PARTS := bias_reference bias_resistor bias_amplifier bias_startup bias_tree bias_compensation \
+              bias_ground_sense bias_tail_clamp bias_pair_clamp bias_centre bias_ground_buffer bias_ground
 BIAS_CELLS := $(BIAS_PARTS) vdta_bias
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 

@@ -1,4 +1,4 @@
-Bias bench: reference current of vdta_bias and its Ib outputs
+Bias bench: reference current of vdta_bias, its Ib outputs and agnd
 * ib1 and ib2 sink into 0 V sources at the middle of the supply, where the tail replicas will sit.
 * The nodeset starts Newton near the running state, which takes every point there in a few
 * iterations (the start-up bench shows the block reaching it from 0 V).
@@ -10,9 +10,10 @@ vdd vdd_bias 0 {vdd/2}
 vss vss 0 {-vdd/2}
 vib1 0 ib1 0
 vib2 0 ib2 0
+vcentre centre 0 0
 
 * DEVICE UNDER TEST
-xdut ib1 ib2 vdd_bias vss vdta_bias
+xdut ib1 ib2 agnd centre vdd_bias vss vdta_bias
 .nodeset v(xdut.pg)=0 v(xdut.d1)=0.04 v(xdut.d2)=0.04
 
 * Thermal voltage for the ratio, whose ln K is ln 8
@@ -33,6 +34,12 @@ let r_mohm = resistance*1e-6
 let i_block = -i(vdd)*1e9
 let i_amp = (abs(@m.xdut.xamplifier.xml1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xml2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xamplifier.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]))*1e9
 let i_startup = @m.xdut.xstartup.xmsu.msky130_fd_pr__nfet_01v8_lvt[id]*1e12
+let agnd_mv = v(agnd)*1e3
+let tail_mv = v(vdd_bias, xdut.xground.p)*1e3
+let pair_mv = v(xdut.xground.p, xdut.xground.xsense.d)*1e3
+let tail_limit_mv = v(vdd_bias, xdut.xground.qh)*1e3
+let pair_limit_mv = v(xdut.xground.xsense.p2, xdut.xground.q2)*1e3
+let centre_pa = i(vcentre)*1e12
 echo iref = $&iref
 echo ratio = $&ratio
 echo ib1 = $&ib1
@@ -44,5 +51,18 @@ echo drain_error_mv = $&drain_error_mv
 echo i_block = $&i_block
 echo i_amplifier = $&i_amp
 echo startup_leak_pa = $&i_startup
+* agnd beyond 150 mV of the centre, past any clamp's reach, means that a loop of the generator is
+* open, and voids the run
+if abs(agnd_mv) > 150
+  echo agnd: at $&agnd_mv mV, past the reach of the clamps, so a loop of the agnd generator is open
+  let void = agnd_is_out_of_reach
+else
+  echo agnd = $&agnd_mv
+  echo agnd_tail_mv = $&tail_mv
+  echo agnd_pair_mv = $&pair_mv
+  echo tail_limit_mv = $&tail_limit_mv
+  echo pair_limit_mv = $&pair_limit_mv
+  echo centre_pa = $&centre_pa
+end
 .endc
 .end

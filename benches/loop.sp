@@ -17,7 +17,7 @@ xreference pg d1 d2 rt vdd_bias vss bias_reference
 xresistor rt vss bias_resistor
 xamplifier d1 d2 ao vdd_bias vss bias_amplifier
 xstartup pg d1 vdd_bias vss bias_startup
-xtree pg ib1 ib2 vdd_bias vss bias_tree
+xtree pg nb ib1 ib2 vdd_bias vss bias_tree
 xcompensation d1 d2 vss bias_compensation
 vinj pg ao dc 0 ac 0
 iinj 0 ao dc 0 ac 0

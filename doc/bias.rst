@@ -5,7 +5,7 @@ Bias reference
 
     Iref = UT·ln(K)/R
 
-with R the xhigh_po_0p35 resistor of L = 2579 um (19.02 MΩ at tt). The tree copies Iref to Ib = 3/4·Iref for each OTA's tail. Today the block holds the reference, its loop, its start-up and the tree, on the schematic. The agnd generator and the vb loops follow, and nothing is laid out yet.
+with R the xhigh_po_0p35 resistor of L = 2579 um (19.02 MΩ at tt). The tree copies Iref to Ib = 3/4·Iref for each OTA's tail. The block also makes agnd, the analog ground of the core and the filter (Analog ground, below). Today it holds the reference, its loop, its start-up, the tree and the agnd generator, on the schematic. The vb loops follow, and nothing is laid out yet.
 
 MP2 is not a diode. A DTMOS diode sits at VSD = VSG, 49 mV at fs, 60 °C, deep enough in triode that its copy runs high, and at sf, 0 °C it would pull the drain of MN2 to 47 mV above vss (design review R1). Instead a loop drives pg so that the two mirror drains d1 and d2 are equal.
 
@@ -23,12 +23,18 @@ Schematic
    "bias_startup", "MSY, MSN, MSU and the MIM CKICK, below"
    "bias_tree", "MB (3 fingers of MP1's finger) into the diode MNB (MN1's size), and one copy of MNB for each output"
    "bias_compensation", "MIM units of 25 × 25 um (1.27 pF each), 8 on d1 and 3 on d2"
+   "bias_ground_sense", "the replicas of the core's input branch and the two margins, below"
+   "bias_tail_clamp, bias_pair_clamp, bias_centre", "the clamp amplifiers and the centre follower, below"
+   "bias_ground_buffer", "the buffer that drives agnd, below"
+   "bias_ground", "the agnd generator on the four cells above, with the pulls MH and ML and their MIM capacitors"
    "vdta_bias", "one instance of each, fed from vdd_bias"
 
 .. csv-table::
    :header: "port", "direction", "meaning"
 
    "ib1, ib2", "out", "Ib sinks, one for each OTA's tail replica"
+   "agnd", "out", "analog ground, clamped to keep the core's tail and pair at their margin"
+   "centre", "in", "the split supply's 0 V, which feeds one gate of the centre follower and nothing else"
    "vdd_bias", "supply", "+0.2 V, the bias block only, so that the core's iq leaves it out"
    "vss", "supply", "−0.2 V, also the substrate"
 
@@ -91,7 +97,7 @@ Results
    fs_27, 2.780, 2.794, 0.983, 2.049, 299.1, 100.9, −16.6, 5.25, 14.27, 0.14
    fs_60, 3.096, 3.077, 0.986, 2.329, 350.3, 49.7, 20.8, 12.33, 22.34, 1.06
 
-Iref at tt, 27 °C is 2.780 nA, 1.7 % under UT·ln(K)/R with the 19.02 MΩ of ``design/bias.toml`` (2.828 nA) and 0.5 % under the ideal-loop study. Over the ten corner points it spans 2.540 nA (ss, 0 °C) to 3.096 nA (fs, 60 °C), and it follows the study within 0.9 % at every point. The gate comes within 47.4 mV of vss at sf, 0 °C and 49.7 mV of vdd_bias at fs, 60 °C, the 47.0 and 49.2 mV of the study (N3). Ib is 3/4 of Iref within 2.9 % (fs, 0 °C), where the tree's outputs sit at 0 V and its diode at VGS of MN1. The block draws 11.6 to 22.3 nA from vdd_bias.
+Iref at tt, 27 °C is 2.780 nA, 1.7 % under UT·ln(K)/R with the 19.02 MΩ of ``design/bias.toml`` (2.828 nA) and 0.5 % under the ideal-loop study. Over the ten corner points it spans 2.540 nA (ss, 0 °C) to 3.096 nA (fs, 60 °C), and it follows the study within 0.9 % at every point. The gate comes within 47.4 mV of vss at sf, 0 °C and 49.7 mV of vdd_bias at fs, 60 °C, the 47.0 and 49.2 mV of the study (N3). Ib is 3/4 of Iref within 2.9 % (fs, 0 °C), where the tree's outputs sit at 0 V and its diode at VGS of MN1. The block column is the reference, its amplifier, start-up and tree alone, 11.6 to 22.3 nA, from the run of this table before the agnd generator was drawn. Analog ground gives the block with it.
 
 The sign-off run prints the stretch rows. bias_spread_corners reads 2.540 to 3.096 nA over the ten points, and bias_spread_mismatch a σ/mean of 1.80 % over 30 samples at tt (``signoff run signoff/vdta.toml -j 2``). In the same samples ib1 has a σ of 0.10 nA, about 5 % of Ib, most of it the mismatch of the tree's nfet copies.
 
@@ -138,16 +144,166 @@ Loop and start-up tables
 
 The least phase margin is 59.1° (ss, 60 °C) and the slowest start 1.55 ms after the ramp (sf, 0 °C), inside the 5 ms that leaves the agnd and vb loops the rest of the startup row's 20 ms. A 10 mV step of vdd_bias moves iref by 0.13 % at most and settles within 0.1 % in 0.46 ms or less. The step settle is the time until iref stays within 0.1 % of its value at the end of the run.
 
+Analog ground
+-------------
+
+agnd is the ground that the core's signals and the filter's capacitors refer to. It must follow the corner, because the input pair's VSG moves by about 0.35 V between sf, 0 °C and fs, 60 °C (``doc/sizing.rst``, Window study). The generator applies the study's clamp: agnd sits at the centre unless a replica of the core's tail or input pair would have less than 3·UT + 25 mV across it, and then it moves just far enough to give them that (design review N4).
+
+The centre is the split supply's 0 V, taken at the port centre, which feeds one gate of the centre follower and nothing else (N5). A midpoint made on chip would be a divider from vdd_bias to vss. Two 19 MΩ strings of the reference's resistor would draw 10.5 nA and double its area, and a divider of diodes moves with the corner, which is what the clamp exists to absorb. The filter's electrodes sit on the split supply's 0 V anyway, so the port costs the application nothing. The bias bench reads 0 pA into centre at every point.
+
+Circuit
+~~~~~~~
+
+.. csv-table::
+   :header: "part", "devices", "what it does"
+
+   "tail replica", "MRT (source at Ib/2), MRI (one input device, 135/4.5 um in 12 fingers, gate and well on agnd), MRM (M7, 70/1.8 um in 8 fingers)", "p is the core's common source at agnd"
+   "tail margin", "MHB, MHT, a DTMOS self-cascode from vdd_bias, MHT 35 times MHB; MHD and MHS bias their gate", "qh sits a margin below vdd_bias"
+   "pair replica and margin", "MST, MSX, MSI, MSM as the tail replica, with the self-cascode MSB, MSC hanging from p2, its body on p2", "q2 sits a margin below p2, to be held against d2"
+   "tail clamp", "bias_tail_clamp, MH and CH (2 pF)", "pulls t down while p is above qh"
+   "pair clamp", "bias_pair_clamp, ML and CL (2 pF)", "pulls t up while d2 is above q2"
+   "centre follower", "bias_centre", "holds t at centre with eight times the clamps' current"
+   "buffer", "bias_ground_buffer, CC (3 pF)", "drives agnd from t"
+
+The margin is made by self-cascodes, whose middle node sits UT·ln(1 + S_top/S_bottom) from the source in weak inversion, whatever the current and the slope factor. No resistor is needed, where a margin of 100 mV from the tree's currents would take about 37 MΩ of xhigh_po. With the ratios of ``design/sizing.toml`` the tail margin is 94.9 to 96.6 mV at 0 °C, 103.1 to 104.8 mV at 27 °C and 113.1 to 116.9 mV at 60 °C, and the pair margin 91.9 to 98.2, 102.1 to 106.4 and 110.8 to 116.6 mV (bias bench), against 95.6, 102.6 and 111.1 mV of the study. The self-cascode's margin is UT·ln(1 + S_top/S_bottom) plus a part from moderate inversion, and the study's is 3·UT plus 25 mV, so the two cannot agree at every temperature. They differ by −3.7 to +5.8 mV over the 15 points. The tail self-cascode takes its gate from a DTMOS diode from vdd_bias. The pair self-cascode is an ordinary pfet on its own well at p2, because a DTMOS diode at fs, 60 °C sits at 18 mV in deep triode, and an nfet self-cascode on M7's drain needed its gate above vdd at fs, 0 °C, where M7 itself sits at 199 mV.
+
+The pair replica feeds its self-cascode from its own common source, so its input device runs under Ib/2 where that self-cascode starves. That is harmless for the pair test, which reads VSG4 − VGS7 and so moves by only (n_p − n_n)·UT per e-fold of current. The tail test reads VSG4 alone and has its own replica.
+
+The clamp node t is held by the centre follower at centre. A clamp amplifier drives its pull, MH or ML, with a Miller capacitor from its output to t, so that its loop is a two-stage amplifier whose second stage is the pull and whose output is t, through the buffer and a replica. The amplifiers are symmetric current-mirror OTAs with nfet inputs, whose outputs reach within a few mV of either rail (N2).
+
+- The tail clamp works at the slow pfet corners, where only DTMOS loads give its pair room. In its off state at the fast corners those loads sit at VSG ≈ 0 and carry the floor current of an lvt pfet at zero bias, which alone reaches 0.6 nA per square at fs, 60 °C. So MA2 and MD2 take 3 fingers for every 2 of MA1 and MD1. In balance the two cancel, and in the off state the output's nfet side then sinks 1.5 times the floor that its pfet side sources, which holds MH off.
+- The pair clamp works at the fast pfet corners. Its loads are ordinary pfets of W/L 1/40 on vdd, which stay saturated there. At the slow corners they cannot conduct and the amplifier collapses, but ML, a W/L 1/10 pfet on vdd, then needs more than the supply to turn on. CKL (2 pF) from its gate to vdd_bias lifts that gate with the supply ramp, so ML starts off.
+- The centre follower carries Ib, eight times a clamp's Ib/8. A clamp that is off still couples its output into t through its Miller capacitor, and that path is positive feedback. With the follower as strong as a clamp, t ran a limit cycle of ±40 mV with a period of about 9 ms at tt, 27 °C. CKH (2 pF) from the tail clamp's output to vss holds MH off during the ramp.
+
+The buffer is a two-stage Miller amplifier. Its first stage is the core's input branch at half its width and current (one source unit, two halves of an input device, two halves of M7), so at every point its pair and tail keep the margin that the clamp gives the core. Its second stage is a sink of 32 M7 fingers against four source units (2·Ib), with CC (3 pF) across it.
+
+The sources and their DTMOS diodes are 20/8 um, four times the W/L of a tail unit, so that the nb sink under the diode keeps 90 mV at sf, 0 °C, where a tail unit's diode would leave it 44 mV. Their current feeds the replicas only, so their VSG does not enter the margin. Until the vb loops exist, the tail replica's source MRT takes its gate from a diode of its own, MVR.
+
+agnd against the replicas
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60``, beside agnd of the bench replicas from ``signoff sim signoff/vdta.toml dc --schematic --at temp=0,27,60``. Voltages are in mV and currents in nA. "tail" and "pair" are the tail replica's VSD (vdd_bias − p) and its pair's VSD (p − d), each beside the margin that its self-cascode makes. The last columns are the block's current from vdd_bias and what the agnd generator adds to the figures of Results above.
+
+.. csv-table::
+   :header: "point", "clamp", "agnd", "replicas", "difference", "tail", "tail margin", "pair", "pair margin", "block", "added"
+
+   tt_0, tail, −28.54, −31.42, 2.88, 94.5, 95.7, 136.4, 98.1, 25.13, 13.38
+   tt_27, centre, 0.45, 0.00, 0.45, 115.0, 103.7, 153.9, 106.4, 29.11, 16.09
+   tt_60, centre, −0.28, 0.00, −0.28, 175.4, 113.7, 138.8, 114.2, 33.52, 18.79
+   ss_0, tail, −89.61, −94.58, 4.97, 93.5, 95.0, 118.3, 93.3, 23.12, 11.53
+   ss_27, tail, −48.06, −51.37, 3.31, 101.5, 103.1, 148.6, 104.4, 27.84, 14.97
+   ss_60, centre, −0.57, 0.00, −0.57, 114.6, 113.1, 181.9, 116.6, 32.21, 17.76
+   ff_0, centre, 0.67, 0.00, 0.67, 127.5, 96.5, 122.0, 98.2, 26.52, 14.60
+   ff_27, centre, 0.50, 0.00, 0.50, 176.8, 104.4, 110.4, 104.0, 30.37, 17.02
+   ff_60, pair, 18.86, 16.55, 2.31, 216.2, 114.7, 113.2, 110.8, 39.27, 22.70
+   sf_0, tail, −128.25, −134.24, 5.99, 92.7, 94.9, 167.9, 91.9, 24.91, 13.19
+   sf_27, tail, −87.63, −91.49, 3.86, 101.1, 103.1, 197.6, 102.1, 28.39, 15.42
+   sf_60, tail, −36.17, −39.13, 2.95, 110.8, 113.2, 233.4, 115.1, 31.85, 17.37
+   fs_0, pair, 69.23, 68.61, 0.62, 104.8, 96.6, 96.2, 97.0, 28.08, 16.16
+   fs_27, pair, 88.50, 87.36, 1.14, 133.7, 104.8, 103.5, 103.3, 34.53, 20.26
+   fs_60, pair, 115.53, 110.56, 4.97, 152.9, 116.9, 114.6, 112.7, 58.04, 35.70
+
+At the centre agnd stays within 0.67 mV of 0 V. Where a clamp acts, agnd lies 0.62 to 5.99 mV above the replicas' value. At five points that is more than 3 mV: ss, 0 °C (4.97 mV), ss, 27 °C (3.31 mV), sf, 27 °C (3.86 mV) and sf, 0 °C (5.99 mV) on the tail side, and fs, 60 °C (4.97 mV) on the pair side. The tail's VSD falls and the pair's rises one for one with agnd, so at those points the core's tail keeps its margin less the difference, 90.6 mV against 95.6 mV at sf, 0 °C. At fs, 60 °C the pair keeps its margin plus the difference and M1 loses it, 26.7 mV short of 3·UT + 25 mV where the window study had it 21.7 mV short. The difference has three parts at sf, 0 °C. The tail clamp holds p 2.3 mV above qh, the tail margin is 0.7 mV under the study's, and the replica's VSG4 is 3.1 mV under the bench replicas'. Its input device carries 0.861 nA against the bench's 0.965 nA. The tree's Ib is 2.4 % under the bench's ideal Ib, its sink under MVR keeps 95 % of Ib/2 at 90 mV, and MRT, one margin below vdd_bias, carries 4 % less than MVR at its VSG (the bias bench at sf, 0 °C with probes on them, a run that is not kept). ``tests/test_bias.py`` holds agnd within 3 mV of the replicas at tt, 27 °C and fs, 0 °C and keeps sf, 0 °C and fs, 60 °C as listed misses.
+
+In the same run the bias bench drew 30 mismatch samples at tt. agnd has σ = 5.87 mV at 0 °C, where the tail clamp acts, and 2.47 and 2.67 mV at 27 and 60 °C, where it sits at the centre.
+
+The agnd generator adds 11.5 to 22.7 nA, and 35.7 nA at fs, 60 °C, where the DTMOS loads of the tail clamp and the centre follower sit at zero VSG and carry the lvt pfet's floor current.
+
+Loops
+~~~~~
+
+``signoff sim signoff/vdta.toml ground --at temp=0,27,60`` places the block's cells with the replicas' gates (sense) and the buffer's inverting input (fb) apart from agnd, and opens each loop in turn by Middlebrook's double injection, with the other loop closed. The extracted core sits on agnd with its inputs on agnd, its outputs on agnd through 1 MΩ and its sources biased from the tree's Ib outputs, so agnd carries the gate and well of the second OTA's agnd input, the first OTA's second output and the extracted wiring. Where agnd sits at the centre, both clamps are off and their loop gain stays under 1, so the table gives no crossing. The buffer's loop is measured with the clamp's loop closed, which at a clamped point holds agnd at low frequency and leaves the buffer's return ratio small there.
+
+.. csv-table::
+   :header: "point", "clamp gain at 1 Hz", "clamp unity (Hz)", "clamp margin (°)", "buffer gain at 1 Hz", "buffer unity (Hz)", "buffer margin (°)", "step peak (mV)", "step settle (ms)"
+
+   tt_0, 55.0, 109, 73.6, 0.0182, 816, 59.6, 7.07, 3.14
+   tt_27, 0.004, —, —, 195, 803, 63.9, 7.67, 0.55
+   tt_60, 0.005, —, —, 108, 792, 63.5, 8.48, 0.52
+   ss_0*, 185.6, 198, 55.2, 0.00538, 763, 59.8, 6.80, 3.47
+   ss_27, 84.0, 141, 69.7, 0.0119, 820, 57.3, 7.16, 2.67
+   ss_60, 0.275, —, —, 3.63, 773, 62.4, 8.28, 0.57
+   ff_0, 0.001, —, —, 492, 803, 65.5, 7.43, 0.57
+   ff_27, 0.060, —, —, 16, 814, 65.5, 7.79, 0.56
+   ff_60, 21.0, 48, 80.6, 0.047, 800, 63.3, 8.67, 3.00
+   sf_0*, 229.7, 237, 53.9, 0.00434, 750, 58.1, 6.17, 3.03
+   sf_27*, 191.3, 233, 58.2, 0.00522, 826, 55.5, 7.51, 2.82
+   sf_60, 47.0, 115, 72.3, 0.0208, 624, 55.8, 11.30, 2.67
+   fs_0, 80.9, 102, 62.1, 0.0123, 737, 63.5, 7.59, 3.65
+   fs_27, 121.6, 138, 55.0, 0.00819, 755, 61.9, 7.62, 2.95
+   fs_60, 91.2, 134, 64.1, 0.0109, 1137, 66.2, 4.99, 2.42
+
+The clamp's loop keeps 53.9° (sf, 0 °C) or more and the buffer's 55.5° (sf, 27 °C) or more. The clamp crosses unity at 48 to 237 Hz and the buffer at 624 to 1137 Hz. The rows marked * come from the same bench on the schematic core, run as ``tests/test_bias.py`` runs it, because the extracted run had not finished those three cold points after 45 minutes.
+
+The step is 1 nA into agnd in 10 us. agnd first rises by the charge over the node's capacitance, until the buffer catches up at its unity-gain frequency, and then settles to within 0.1 mV of its final value.
+
+Impedance and current range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 30.45 Hz are 158.2, 18.53 and 5.20 MΩ and 564.4, 66.09 and 18.53 MΩ. The buffer's output impedance with every loop closed comes from the ground bench. The start-up bench then draws 2 and 4 nA into agnd and out of it at the operating point, with no core, and prints how far agnd moves (``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60``).
+
+.. csv-table::
+   :header: "point", "Z at 1 Hz (MΩ)", "Z at 8.54 Hz (MΩ)", "Z at 30.45 Hz (MΩ)", "2 nA in (mV)", "4 nA in (mV)", "2 nA out (mV)", "4 nA out (mV)"
+
+   tt_0, 0.003, 0.016, 0.108, 0.005, 0.009, −0.008, −239.90
+   tt_27, 0.212, 0.237, 0.432, 0.336, 0.585, −0.568, −8.27
+   tt_60, 0.605, 0.616, 0.737, 0.644, 1.078, −1.397, −18.20
+   ss_0*, 0.001, 0.010, 0.060, 0.001, 0.002, −0.001, −207.96
+   ss_27, 0.002, 0.013, 0.085, 0.003, 0.006, −0.005, −0.62
+   ss_60, 0.245, 0.281, 0.523, 0.318, 0.519, −0.715, −14.92
+   ff_0, 0.231, 0.253, 0.433, 0.385, 0.690, −0.600, −228.48
+   ff_27, 0.335, 0.354, 0.522, 0.521, 0.948, −0.792, −4.91
+   ff_60, 0.070, 0.265, 0.869, 0.048, 0.083, −0.096, −0.54
+   sf_0*, 0.001, 0.006, 0.045, 0.000, 0.001, −0.001, −134.48
+   sf_27*, 0.001, 0.009, 0.055, 0.001, 0.002, −0.002, −107.94
+   sf_60, 0.091, 0.328, 1.136, 0.029, 0.041, −0.165, −156.30
+   fs_0, 0.004, 0.028, 0.148, 0.004, 0.008, −0.005, −303.60
+   fs_27, 0.003, 0.020, 0.106, 0.002, 0.004, −0.003, −0.01
+   fs_60, 0.003, 0.015, 0.063, 0.003, 0.005, −0.004, −0.01
+
+At 8.54 Hz the buffer's impedance is at most 0.62 MΩ (tt, 60 °C), 3.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 1.14 MΩ (sf, 60 °C), 6.1 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By hand the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
+
+Start-up
+~~~~~~~~
+
+``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` prints agnd_settle, the time after the ramp until agnd stays within 1 mV of its operating point. 1 mV is tighter than 5 % of agnd wherever agnd is more than 20 mV from the centre. At the six points within 20 mV of it, 5 % of agnd is less than 1 mV, down to 14 µV at tt, 60 °C, and the bench reads 1 mV there too, a looser band than 5 %.
+
+.. csv-table::
+   :header: "point", "iref_settle (ms)", "agnd_settle (ms)", "after iref (ms)"
+
+   tt_0, 0.68, 7.33, 6.65
+   tt_27, 0.56, 3.12, 2.56
+   tt_60, 0.43, 5.35, 4.92
+   ss_0, 1.20, 8.26, 7.06
+   ss_27, 0.71, 5.93, 5.22
+   ss_60, 0.59, 9.63, 9.04
+   ff_0, 0.54, 2.00, 1.46
+   ff_27, 0.43, 11.51, 11.08
+   ff_60, 0.34, 4.62, 4.28
+   sf_0, 1.54, 6.68, 5.14
+   sf_0*, 0.001, 0.006, 0.045, 0.000, 0.001, −0.001, −134.48
+   sf_27, 1.07, 4.89, 3.82
+   sf_60, 0.71, 4.97, 4.26
+   fs_0, 0.83, 8.42, 7.60
+   fs_27, 0.64, 6.76, 6.12
+   fs_60, 0.48, 2.92, 2.44
+
+agnd settles 2.00 ms (ff, 0 °C) to 11.51 ms (ff, 27 °C) after the ramp. It comes within 5 ms of iref at seven of the 15 points. At tt, 0 °C, ss, 0 °C, ss, 60 °C, sf, 0 °C and fs, 0 °C, which ``tests/test_bias.py`` checks, it misses by 0.14 to 4.04 ms and stays a listed miss, and at ss, 27 °C, ff, 27 °C and fs, 27 °C, which it does not, by 0.22 to 6.08 ms. Where agnd sits at the centre, the slow part is the last millivolt, while the idle clamp amplifiers slew their outputs to the rails through 2 pF with Ib/8 and their pulls leak into t on the way. Every point is inside the 20 ms of the startup row, which reads the core's current once vdta_top exists.
+
+We tried other forms on the way, in decks that are not kept in the repository. Clamp amplifiers with DTMOS loads on both clamps, at equal strength with the centre follower, ran the limit cycle above. The same amplifiers with 1 pF Miller capacitors at Ib/8 settled 1 to 3 ms sooner, but the pair clamp kept only 26° at fs, 27 °C and the tail clamp 31° at sf, 0 °C. Sources of one tail unit left the nb sinks 44 mV at sf, 0 °C and the replicas 11 % under Ib/2.
+
+
 Benches
 -------
 
 .. csv-table::
    :header: "deck", "signoff bench", "figures"
 
-   "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa"
-   "benches/startup.sp", "bias_startup", "iref_op, iref_end_na, iref_settle"
+   "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa, agnd, agnd_tail_mv, agnd_pair_mv, tail_limit_mv, pair_limit_mv, centre_pa, sink_1na_mv to sink_16na_mv, source_1na_mv to source_16na_mv"
+   "benches/startup.sp", "bias_startup", "iref_op, iref_end_na, iref_settle, agnd_op, agnd_end_mv, agnd_settle"
    "benches/loop.sp", "loop", "iref_op, loop_gain_1hz, ugf_khz, phase_margin, iref_step_pct, step_peak_pct, step_settle_ms"
+   "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
 
-The bias bench runs in the sign-off run for its two stretch rows. The start-up and loop benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds the phase margin to 45° and the settling to 5 ms there. At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
+The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop and ground benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp and agnd's to 5 ms after iref there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
 
 The benches take the operating point from a nodeset near the running state, because the zero-current state is a solution of the dc equations too. The start-up bench shows the block leaving that state on its own.

@@ -172,12 +172,12 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - An amplifier that drives a bias node directly must keep its unity gain near 10 Hz behind plants of gain 15 to 70 and poles of 0.8 to 8 kHz, and then slews at about 4 V/s, so the reference gate and vb would take 25 to 40 ms from discharged nodes.
      - high
      - Every loop-driven node is low-impedance: the amplifier's output current feeds a diode of the unit that the loop sets, and the sensed drains carry the low poles. The start-up precharges the reference gate and every vb node.
-     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. The vb loops and their precharge are not yet run.
+     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. agnd: the ground bench gives the clamp and buffer loops 53.9° and 55.5° or more with the core on agnd, and agnd settles within 1 mV 2.0 to 11.5 ms after the ramp, more than 5 ms after iref at eight of 15 points (``doc/bias.rst``, Analog ground; listed misses). The vb loops and their precharge are not yet run.
    * - N2
      - The sensed nodes sit 161.1 mV (reference drains) and 95.6 mV (replica common source) below vdd at sf, 0 °C, so a DTMOS pfet input cannot work, and a single-stage nfet OTA whose output is an input drain cannot bring the gate within 70.6 mV of vss.
      - medium
      - A symmetric current-mirror OTA with nfet inputs, whose DTMOS mirrors are sized at sf, 0 °C.
-     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd and vb amplifiers are not yet run.
+     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd clamp amplifiers read replica nodes 92.7 mV below vdd_bias (tail) and at M7's drain (pair), and pull agnd to −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C (bias bench). The vb amplifiers are not yet run.
    * - N3
      - The plan quoted the gate's distance from the rails as 27 and 29 mV, which included a 20 mV guard.
      - low
@@ -187,12 +187,12 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - With only a tail and one input device, the agnd replica leaves M4 with 0.5 mV at fs, 60 °C.
      - medium
      - The agnd replica holds a tail unit, an input device and the M7 diode at Ib/2.
-     - Not yet run. It comes with the agnd generator.
+     - ``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60`` beside the dc bench's replicas (``doc/bias.rst``, Analog ground): agnd at −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C, within 0.67 mV of the centre where no clamp acts, and 0.62 to 5.99 mV above the replicas where one does, the difference carried to the tail and pair margins there. The agnd of vdta_top comes with issue 25.
    * - N5
      - The clamp's centre of 0 V is a bench ground that a block fed from vdd and vss alone does not have.
      - medium
      - vdta_top takes the 0 V as a reference port that feeds gates only, or makes the midpoint itself.
-     - Not yet run. It comes with the agnd generator.
+     - vdta_bias takes the 0 V at its port centre, which feeds one gate of the centre follower. The bias bench reads 0 pA into centre at every point, and agnd at every point as in N4 (``doc/bias.rst``, Analog ground).
    * - N6
      - The resistor's TC is −2.47·10⁻³/K in the kit's model, not −1.47·10⁻³/K.
      - medium

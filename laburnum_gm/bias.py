@@ -5,8 +5,14 @@ from laburnum_gm import design, resistor, spice
 from laburnum_gm.devices import Size
 
 PATH = design.ROOT / "design" / "bias.toml"
+GROUND_SIZES = ("source", "half_sink", "quarter_sink", "small_sink", "input", "diode", "tail_bottom", "tail_top",
+                "pair_bottom", "pair_top", "pull_down", "pull_up", "buffer_pair", "buffer_mirror", "buffer_sink")
+GROUND_AMPLIFIERS = {"tail_clamp": "bias_tail_clamp", "pair_clamp": "bias_pair_clamp", "centre": "bias_centre"}
 SIZE_TABLES = ("mn1", "mp1", "mp2", "gate_diode", "amp_tail", "amp_pair", "amp_load", "amp_mirror",
-               "startup_sense", "startup_detect", "startup_switch")
+               "startup_sense", "startup_detect", "startup_switch",
+               *(f"ground_{name}" for name in GROUND_SIZES),
+               *(f"ground_{amplifier}_{part}" for amplifier in GROUND_AMPLIFIERS
+                 for part in ("tail", "pair", "load", "mirror")))
 NUMBERS = {
     "reference": {"K": int, "ib_units": int, "iref_units": int, "iref_nA": float, "ib_nA": float},
     "resistor": {"device": str, "ohms": float, "l": float, "segments": int, "segment_l": float},
@@ -15,12 +21,15 @@ NUMBERS = {
     "startup": {"kick_side": float},
     "compensation": {"unit_side": float, "d1_units": int, "d2_units": int},
     "tree": {"outputs": int},
+    "ground": {"tail_miller_side": float, "pair_miller_side": float, "buffer_side": float, "output_units": int},
+    **{f"ground_{amplifier}": {"skew": int, "load_body": str} for amplifier in GROUND_AMPLIFIERS},
 }
+LOAD_BODIES = ("gate", "vdd")
 SIZE_KEYS = {"device": str, "w": float, "l": float, "fingers": int}
 KINDS = {str: "a string", int: "a whole number", float: "a number"}
 SUPPLY = "vdd_bias"
 CELLS = ("bias_reference", "bias_resistor", "bias_amplifier", "bias_startup", "bias_tree", "bias_compensation",
-         "vdta_bias")
+         "bias_ground_sense", *GROUND_AMPLIFIERS.values(), "bias_ground_buffer", "bias_ground", "vdta_bias")
 
 
 @dataclass(frozen=True)
@@ -85,6 +94,10 @@ def check(table, where="design/bias.toml"):
                 raise ValueError(f"{where} [{section}] {key} = {value!r} is not {KINDS[kind]}")
             if kind is not str and value <= 0:
                 raise ValueError(f"{where} [{section}] {key} = {value!r} must be positive")
+    for amplifier in GROUND_AMPLIFIERS:
+        body = table[f"ground_{amplifier}"]["load_body"]
+        if body not in LOAD_BODIES:
+            raise ValueError(f"{where} [ground_{amplifier}] load_body = {body!r} is not one of {', '.join(LOAD_BODIES)}")
     try:
         drawn = resistor.segment_length(table["resistor"]["l"], table["resistor"]["segments"])
     except ValueError as error:
@@ -176,7 +189,7 @@ def tree(table):
     each output."""
     units = table["reference"]["ib_units"]
     outputs = tree_ports(table)
-    cell = Cell("bias_tree", ("pg", *outputs, "vdd", "vss"))
+    cell = Cell("bias_tree", ("pg", "nb", *outputs, "vdd", "vss"))
     finger = spice.size_of(table["mp1"])
     cell.items.append(Mos("MB", table["mp1"]["device"], Size(finger.finger_width * units, finger.l, units),
                           "nb", "pg", "vdd", "pg"))
@@ -196,21 +209,117 @@ def compensation(table):
     return cell
 
 
+def ground_sense(table):
+    """Replicas of the core's input branch on sense, and the margins that the clamp holds them to.
+
+    The tail replica MRT feeds MRI and MRM at Ib/2, so p is the core's common source. The self-cascode
+    MHB, MHT puts qh a margin below vdd. The second replica carries the self-cascode MSB, MSC on its
+    common source p2, which puts q2 a margin below p2, to be held against its M7 drain d2.
+    """
+    cell = Cell("bias_ground_sense", ("sense", "nb", "vbt", "p", "qh", "d2", "q2", "vdd", "vss"))
+    ground = lambda name: table[f"ground_{name}"]
+    cell.items += [mos("MVR", ground("source"), "vbr", "vbr", "vdd", "vbr"),
+                   mos("MVRS", ground("half_sink"), "vbr", "nb", "vss", "vss"),
+                   mos("MVT", ground("source"), "vbt", "vbt", "vdd", "vbt"),
+                   mos("MVTS", ground("half_sink"), "vbt", "nb", "vss", "vss")]
+
+    # TAIL REPLICA AND MARGIN
+    cell.items += [mos("MRT", ground("source"), "p", "vbr", "vdd", "vbr"),
+                   mos("MRI", ground("input"), "d", "sense", "p", "sense"),
+                   mos("MRM", ground("diode"), "d", "d", "vss", "vss"),
+                   mos("MHD", ground("tail_bottom"), "gh", "gh", "vdd", "gh"),
+                   mos("MHS", ground("quarter_sink"), "gh", "nb", "vss", "vss"),
+                   mos("MHB", ground("tail_bottom"), "qh", "gh", "vdd", "gh"),
+                   mos("MHT", ground("tail_top"), "vss", "gh", "qh", "gh")]
+
+    # PAIR REPLICA AND MARGIN
+    quarter = Size(size(ground("source")).w / 4, size(ground("source")).l, 1)
+    cell.items += [mos("MST", ground("source"), "p2", "vbt", "vdd", "vbt"),
+                   Mos("MSX", ground("source")["device"], quarter, "p2", "vbt", "vdd", "vbt"),
+                   mos("MSI", ground("input"), "d2", "sense", "p2", "sense"),
+                   mos("MSM", ground("diode"), "d2", "d2", "vss", "vss"),
+                   mos("MSD", ground("pair_bottom"), "g2", "g2", "p2", "p2"),
+                   mos("MSS", ground("small_sink"), "g2", "nb", "vss", "vss"),
+                   mos("MSB", ground("pair_bottom"), "q2", "g2", "p2", "p2"),
+                   mos("MSC", ground("pair_top"), "vss", "g2", "q2", "p2")]
+    return cell
+
+
+def ground_amplifier(table, amplifier):
+    """Symmetric current-mirror OTA with nfet inputs, its tail on nb: inp raises the current that out sinks.
+    MA2 and MD2 take skew fingers for every 2 of MA1 and MD1."""
+    prefix = f"ground_{amplifier}"
+    skew, body = table[prefix]["skew"], table[prefix]["load_body"]
+    pair = size(table[f"{prefix}_pair"])
+    wide_pair = Size(pair.w * skew / 2, pair.l, pair.fingers * skew // 2)
+    device = table[f"{prefix}_pair"]["device"]
+    load = lambda name, d, g: mos(name, table[f"{prefix}_load"], d, g, "vdd", g if body == "gate" else "vdd")
+    cell = Cell(GROUND_AMPLIFIERS[amplifier], ("inp", "inn", "out", "nb", "vdd", "vss"))
+    cell.items += [mos("MT", table[f"{prefix}_tail"], "cs", "nb", "vss", "vss"),
+                   Mos("MA1", device, pair, "a1", "inp", "cs", "vss"),
+                   Mos("MA2", device, wide_pair, "a2", "inn", "cs", "vss"),
+                   load("ML1", "a1", "a1"), load("ML2", "a2", "a2"), load("MC1", "n1", "a1"), load("MC2", "out", "a2"),
+                   mos("MD1", table[f"{prefix}_mirror"], "n1", "n1", "vss", "vss", 2),
+                   mos("MD2", table[f"{prefix}_mirror"], "out", "n1", "vss", "vss", skew)]
+    return cell
+
+
+def ground_buffer(table):
+    """Two-stage follower of t into out, with its inverting input fb apart so that the loop can be opened.
+    The first stage is the core's input branch at half its width, the second a sink against 2·Ib."""
+    ground = lambda name: table[f"ground_{name}"]
+    cell = Cell("bias_ground_buffer", ("t", "fb", "out", "vbt", "vdd", "vss"))
+    cell.items += [mos("MBT", ground("source"), "cb", "vbt", "vdd", "vbt"),
+                   mos("MB1", ground("buffer_pair"), "x1", "t", "cb", "t"),
+                   mos("MB2", ground("buffer_pair"), "x2", "fb", "cb", "fb"),
+                   mos("MBM1", ground("buffer_mirror"), "x2", "x2", "vss", "vss"),
+                   mos("MBM2", ground("buffer_mirror"), "x1", "x2", "vss", "vss"),
+                   mos("MBO", ground("buffer_sink"), "out", "x1", "vss", "vss"),
+                   mos("MBP", ground("source"), "out", "vbt", "vdd", "vbt", table["ground"]["output_units"]),
+                   Mim("CC", table["ground"]["buffer_side"], "x1", "out")]
+    return cell
+
+
+def ground(table):
+    """agnd: the buffer follows the clamp node t, which the centre follower holds at centre unless a
+    clamp amplifier pulls it away to keep a replica's tail or pair at its margin. The replicas' gates
+    (sense) and the buffer's inverting input (fb) are ports, which vdta_bias ties to agnd, so that a
+    bench can open either loop."""
+    cell = Cell("bias_ground", ("centre", "agnd", "sense", "fb", "nb", "vdd", "vss"))
+    cell.items += [Instance("xsense", "bias_ground_sense", ("sense", "nb", "vbt", "p", "qh", "d2", "q2", "vdd", "vss")),
+                   Instance("xtail", "bias_tail_clamp", ("qh", "p", "yh", "nb", "vdd", "vss")),
+                   Instance("xpair", "bias_pair_clamp", ("d2", "q2", "yl", "nb", "vdd", "vss")),
+                   Instance("xcentre", "bias_centre", ("t", "centre", "t", "nb", "vdd", "vss")),
+                   Instance("xbuffer", "bias_ground_buffer", ("t", "fb", "agnd", "vbt", "vdd", "vss")),
+                   mos("MH", table["ground_pull_down"], "t", "yh", "vss", "vss"),
+                   mos("ML", table["ground_pull_up"], "t", "yl", "vdd", "vdd"),
+                   Mim("CH", table["ground"]["tail_miller_side"], "yh", "t"),
+                   Mim("CL", table["ground"]["pair_miller_side"], "yl", "t"),
+                   Mim("CKH", table["ground"]["tail_miller_side"], "yh", "vss"),
+                   Mim("CKL", table["ground"]["pair_miller_side"], "yl", "vdd")]
+    return cell
+
+
 def block(table):
     """vdta_bias on its cells, fed from vdd_bias."""
     outputs = tree_ports(table)
-    cell = Cell("vdta_bias", (*outputs, SUPPLY, "vss"))
+    cell = Cell("vdta_bias", (*outputs, "agnd", "centre", SUPPLY, "vss"))
     cell.items += [Instance("xreference", "bias_reference", ("pg", "d1", "d2", "rt", SUPPLY, "vss")),
                    Instance("xresistor", "bias_resistor", ("rt", "vss")),
                    Instance("xamplifier", "bias_amplifier", ("d1", "d2", "pg", SUPPLY, "vss")),
                    Instance("xstartup", "bias_startup", ("pg", "d1", SUPPLY, "vss")),
-                   Instance("xtree", "bias_tree", ("pg", *outputs, SUPPLY, "vss")),
-                   Instance("xcompensation", "bias_compensation", ("d1", "d2", "vss"))]
+                   Instance("xtree", "bias_tree", ("pg", "nb", *outputs, SUPPLY, "vss")),
+                   Instance("xcompensation", "bias_compensation", ("d1", "d2", "vss")),
+                   Instance("xground", "bias_ground", ("centre", "agnd", "agnd", "agnd", "nb", SUPPLY, "vss"))]
     return cell
 
 
 BUILDERS = {"bias_reference": reference, "bias_resistor": resistor_string, "bias_amplifier": amplifier,
-            "bias_startup": startup, "bias_tree": tree, "bias_compensation": compensation, "vdta_bias": block}
+            "bias_startup": startup, "bias_tree": tree, "bias_compensation": compensation,
+            "bias_ground_sense": ground_sense, "bias_ground_buffer": ground_buffer, "bias_ground": ground,
+            "vdta_bias": block}
+BUILDERS.update({cell: lambda table, amplifier=amplifier: ground_amplifier(table, amplifier)
+                 for amplifier, cell in GROUND_AMPLIFIERS.items()})
 
 
 def cell(name, table=None):

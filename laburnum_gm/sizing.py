@@ -377,7 +377,35 @@ def bias_design(choices, design, kit=tech.KIT):
                             "d1_units": whole(compensation["d1_units"], "d1_units"),
                             "d2_units": whole(compensation["d2_units"], "d2_units")}
     bias["tree"] = {"outputs": whole(choices["tree"]["outputs"], "tree outputs")}
+    bias.update(ground_design(choices["ground"], kit))
     return bias
+
+
+def ground_design(ground, kit=tech.KIT):
+    """Tables of the agnd generator: ground_* sizes, and for each amplifier its skew, load body and sizes."""
+    tables = {"ground": {"tail_miller_side": float(ground["tail_miller_side"]),
+                         "pair_miller_side": float(ground["pair_miller_side"]), "buffer_side": float(ground["buffer_side"]),
+                         "output_units": whole(ground["output_units"], "ground output_units")}}
+    for name in GROUND_SIZES:
+        tables[f"ground_{name}"] = size_table(ground[name], kit)
+    for amplifier in GROUND_AMPLIFIERS:
+        entry = ground[amplifier]
+        skew = whole(entry["skew"], f"{amplifier} skew")
+        if entry["load_body"] not in LOAD_BODIES:
+            raise ValueError(f"{amplifier} load_body must be one of {', '.join(LOAD_BODIES)}, not {entry['load_body']!r}")
+        if entry["pair"]["fingers"] * skew % 2:
+            raise ValueError(f"{amplifier}: {entry['pair']['fingers']} pair fingers times skew {skew} is odd, "
+                             "so MA2 cannot take skew/2 of MA1's fingers")
+        tables[f"ground_{amplifier}"] = {"skew": skew, "load_body": entry["load_body"]}
+        for part in ("tail", "pair", "load", "mirror"):
+            tables[f"ground_{amplifier}_{part}"] = size_table(entry[part], kit)
+    return tables
+
+
+GROUND_SIZES = ("source", "half_sink", "quarter_sink", "small_sink", "input", "diode", "tail_bottom", "tail_top",
+                "pair_bottom", "pair_top", "pull_down", "pull_up", "buffer_pair", "buffer_mirror", "buffer_sink")
+GROUND_AMPLIFIERS = ("tail_clamp", "pair_clamp", "centre")
+LOAD_BODIES = ("gate", "vdd")
 
 
 def whole(value, what):
@@ -410,7 +438,7 @@ def write_designs(sizing_path=SIZING, folder=ROOT / "design", limit=None, kit=te
     bias = bias_design(choices, design, kit)
     folder = Path(folder)
     (folder / "vdta.toml").write_text(toml_text(design, "Sizes of one OTA, used for both."))
-    (folder / "bias.toml").write_text(toml_text(bias, "Reference and its ratio to Ib."))
+    (folder / "bias.toml").write_text(toml_text(bias, "Bias block: the reference, its ratio to Ib and the agnd generator."))
     return design, bias
 
 

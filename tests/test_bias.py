@@ -9,8 +9,9 @@ from laburnum_gm import bias, resistor, sizing, tech
 from test_benches import ROOT, run_bench
 
 CELLS = ROOT / "build" / "spice" / "vdta_bias.spice"
+CORE = ROOT / "build" / "spice" / "vdta.spice"
 POINTS = ["tt_27"] + [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 60)]
-BENCHES = ("bias", "startup", "loop")
+BENCHES = ("bias", "startup", "loop", "ground")
 JOBS = 4
 LOOP_INSTANCES = {"xreference": "bias_reference", "xamplifier": "bias_amplifier", "xstartup": "bias_startup",
                   "xtree": "bias_tree"}
@@ -23,11 +24,37 @@ RAMP = 1e-3                        # supply ramp of the start-up bench, s
 BAND = 0.05                        # start-up settling band
 BEFORE, RISE, END = 0.99e-3, 1e-3, 6e-3   # loop bench: iref read before vdd_bias rises, the rise, the end, s
 CALM = 1e-3                        # loop bench: step settling band
+AGND_BAND = 3.0                    # agnd against the bench replicas', mV
+GROUND_SETTLE = 5.0                # agnd settles within this many ms of iref
+CLAMPED = {"fs_0": None,           # a clamped point and the miss that it is kept as, or None
+           "sf_0": "laburnum:miss:agnd_clamp_sf_0 the tail clamp leaves agnd 6.0 mV above the replicas' -134.2 mV",
+           "fs_60": "laburnum:miss:agnd_clamp_fs_60 the pair clamp leaves agnd 5.0 mV above the replicas' +110.6 mV"}
+SLOW_GROUND = {"tt_0": "laburnum:miss:agnd_settle_tt_0 agnd settles 7.3 ms after the ramp, 6.7 ms after iref",
+               "ss_0": "laburnum:miss:agnd_settle_ss_0 agnd settles 8.3 ms after the ramp, 7.1 ms after iref",
+               "ss_60": "laburnum:miss:agnd_settle_ss_60 agnd settles 9.6 ms after the ramp, 9.0 ms after iref",
+               "sf_0": "laburnum:miss:agnd_settle_sf_0 agnd settles 6.7 ms after the ramp, 5.1 ms after iref",
+               "fs_0": "laburnum:miss:agnd_settle_fs_0 agnd settles 8.4 ms after the ramp, 7.6 ms after iref"}
+
+
+def marked(points, misses):
+    """Each point, those listed in misses as a strict expected failure with its miss as the reason."""
+    return [pytest.param(point, marks=pytest.mark.xfail(strict=True, reason=misses[point])) if misses.get(point)
+            else point for point in points]
 
 
 @pytest.fixture(scope="module")
 def table():
     return bias.load()
+
+
+@pytest.fixture(scope="module")
+def ground_cells(tmp_path_factory):
+    """The core and the bias block in one netlist, for the ground bench, which places both."""
+    for path in (CORE, CELLS):
+        assert path.is_file(), f"{path} is missing: run make netlists"
+    path = tmp_path_factory.mktemp("cells") / "core_and_bias.spice"
+    path.write_text(CORE.read_text() + CELLS.read_text())
+    return path
 
 
 def device_names(table):
@@ -329,12 +356,13 @@ def test_supply_step_settles_when_iref_last_enters_the_band(supply_step_tt):
 
 # CORNER POINTS
 @pytest.fixture(scope="module")
-def corners(tmp_path_factory):
+def corners(tmp_path_factory, ground_cells):
     folder = tmp_path_factory.mktemp("corners")
 
     def run(job):
         point, name = job
-        return once(run_bench(name, folder / point / name, point, cells=CELLS))
+        cells = ground_cells if name == "ground" else CELLS
+        return once(run_bench(name, folder / point / name, point, cells=cells))
 
     jobs = [(point, name) for point in POINTS for name in BENCHES]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -364,6 +392,95 @@ def test_startup_switch_leaks_under_one_percent(corners, point):
     assert values["startup_leak_pa"] < 0.01 * values["iref"] * 1e3
 
 
+@pytest.mark.parametrize("point", POINTS)
+def test_ground_loops_have_45_degrees(corners, point):
+    values = corners[point]["ground"]
+    assert values["buffer_pm"] >= 45
+    if values["clamp_gain_1hz"] > 1:
+        assert values["clamp_pm"] >= 45
+    else:
+        assert "clamp_pm" not in values
+
+
+@pytest.mark.parametrize("point", marked(POINTS, SLOW_GROUND))
+def test_agnd_settles_after_iref(corners, point):
+    values = corners[point]["startup"]
+    assert "agnd_settle" in values, f"agnd ends {values['agnd_end_mv'] - values['agnd_op']:.2f} mV off at {point}"
+    assert values["agnd_settle"] <= values["iref_settle"] + GROUND_SETTLE
+
+
+# ANALOG GROUND AGAINST THE REPLICAS
+def replica_ground(point, folder):
+    """agnd of the bench replicas at point, from the dc bench on the schematic core."""
+    return once(run_bench("dc", folder, point))["analog_ground"]
+
+
+@pytest.mark.parametrize("point", marked(["tt_27", *CLAMPED], CLAMPED))
+def test_agnd_is_the_replicas_clamp(corners, point, tmp_path):
+    replica = replica_ground(point, tmp_path)
+    generated = corners[point]["bias"]["agnd"]
+    assert generated == pytest.approx(replica, abs=AGND_BAND), \
+        f"agnd {generated:.2f} mV from the generator, {replica:.2f} mV from the bench replicas at {point}"
+
+
+# CLAMP LOOP GAIN
+def clamp_transconductance(op, skew):
+    """Current of the tail clamp's output per volt of its inverting input p.
+
+    MA2, on p, carries skew/2 of MA1's fingers, and its current reaches the output once through MC2
+    and, as MA1's loss, skew/2 times through MD2.
+    """
+    gm1, gm2 = op["ma1_gm"], op["ma2_gm"]
+    source1, source2 = gm1 + op["ma1_gmbs"], gm2 + op["ma2_gmbs"]
+    return (1 + skew / 2) * gm2 * source1 / (source1 + source2)
+
+
+@pytest.fixture(scope="module")
+def clamp_sf_0(tmp_path_factory, ground_cells):
+    probes = ["op"]
+    for device, kind in (("ma1", "nfet"), ("ma2", "nfet")):
+        for quantity in ("gm", "gmbs"):
+            probes += [f"let {device}_{quantity} = @m.xground.xtail.x{device}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]",
+                       f"echo {device}_{quantity} = $&{device}_{quantity}"]
+    probes += ["let follower = v(xground.p)", "echo p_op = $&follower"]
+    return once(run_bench("ground", tmp_path_factory.mktemp("clamp"), "sf_0", cells=ground_cells, probes=probes))
+
+
+def test_clamp_loop_gain_is_transconductance_over_miller_capacitor(clamp_sf_0, table):
+    # Above the loop's dominant pole the clamp amplifier's current integrates on CH, and the buffer and
+    # the replica follow t with a gain of about 1.
+    capacitance = MIM_DENSITY * (table["ground"]["tail_miller_side"] + MIM_GROWTH) ** 2
+    estimate = clamp_transconductance(clamp_sf_0, table["ground_tail_clamp"]["skew"]) / (2 * np.pi * capacitance)
+    simulated = clamp_sf_0["clamp_gain_1hz"]
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"clamp loop gain {estimate:.1f} at 1 Hz as Gm over 2 pi f CH, {simulated:.1f} in ngspice"
+
+
+# OPENED LOOP
+def opened_clamp(tmp_path):
+    """The block's netlist with the replicas' gates on vdd_bias in place of agnd, which opens the clamp's loop.
+
+    The buffer's own loop is no place to open it: with its feedback on centre or on vss, the tail
+    clamp still closes a loop through the buffer and catches agnd 11 to 16 mV above the centre at
+    tt, 27 C.
+    """
+    text, count = re.subn(r"^xground centre agnd agnd agnd ", "xground centre agnd vdd_bias agnd ",
+                          CELLS.read_text(), flags=re.M)
+    assert count == 1, "vdta_bias has no single xground on agnd"
+    path = tmp_path / "opened.spice"
+    path.write_text(text)
+    return path
+
+
+def test_opened_clamp_loop_throws_agnd_out_and_voids_the_bench(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_bench("bias", tmp_path / "run", cells=opened_clamp(tmp_path))
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert re.search(r"^agnd: at -?\d.* a loop of the agnd generator is open", log, re.M), \
+        "the bench does not say that a loop is open"
+    assert not re.search(r"^agnd = ", log, re.M), "the bench prints agnd past the clamp's reach"
+
+
 # DESIGN FILE
 def garbled(tmp_path, pattern, replacement):
     """design/bias.toml with the one match of pattern replaced, written into tmp_path."""
@@ -386,6 +503,9 @@ def test_design_file_loads(table):
     (r"^K = .*$", "K = 8.0", r"bias.toml \[reference\] K = 8.0 is not a whole number"),
     (r"^ohms = .*$", "ohms = 0.0", r"bias.toml \[resistor\] ohms = 0.0 must be positive"),
     (r"^segments = .*$", "segments = 16", r"bias.toml \[resistor\]: L = 2579 um does not split into 16 segments"),
+    (r'^load_body = "vdd"$', 'load_body = "well"',
+     r"bias.toml \[ground_pair_clamp\] load_body = 'well' is not one of gate, vdd"),
+    (r"^tail_miller_side = .*\n", "", r"bias.toml \[ground\] has no tail_miller_side"),
 ])
 def test_garbled_design_file_fails(tmp_path, pattern, replacement, message):
     with pytest.raises(ValueError, match=message):

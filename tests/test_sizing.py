@@ -422,3 +422,19 @@ def test_rescale_past_the_iq_limit_fails():
     sizing.rescale_published(gm * 0.999e-9, 3, n)
     with pytest.raises(ValueError, match="over the 25 nA limit"):
         sizing.rescale_published(gm * 1.001e-9, 3, n)
+
+
+def test_skew_that_splits_no_pair_finger_fails():
+    # the tail clamp's 2 pair fingers at skew 3 give MA2 3 fingers; 1 finger at skew 3 gives it 1.5
+    choice = sizing.load_sizing()
+    choice["ground"]["tail_clamp"]["pair"].update(w=1.0, fingers=1)
+    with pytest.raises(ValueError, match="tail_clamp: 1 pair fingers times skew 3 is odd"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+@pytest.mark.parametrize("body", ["well", "", "Gate"])
+def test_unknown_load_body_fails(body):
+    choice = sizing.load_sizing()
+    choice["ground"]["centre"]["load_body"] = body
+    with pytest.raises(ValueError, match="centre load_body must be one of gate, vdd"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
