@@ -32,6 +32,29 @@ let ground = v(agnd)
 let agnd_op = ground*1e3
 echo agnd_op = $&agnd_op
 set ground = $&ground
+
+* CURRENT RANGE OF AGND
+* iload draws 2 and 4 nA into agnd (sink) and out of it (source); each line gives how far agnd has
+* moved from its operating point, in mV
+alter iload dc = 2n
+op
+let sink_2na_mv = (v(agnd) - $ground)*1e3
+echo sink_2na_mv = $&sink_2na_mv
+alter iload dc = 4n
+op
+let sink_4na_mv = (v(agnd) - $ground)*1e3
+echo sink_4na_mv = $&sink_4na_mv
+alter iload dc = -2n
+op
+let source_2na_mv = (v(agnd) - $ground)*1e3
+echo source_2na_mv = $&source_2na_mv
+alter iload dc = -4n
+op
+let source_4na_mv = (v(agnd) - $ground)*1e3
+echo source_4na_mv = $&source_4na_mv
+alter iload dc = 0
+
+* START-UP
 tran 5u 20m 0 20u
 let iref = @m.xdut.xreference.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 let error = abs(iref/$running - 1)
@@ -62,24 +85,5 @@ if abs(end_ground - $ground) < 1e-3
   echo agnd_settle = $&ground_settle
 end
 
-* CURRENT RANGE OF AGND
-* iload draws 2 and 4 nA into agnd (sink) and out of it (source); each line gives how far agnd has
-* moved from its operating point, in mV
-alter iload dc = 2n
-op
-let sink_2na_mv = (v(agnd) - $ground)*1e3
-echo sink_2na_mv = $&sink_2na_mv
-alter iload dc = 4n
-op
-let sink_4na_mv = (v(agnd) - $ground)*1e3
-echo sink_4na_mv = $&sink_4na_mv
-alter iload dc = -2n
-op
-let source_2na_mv = (v(agnd) - $ground)*1e3
-echo source_2na_mv = $&source_2na_mv
-alter iload dc = -4n
-op
-let source_4na_mv = (v(agnd) - $ground)*1e3
-echo source_4na_mv = $&source_4na_mv
 .endc
 .end

@@ -187,7 +187,7 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - With only a tail and one input device, the agnd replica leaves M4 with 0.5 mV at fs, 60 °C.
      - medium
      - The agnd replica holds a tail unit, an input device and the M7 diode at Ib/2.
-     - ``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60`` beside the dc bench's replicas (``doc/bias.rst``, Analog ground): agnd at −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C, within 0.67 mV of the centre where no clamp acts, and 0.62 to 5.99 mV above the replicas where one does, the difference carried to the tail and pair margins there. The agnd of vdta_top comes with issue 25.
+     - ``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60`` beside the dc bench's replicas (``doc/bias.rst``, Analog ground): agnd at −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C, within 0.67 mV of the centre where no clamp acts, and 0.62 to 5.99 mV above the replicas where one does, the difference carried to the tail and pair margins there. The agnd of vdta_top comes with vdta_top.
    * - N5
      - The clamp's centre of 0 V is a bench ground that a block fed from vdd and vss alone does not have.
      - medium

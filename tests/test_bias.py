@@ -442,7 +442,6 @@ def clamp_sf_0(tmp_path_factory, ground_cells):
         for quantity in ("gm", "gmbs"):
             probes += [f"let {device}_{quantity} = @m.xground.xtail.x{device}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]",
                        f"echo {device}_{quantity} = $&{device}_{quantity}"]
-    probes += ["let follower = v(xground.p)", "echo p_op = $&follower"]
     return once(run_bench("ground", tmp_path_factory.mktemp("clamp"), "sf_0", cells=ground_cells, probes=probes))
 
 
@@ -479,6 +478,55 @@ def test_opened_clamp_loop_throws_agnd_out_and_voids_the_bench(tmp_path):
     assert re.search(r"^agnd: at -?\d.* a loop of the agnd generator is open", log, re.M), \
         "the bench does not say that a loop is open"
     assert not re.search(r"^agnd = ", log, re.M), "the bench prints agnd past the clamp's reach"
+
+
+def shifted_ground(offset):
+    """The bias bench with offset mV added to agnd before its reach is judged."""
+    def change(body):
+        line = "let agnd_mv = v(agnd)*1e3"
+        assert body.count(line) == 1, "the bias bench has no single agnd_mv"
+        return body.replace(line, f"{line} + {offset}")
+    return change
+
+
+@pytest.mark.parametrize("reading, voided", [(150.5, True), (149.5, False), (-150.5, True), (-149.5, False)])
+def test_agnd_past_150_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
+    # agnd sits a fraction of a mV off the centre at tt, 27 C; the offset puts the reading just past
+    # or just inside the reach on either side
+    offset = reading - bias_tt["agnd"]
+    if voided:
+        with pytest.raises(RuntimeError, match="ngspice failed"):
+            run_bench("bias", tmp_path, cells=CELLS, change=shifted_ground(offset))
+        assert "a loop of the agnd generator is open" in (tmp_path / "run.log").read_text()
+    else:
+        values = once(run_bench("bias", tmp_path, cells=CELLS, change=shifted_ground(offset)))
+        assert values["agnd"] == pytest.approx(reading, abs=1e-3)
+
+
+# AGND AGAINST TIME AND LOAD
+@pytest.fixture(scope="module")
+def ground_startup_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ground_startup")
+    values = once(run_bench("startup", folder, cells=CELLS, probes=["wrdata agnd.txt v(agnd)"]))
+    time, ground = np.loadtxt(folder / "agnd.txt", unpack=True)
+    return values, time, ground
+
+
+def test_agnd_settles_when_it_last_enters_1_mv(ground_startup_tt):
+    values, time, ground = ground_startup_tt
+    excess = np.abs(ground - values["agnd_op"] * 1e-3) - 1e-3
+    last = np.flatnonzero(excess > 0)[-1]
+    crossing = time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
+    settled = (crossing - RAMP) * 1e3
+    assert settled == pytest.approx(values["agnd_settle"], abs=0.02), \
+        f"agnd settles {settled:.3f} ms after the ramp from the waveform, {values['agnd_settle']:.3f} ms in the bench"
+
+
+def test_output_impedance_is_the_dc_shift_per_current(corners):
+    # the ground bench's small-signal Z at 1 Hz with the core, against 2 nA drawn at dc without it
+    impedance = corners["tt_27"]["ground"]["z_1hz_mohm"]
+    shift = corners["tt_27"]["startup"]["sink_2na_mv"] / 2
+    assert 1 / 1.5 < impedance / shift < 1.5, f"{impedance:.3f} MOhm at 1 Hz, {shift:.3f} mV/nA at dc"
 
 
 # DESIGN FILE
