@@ -240,7 +240,7 @@ The step is 1 nA into agnd in 10 us. agnd first rises by the charge over the nod
 Impedance and current range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 30.45 Hz are 158.2, 18.53 and 5.20 MΩ and 564.4, 66.09 and 18.53 MΩ. The buffer's output impedance with every loop closed comes from the ground bench. The start-up bench then draws 2 and 4 nA into agnd and out of it at the operating point, with no core, and prints how far agnd moves (``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60``).
+The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 30.45 Hz are 158.2, 18.53 and 5.20 MΩ and 564.4, 66.09 and 18.53 MΩ. The buffer's output impedance with every loop closed comes from the ground bench. The start-up bench draws 2 and 4 nA into agnd and out of it at its operating point, with no core, and prints how far agnd moves (``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60``).
 
 .. csv-table::
    :header: "point", "Z at 1 Hz (MΩ)", "Z at 8.54 Hz (MΩ)", "Z at 30.45 Hz (MΩ)", "2 nA in (mV)", "4 nA in (mV)", "2 nA out (mV)", "4 nA out (mV)"

@@ -31,7 +31,7 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | ota_sources | pass | pass | pass |
 | vdta | pass | pass | pass |
 
-The benches are plain ngspice decks in `benches/`. `dc.sp` prints iq and `ac.sp` prints gm1, gm2, their −3 dB frequencies and their DC checks, on the extracted `vdta`. `bias.sp` prints the reference current of `vdta_bias` for the bias stretch rows, with agnd and its current range, `startup.sp` (the bench `bias_startup`) and `loop.sp` give the start-up times of iref and agnd and the reference's loop gain and phase margin, and `ground.sp` the loops of the agnd generator with the core on agnd. `tests/test_bias.py` runs them at every corner point. Until vdta_top is laid out, the dc and ac benches take agnd and vb1 to vb4 from the replica circuits of the window study, placed in `benches/replica_bias.inc` and held by ideal loops there. signoff refuses a pending row that nothing fails under, so the rows they bias left `signoff/pending` once the core met them after extraction. The rows of `vdta_bias` and `vdta_top` there say that the figures rest on these replicas.
+The benches are plain ngspice decks in `benches/`. `dc.sp` prints iq and `ac.sp` prints gm1, gm2, their −3 dB frequencies and their DC checks, on the extracted `vdta`. `bias.sp` prints the reference current of `vdta_bias` for the bias stretch rows, and agnd, `startup.sp` (the bench `bias_startup`) the start-up times of iref and agnd and agnd's current range, `loop.sp` the reference's loop gain and phase margin, and `ground.sp` the loops of the agnd generator with the core on agnd. `tests/test_bias.py` runs them at every corner point. Until vdta_top is laid out, the dc and ac benches take agnd and vb1 to vb4 from the replica circuits of the window study, placed in `benches/replica_bias.inc` and held by ideal loops there. signoff refuses a pending row that nothing fails under, so the rows they bias left `signoff/pending` once the core met them after extraction. The rows of `vdta_bias` and `vdta_top` there say that the figures rest on these replicas.
 
 Three faults are planted in a copy of the project on every run:
 
