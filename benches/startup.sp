@@ -1,5 +1,4 @@
-Start-up bench: settling of the reference current and of agnd of vdta_bias after a supply ramp, and
-* agnd's current range
+Start-up bench: settling of iref and agnd of vdta_bias after a supply ramp, and agnd's current range
 * vdd_bias and vss ramp from 0 V in 1 ms with every internal node discharged. iref_settle is the time
 * after the ramp until iref stays within 5 % of its operating point, which an op of the same deck gives
 * first from the dc values of the supplies. The transient starts from its own op at t = 0, where

@@ -2,12 +2,11 @@ import tomllib
 from dataclasses import dataclass, field
 
 from laburnum_gm import design, resistor, spice
+from laburnum_gm.sizing import GROUND_AMPLIFIERS as AMPLIFIER_TABLES, GROUND_SIZES, LOAD_BODIES
 from laburnum_gm.devices import Size
 
 PATH = design.ROOT / "design" / "bias.toml"
-GROUND_SIZES = ("source", "half_sink", "quarter_sink", "small_sink", "input", "diode", "tail_bottom", "tail_top",
-                "pair_bottom", "pair_top", "pull_down", "pull_up", "buffer_pair", "buffer_mirror", "buffer_sink")
-GROUND_AMPLIFIERS = {"tail_clamp": "bias_tail_clamp", "pair_clamp": "bias_pair_clamp", "centre": "bias_centre"}
+GROUND_AMPLIFIERS = {amplifier: f"bias_{amplifier}" for amplifier in AMPLIFIER_TABLES}
 SIZE_TABLES = ("mn1", "mp1", "mp2", "gate_diode", "amp_tail", "amp_pair", "amp_load", "amp_mirror",
                "startup_sense", "startup_detect", "startup_switch",
                *(f"ground_{name}" for name in GROUND_SIZES),
@@ -24,7 +23,6 @@ NUMBERS = {
     "ground": {"tail_miller_side": float, "pair_miller_side": float, "buffer_side": float, "output_units": int},
     **{f"ground_{amplifier}": {"skew": int, "load_body": str} for amplifier in GROUND_AMPLIFIERS},
 }
-LOAD_BODIES = ("gate", "vdd")
 SIZE_KEYS = {"device": str, "w": float, "l": float, "fingers": int}
 KINDS = {str: "a string", int: "a whole number", float: "a number"}
 SUPPLY = "vdd_bias"
@@ -233,7 +231,8 @@ def ground_sense(table):
                    mos("MHT", ground("tail_top"), "vss", "gh", "qh", "gh")]
 
     # PAIR REPLICA AND MARGIN
-    quarter = Size(size(ground("source")).w / 4, size(ground("source")).l, 1)
+    source = size(ground("source"))
+    quarter = Size(source.w / 4, source.l, 1)
     cell.items += [mos("MST", ground("source"), "p2", "vbt", "vdd", "vbt"),
                    Mos("MSX", ground("source")["device"], quarter, "p2", "vbt", "vdd", "vbt"),
                    mos("MSI", ground("input"), "d2", "sense", "p2", "sense"),

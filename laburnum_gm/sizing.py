@@ -402,6 +402,7 @@ def ground_design(ground, kit=tech.KIT):
     return tables
 
 
+# tables of the agnd generator, which bias.py reads back from design/bias.toml
 GROUND_SIZES = ("source", "half_sink", "quarter_sink", "small_sink", "input", "diode", "tail_bottom", "tail_top",
                 "pair_bottom", "pair_top", "pull_down", "pull_up", "buffer_pair", "buffer_mirror", "buffer_sink")
 GROUND_AMPLIFIERS = ("tail_clamp", "pair_clamp", "centre")

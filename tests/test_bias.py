@@ -289,9 +289,13 @@ def transient(name, folder, change=None):
 
 def settling(time, current, target, band):
     """Time after which current stays within band of target, interpolated past the last sample outside."""
-    excess = np.abs(current / target - 1) - band
+    return last_entry(time, np.abs(current / target - 1) - band)
+
+
+def last_entry(time, excess):
+    """Time at which excess last falls through 0, between the last sample outside and the next."""
     last = np.flatnonzero(excess > 0)[-1]
-    assert last + 1 < len(time), "current ends outside the band"
+    assert last + 1 < len(time), "the waveform ends outside the band"
     return time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
 
 
@@ -514,10 +518,7 @@ def ground_startup_tt(tmp_path_factory):
 
 def test_agnd_settles_when_it_last_enters_1_mv(ground_startup_tt):
     values, time, ground = ground_startup_tt
-    excess = np.abs(ground - values["agnd_op"] * 1e-3) - 1e-3
-    last = np.flatnonzero(excess > 0)[-1]
-    crossing = time[last] + (time[last + 1] - time[last]) * excess[last] / (excess[last] - excess[last + 1])
-    settled = (crossing - RAMP) * 1e3
+    settled = (last_entry(time, np.abs(ground - values["agnd_op"] * 1e-3) - 1e-3) - RAMP) * 1e3
     assert settled == pytest.approx(values["agnd_settle"], abs=0.02), \
         f"agnd settles {settled:.3f} ms after the ramp from the waveform, {values['agnd_settle']:.3f} ms in the bench"
 
