@@ -9,7 +9,8 @@ CELLS := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' design/devices.toml) inpu
 VDTA_PARTS := input_pair nmos_mirror ota_sources
 # schematics only, until the bias layout
 BIAS_PARTS := bias_reference bias_resistor bias_amplifier bias_startup bias_tree bias_compensation \
-              bias_ground_sense bias_tail_clamp bias_pair_clamp bias_centre bias_ground_buffer bias_ground
+              bias_ground_sense bias_tail_clamp bias_pair_clamp bias_centre bias_ground_buffer bias_ground \
+              bias_vb_replica bias_vb_tail_amplifier bias_vb_output_amplifier bias_vb
 BIAS_CELLS := $(BIAS_PARTS) vdta_bias
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 

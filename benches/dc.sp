@@ -22,5 +22,9 @@ let iq = -i(vddc)*1e9
 echo iq = $&iq
 let agnd_mv = v(agnd)*1e3
 echo analog_ground = $&agnd_mv
+foreach node vb1 vb2 vb3 vb4
+  let level = v($node)*1e3
+  echo $node = $&level
+end
 .endc
 .end

@@ -2,14 +2,12 @@ Ground bench: loops of the agnd generator with the core on agnd, its output impe
 * The cells of vdta_bias are placed as the block places them, with the replicas' gates (sense) and the
 * buffer's inverting input (fb) apart from agnd, so that vclamp, iclamp and vbuffer, ibuffer open each
 * loop in turn (Middlebrook's method). All of them are 0 at dc.
-* The core sits on agnd with its inputs on agnd and each output on agnd through 1 MOhm. Each OTA's tail
-* and output sources take their gate from two tail units as a diode on the tree's Ib output, so every
-* source unit runs at about Ib/2, less at sf 0 C, where that diode leaves the tree's sink 44 mV. agnd
-* then carries the core's own load: the gate and well of the second OTA's agnd input and the first
-* OTA's second output.
+* The core sits on agnd with its inputs on agnd and each output on agnd through 1 MOhm, and takes vb1
+* to vb4 from the block's vb loops, which load the clamp node t as the block does. agnd then carries
+* the core's own load: the gate and well of the second OTA's agnd input and the first OTA's second output.
 
-.option klu gmin=1e-15 abstol=1e-14 reltol=1e-5 itl1=500 itl2=2000 rshunt=1e15
-.include build/benches/replica_ota.spice
+* KLU is left out, as in the bias bench, where it led Newton to false operating points.
+.option gmin=1e-15 abstol=1e-14 reltol=1e-5 itl1=500 itl2=2000 rshunt=1e15
 
 * SUPPLIES
 vdd vdd_bias 0 {vdd/2}
@@ -22,10 +20,12 @@ xreference pg d1 d2 rt vdd_bias vss bias_reference
 xresistor rt vss bias_resistor
 xamplifier d1 d2 pg vdd_bias vss bias_amplifier
 xstartup pg d1 vdd_bias vss bias_startup
-xtree pg nb ib1 ib2 vdd_bias vss bias_tree
+xtree pg nb qt1 qt2 vdd_bias vss bias_tree
 xcompensation d1 d2 vss bias_compensation
-xground centre agnd sense fb nb vdd_bias vss bias_ground
-.nodeset v(pg)=0 v(d1)=0.04 v(d2)=0.04
+xground centre agnd t sense fb nb vdd_bias vss bias_ground
+xvb1 t vb1 vb2 qt1 qt1 zr1 zr1 nb vdd_bias vss bias_vb
+xvb2 t vb3 vb4 qt2 qt2 zr2 zr2 nb vdd_bias vss bias_vb
+.nodeset v(pg)=0 v(d1)=0.04 v(d2)=0.04 v(vb1)=0 v(vb2)=0 v(vb3)=0 v(vb4)=0 v(agnd)=0 v(t)=0
 
 * LOOP BREAKS
 * Each loop is measured with the other closed, so each figure is the return ratio at its own break.
@@ -36,12 +36,10 @@ ibuffer 0 agnd dc 0 ac 0
 iload 0 agnd dc 0 ac 0 pwl(0 0 1 0)
 
 * CORE
-xdiode1 ib1 ib1 vdd replica_tail
-xdiode2 ib2 ib2 vdd replica_tail
 rz z agnd 1meg
 rxp xp agnd 1meg
 rxn xn agnd 1meg
-xcore agnd agnd z xp xn agnd vdd vss ib1 ib1 ib2 ib2 vdta
+xcore agnd agnd z xp xn agnd vdd vss vb1 vb2 vb3 vb4 vdta
 
 .control
 op

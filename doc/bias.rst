@@ -5,7 +5,7 @@ Bias reference
 
     Iref = UT·ln(K)/R
 
-with R the xhigh_po_0p35 resistor of L = 2579 um (19.02 MΩ at tt). The tree copies Iref to Ib = 3/4·Iref for each OTA's tail. The block also makes agnd, the analog ground of the core and the filter (Analog ground, below). Today it holds the reference, its loop, its start-up, the tree and the agnd generator, on the schematic. The vb loops follow, and nothing is laid out yet.
+with R the xhigh_po_0p35 resistor of L = 2579 um (19.02 MΩ at tt). The tree copies Iref to Ib = 3/4·Iref for each OTA's tail. The block also makes agnd, the analog ground of the core and the filter (Analog ground, below). It also makes vb1 to vb4, the gates of the core's sources (vb loops, below). All of it is on the schematic, and nothing is laid out yet.
 
 MP2 is not a diode. A DTMOS diode sits at VSD = VSG, 49 mV at fs, 60 °C, deep enough in triode that its copy runs high, and at sf, 0 °C it would pull the drain of MN2 to 47 mV above vss (design review R1). Instead a loop drives pg so that the two mirror drains d1 and d2 are equal.
 
@@ -27,12 +27,16 @@ Schematic
    "bias_tail_clamp, bias_pair_clamp, bias_centre", "the clamp amplifiers and the centre follower, below"
    "bias_ground_buffer", "the buffer that drives agnd, below"
    "bias_ground", "the agnd generator on the four cells above, with the pulls MH and ML and their MIM capacitors"
-   "vdta_bias", "one instance of each, fed from vdd_bias"
+   "bias_vb_replica", "half of an OTA of the core, below"
+   "bias_vb_tail_amplifier, bias_vb_output_amplifier", "the vb loops' amplifiers, below"
+   "bias_vb", "one vb set: the replica, both amplifiers, the vb diodes MDT and MDO, the base sink MB and the MIM capacitors CQ and CZ"
+   "vdta_bias", "one instance of each, two of bias_vb, fed from vdd_bias"
 
 .. csv-table::
    :header: "port", "direction", "meaning"
 
-   "ib1, ib2", "out", "Ib sinks, one for each OTA's tail replica"
+   "vb1, vb2", "out", "gates and wells of the first OTA's output sources (M1, M2) and of its tail (M3)"
+   "vb3, vb4", "out", "the same for the second OTA (M10, M11 and M12)"
    "agnd", "out", "analog ground, clamped to keep the core's tail and pair at their margin"
    "centre", "in", "the split supply's 0 V, which feeds one gate of the centre follower and nothing else"
    "vdd_bias", "supply", "+0.2 V, the bias block only, so that the core's iq leaves it out"
@@ -81,25 +85,25 @@ Results
 .. csv-table::
    :header: "point", "iref", "study", "ratio", "ib1", "gate", "vdd − gate", "d2 − d1", "amplifier", "block", "MSU (pA)"
 
-   tt_0, 2.547, 2.563, 0.990, 1.871, 148.2, 251.8, −21.1, 3.47, 11.75, 0.05
-   tt_27, 2.780, 2.794, 0.983, 2.065, 190.5, 209.5, −19.5, 3.98, 13.02, 0.37
-   tt_60, 3.063, 3.076, 0.976, 2.300, 241.5, 158.5, −17.9, 4.76, 14.73, 2.54
-   ss_0, 2.540, 2.563, 0.987, 1.850, 86.7, 313.3, −25.4, 3.34, 11.59, 0.02
-   ss_27, 2.777, 2.795, 0.982, 2.048, 128.3, 271.7, −23.2, 3.83, 12.87, 0.16
-   ss_60, 3.063, 3.078, 0.975, 2.285, 178.7, 221.3, −22.5, 4.43, 14.45, 1.19
-   ff_0, 2.550, 2.562, 0.991, 1.888, 210.8, 189.2, −17.8, 3.62, 11.92, 0.13
-   ff_27, 2.782, 2.792, 0.984, 2.079, 253.6, 146.4, −16.1, 4.31, 13.35, 0.84
-   ff_60, 3.064, 3.072, 0.976, 2.315, 305.1, 94.9, −11.3, 6.63, 16.57, 5.38
-   sf_0, 2.545, 2.563, 0.989, 1.884, 47.4, 352.6, −28.8, 3.44, 11.72, 0.14
-   sf_27, 2.777, 2.793, 0.982, 2.078, 88.5, 311.5, −23.6, 3.91, 12.97, 0.94
-   sf_60, 3.046, 3.071, 0.970, 2.304, 138.6, 261.4, −24.6, 4.42, 14.48, 6.06
-   fs_0, 2.542, 2.562, 0.988, 1.850, 255.9, 144.1, −19.3, 3.67, 11.92, 0.02
-   fs_27, 2.780, 2.794, 0.983, 2.049, 299.1, 100.9, −16.6, 5.25, 14.27, 0.14
-   fs_60, 3.096, 3.077, 0.986, 2.329, 350.3, 49.7, 20.8, 12.33, 22.34, 1.06
+   tt_0, 2.547, 2.563, 0.990, 1.925, 148.2, 251.8, −21.1, 3.47, 11.75, 0.05
+   tt_27, 2.780, 2.794, 0.983, 2.110, 190.5, 209.5, −19.5, 3.98, 13.02, 0.37
+   tt_60, 3.063, 3.076, 0.976, 2.315, 241.5, 158.5, −17.9, 4.76, 14.73, 2.54
+   ss_0, 2.540, 2.563, 0.987, 1.901, 86.7, 313.3, −25.4, 3.34, 11.59, 0.02
+   ss_27, 2.777, 2.795, 0.982, 2.098, 128.3, 271.7, −23.2, 3.83, 12.87, 0.16
+   ss_60, 3.063, 3.078, 0.975, 2.329, 178.7, 221.3, −22.5, 4.43, 14.45, 1.19
+   ff_0, 2.550, 2.562, 0.991, 1.926, 210.8, 189.2, −17.8, 3.62, 11.92, 0.13
+   ff_27, 2.782, 2.792, 0.984, 2.093, 253.6, 146.4, −16.1, 4.31, 13.35, 0.84
+   ff_60, 3.064, 3.072, 0.976, 2.310, 305.1, 94.9, −11.3, 6.63, 16.57, 5.38
+   sf_0, 2.545, 2.563, 0.989, 1.913, 47.4, 352.6, −28.8, 3.44, 11.72, 0.14
+   sf_27, 2.777, 2.793, 0.982, 2.117, 88.5, 311.5, −23.6, 3.91, 12.97, 0.94
+   sf_60, 3.046, 3.071, 0.970, 2.337, 138.6, 261.4, −24.6, 4.42, 14.48, 6.06
+   fs_0, 2.542, 2.562, 0.988, 1.900, 255.9, 144.1, −19.3, 3.67, 11.92, 0.02
+   fs_27, 2.780, 2.794, 0.983, 2.087, 299.1, 100.9, −16.6, 5.25, 14.27, 0.14
+   fs_60, 3.096, 3.077, 0.986, 2.381, 350.3, 49.7, 20.8, 12.33, 22.34, 1.06
 
-Iref at tt, 27 °C is 2.780 nA, 1.7 % under UT·ln(K)/R with the 19.02 MΩ of ``design/bias.toml`` (2.828 nA) and 0.5 % under the ideal-loop study. Over the ten corner points it spans 2.540 nA (ss, 0 °C) to 3.096 nA (fs, 60 °C), and it follows the study within 0.9 % at every point. The gate comes within 47.4 mV of vss at sf, 0 °C and 49.7 mV of vdd_bias at fs, 60 °C, the 47.0 and 49.2 mV of the study (N3). Ib is 3/4 of Iref within 2.9 % (fs, 0 °C), where the tree's outputs sit at 0 V and its diode at VGS of MN1. The block column is the reference, its amplifier, start-up and tree alone, 11.6 to 22.3 nA, from the run of this table before the agnd generator was drawn. Analog ground gives the block with it.
+Iref at tt, 27 °C is 2.780 nA, 1.7 % under UT·ln(K)/R with the 19.02 MΩ of ``design/bias.toml`` (2.828 nA) and 0.5 % under the ideal-loop study. Over the ten corner points it spans 2.540 nA (ss, 0 °C) to 3.096 nA (fs, 60 °C), and it follows the study within 0.9 % at every point. The gate comes within 47.4 mV of vss at sf, 0 °C and 49.7 mV of vdd_bias at fs, 60 °C, the 47.0 and 49.2 mV of the study (N3). Ib is 3/4 of Iref within 2.5 % (fs, 60 °C), where the tree's outputs sit on the drains of the vb loops' tail replicas and its diode at VGS of MN1. The ib1 column comes from the run of vb loops, below, and every other column is unchanged by the vb loops. The block column is the reference, its amplifier, start-up and tree alone, 11.6 to 22.3 nA, from the run of this table before the agnd generator was drawn. Analog ground and vb loops give the block with them.
 
-The sign-off run prints the stretch rows. bias_spread_corners reads 2.540 to 3.096 nA over the ten points, and bias_spread_mismatch a σ/mean of 1.80 % over 30 samples at tt (``signoff run signoff/vdta.toml -j 2``). In the same samples ib1 has a σ of 0.10 nA, about 5 % of Ib, most of it the mismatch of the tree's nfet copies.
+The sign-off run prints the stretch rows. bias_spread_corners reads 2.540 to 3.096 nA over the ten points, and bias_spread_mismatch a σ/mean of 1.72 to 2.00 % over 30 samples at tt at 0, 27 and 60 °C (``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60``, with the vb loops drawn). In the same samples ib1 has a σ of 0.10 nA, about 5 % of Ib, most of it the mismatch of the tree's nfet copies.
 
 Resistor sections
 ~~~~~~~~~~~~~~~~~
@@ -177,12 +181,12 @@ The clamp node t is held by the centre follower at centre. A clamp amplifier dri
 
 The buffer is a two-stage Miller amplifier. Its first stage is the core's input branch at half its width and current (one source unit, two halves of an input device, two halves of M7), so at every point its pair and tail keep the margin that the clamp gives the core. Its second stage is a sink of 32 M7 fingers against four source units (2·Ib), with CC (3 pF) across it.
 
-The sources and their DTMOS diodes are 20/8 um, four times the W/L of a tail unit, so that the nb sink under the diode keeps 90 mV at sf, 0 °C, where a tail unit's diode would leave it 44 mV. Their current feeds the replicas only, so their VSG does not enter the margin. Until the vb loops exist, the tail replica's source MRT takes its gate from a diode of its own, MVR.
+The sources and their DTMOS diodes are 20/8 um, four times the W/L of a tail unit, so that the nb sink under the diode keeps 90 mV at sf, 0 °C, where a tail unit's diode would leave it 44 mV. Their current feeds the replicas only, so their VSG does not enter the margin. The tail replica's source MRT is such a 20/8 um device and takes its gate from a diode of its own, MVR, because vb2 sets tail units of 10/16 um.
 
 agnd against the replicas
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60``, beside agnd of the bench replicas from ``signoff sim signoff/vdta.toml dc --schematic --at temp=0,27,60``. Voltages are in mV and currents in nA. "tail" and "pair" are the tail replica's VSD (vdd_bias − p) and its pair's VSD (p − d), each beside the margin that its self-cascode makes. The last columns are the block's current from vdd_bias and what the agnd generator adds to the figures of Results above.
+``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60``, beside agnd of the bench replicas from ``signoff sim signoff/vdta.toml dc --schematic --at temp=0,27,60``. Voltages are in mV and currents in nA. "tail" and "pair" are the tail replica's VSD (vdd_bias − p) and its pair's VSD (p − d), each beside the margin that its self-cascode makes. The last columns are the block's current from vdd_bias and what the agnd generator adds to the figures of Results above, both from the run before the vb loops were drawn.
 
 .. csv-table::
    :header: "point", "clamp", "agnd", "replicas", "difference", "tail", "tail margin", "pair", "pair margin", "block", "added"
@@ -212,28 +216,28 @@ The agnd generator adds 11.5 to 22.7 nA, and 35.7 nA at fs, 60 °C, where the DT
 Loops
 ~~~~~
 
-``signoff sim signoff/vdta.toml ground --at temp=0,27,60`` places the block's cells with the replicas' gates (sense) and the buffer's inverting input (fb) apart from agnd, and opens each loop in turn by Middlebrook's double injection, with the other loop closed. The extracted core sits on agnd with its inputs on agnd, its outputs on agnd through 1 MΩ and its sources biased from the tree's Ib outputs, so agnd carries the gate and well of the second OTA's agnd input, the first OTA's second output and the extracted wiring. Where agnd sits at the centre, both clamps are off and their loop gain stays under 1, so the table gives no crossing. The buffer's loop is measured with the clamp's loop closed, which at a clamped point holds agnd at low frequency and leaves the buffer's return ratio small there.
+``signoff sim signoff/vdta.toml ground --schematic --at temp=0,27,60`` places the block's cells with the replicas' gates (sense) and the buffer's inverting input (fb) apart from agnd, and opens each loop in turn by Middlebrook's double injection, with the other loop closed. The core sits on agnd with its inputs on agnd and its outputs on agnd through 1 MΩ, and takes vb1 to vb4 from the vb loops, so agnd carries the gate and well of the second OTA's agnd input and the first OTA's second output, and t carries the vb loops' input devices. Where agnd sits at the centre, both clamps are off and their loop gain stays under 1, so the table gives no crossing. The buffer's loop is measured with the clamp's loop closed, which at a clamped point holds agnd at low frequency and leaves the buffer's return ratio small there.
 
 .. csv-table::
    :header: "point", "clamp gain at 1 Hz", "clamp unity (Hz)", "clamp margin (°)", "buffer gain at 1 Hz", "buffer unity (Hz)", "buffer margin (°)", "step peak (mV)", "step settle (ms)"
 
-   tt_0, 55.0, 109, 73.6, 0.0182, 816, 59.6, 7.07, 3.14
-   tt_27, 0.004, —, —, 195, 803, 63.9, 7.67, 0.55
-   tt_60, 0.005, —, —, 108, 792, 63.5, 8.48, 0.52
-   ss_0*, 185.6, 198, 55.2, 0.00538, 763, 59.8, 6.80, 3.47
-   ss_27, 84.0, 141, 69.7, 0.0119, 820, 57.3, 7.16, 2.67
-   ss_60, 0.275, —, —, 3.63, 773, 62.4, 8.28, 0.57
-   ff_0, 0.001, —, —, 492, 803, 65.5, 7.43, 0.57
-   ff_27, 0.060, —, —, 16, 814, 65.5, 7.79, 0.56
-   ff_60, 21.0, 48, 80.6, 0.047, 800, 63.3, 8.67, 3.00
-   sf_0*, 229.7, 237, 53.9, 0.00434, 750, 58.1, 6.17, 3.03
-   sf_27*, 191.3, 233, 58.2, 0.00522, 826, 55.5, 7.51, 2.82
-   sf_60, 47.0, 115, 72.3, 0.0208, 624, 55.8, 11.30, 2.67
-   fs_0, 80.9, 102, 62.1, 0.0123, 737, 63.5, 7.59, 3.65
-   fs_27, 121.6, 138, 55.0, 0.00819, 755, 61.9, 7.62, 2.95
-   fs_60, 91.2, 134, 64.1, 0.0109, 1137, 66.2, 4.99, 2.42
+   tt_0, 54.9, 103, 75.6, 0.0182, 990, 58.9, 7.89, 3.53
+   tt_27, 0.004, —, —, 196, 878, 62.4, 7.69, 0.50
+   tt_60, 0.005, —, —, 125, 862, 66.4, 7.40, 0.52
+   ss_0, 185.8, 171, 64.1, 0.00538, 966, 51.5, 7.94, 2.69
+   ss_27, 83.9, 130, 73.4, 0.0119, 1020, 58.0, 7.96, 3.23
+   ss_60, 0.310, —, —, 3.22, 851, 61.4, 8.10, 0.52
+   ff_0, 0.001, —, —, 494, 864, 65.1, 7.51, 0.52
+   ff_27, 0.056, —, —, 17, 859, 66.8, 7.27, 0.58
+   ff_60, 19.0, 45, 82.7, 0.0523, 941, 65.9, 6.62, 1.64
+   sf_0, 230.3, 204, 66.6, 0.00433, 912, 60.2, 7.40, 2.33
+   sf_27, 191.3, 196, 69.8, 0.00522, 1081, 56.0, 7.94, 2.42
+   sf_60, 53.3, 117, 79.5, 0.0186, 863, 63.9, 8.99, 3.28
+   fs_0, 80.8, 97, 64.7, 0.0124, 863, 57.9, 7.51, 3.89
+   fs_27, 121.2, 129, 59.7, 0.00823, 909, 58.7, 6.81, 3.33
+   fs_60, 91.5, 131, 66.2, 0.0109, 1259, 67.7, 4.16, 2.33
 
-The clamp's loop keeps 53.9° (sf, 0 °C) or more and the buffer's 55.5° (sf, 27 °C) or more. The clamp crosses unity at 48 to 237 Hz and the buffer at 624 to 1137 Hz. The rows marked * come from the same bench on the schematic core, run as ``tests/test_bias.py`` runs it, because the extracted run had not finished those three cold points after 45 minutes.
+The clamp's loop keeps 59.7° (fs, 27 °C) or more and the buffer's 51.5° (ss, 0 °C) or more. The clamp crosses unity at 45 to 204 Hz and the buffer at 851 to 1259 Hz. The vb loops' input devices on t, about 1820 um² of DTMOS gate, raised the clamp's least margin from 53.9° and lowered the buffer's from 55.5° in the run before the vb loops were drawn, which had the extracted core at 12 points and the schematic core at sf, 0 °C, sf, 27 °C and ss, 0 °C. The extracted run takes more than 45 minutes at the cold points and has not been repeated with the vb loops.
 
 The step is 1 nA into agnd in 10 us. agnd first rises by the charge over the node's capacitance, until the buffer catches up at its unity-gain frequency, and then settles to within 0.1 mV of its final value.
 
@@ -245,53 +249,180 @@ The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 
 .. csv-table::
    :header: "point", "Z at 1 Hz (MΩ)", "Z at 8.54 Hz (MΩ)", "Z at 30.45 Hz (MΩ)", "2 nA in (mV)", "4 nA in (mV)", "2 nA out (mV)", "4 nA out (mV)"
 
-   tt_0, 0.003, 0.016, 0.108, 0.005, 0.009, −0.008, −239.90
-   tt_27, 0.212, 0.237, 0.432, 0.336, 0.585, −0.568, −8.27
-   tt_60, 0.605, 0.616, 0.737, 0.644, 1.078, −1.397, −18.20
-   ss_0*, 0.001, 0.010, 0.060, 0.001, 0.002, −0.001, −207.96
-   ss_27, 0.002, 0.013, 0.085, 0.003, 0.006, −0.005, −0.62
-   ss_60, 0.245, 0.281, 0.523, 0.318, 0.519, −0.715, −14.92
-   ff_0, 0.231, 0.253, 0.433, 0.385, 0.690, −0.600, −228.48
-   ff_27, 0.335, 0.354, 0.522, 0.521, 0.948, −0.792, −4.91
-   ff_60, 0.070, 0.265, 0.869, 0.048, 0.083, −0.096, −0.54
-   sf_0*, 0.001, 0.006, 0.045, 0.000, 0.001, −0.001, −134.48
-   sf_27*, 0.001, 0.009, 0.055, 0.001, 0.002, −0.002, −107.94
-   sf_60, 0.091, 0.328, 1.136, 0.029, 0.041, −0.165, −156.30
-   fs_0, 0.004, 0.028, 0.148, 0.004, 0.008, −0.005, −303.60
-   fs_27, 0.003, 0.020, 0.106, 0.002, 0.004, −0.003, −0.01
-   fs_60, 0.003, 0.015, 0.063, 0.003, 0.005, −0.004, −0.01
+   tt_0, 0.004, 0.018, 0.118, 0.005, 0.009, −0.008, −239.90
+   tt_27, 0.204, 0.228, 0.416, 0.336, 0.585, −0.568, −8.27
+   tt_60, 0.420, 0.431, 0.541, 0.644, 1.078, −1.397, −18.20
+   ss_0, 0.001, 0.011, 0.072, 0.001, 0.002, −0.001, −207.96
+   ss_27, 0.002, 0.014, 0.093, 0.003, 0.006, −0.005, −0.62
+   ss_60, 0.214, 0.249, 0.480, 0.313, 0.509, −0.707, −14.90
+   ff_0, 0.226, 0.247, 0.422, 0.385, 0.690, −0.600, −228.48
+   ff_27, 0.301, 0.316, 0.462, 0.521, 0.948, −0.792, −4.91
+   ff_60, 0.033, 0.123, 0.410, 0.048, 0.083, −0.096, −0.54
+   sf_0, 0.001, 0.008, 0.058, 0.001, 0.001, −0.001, −134.48
+   sf_27, 0.001, 0.010, 0.060, 0.001, 0.002, −0.002, −107.94
+   sf_60, 0.031, 0.117, 0.417, 0.029, 0.041, −0.163, −156.30
+   fs_0, 0.004, 0.028, 0.143, 0.004, 0.008, −0.005, −303.60
+   fs_27, 0.002, 0.018, 0.092, 0.002, 0.004, −0.003, −0.01
+   fs_60, 0.002, 0.012, 0.049, 0.002, 0.005, −0.004, −0.01
 
-At 8.54 Hz the buffer's impedance is at most 0.62 MΩ (tt, 60 °C), 3.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 1.14 MΩ (sf, 60 °C), 6.1 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By hand the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
+At 8.54 Hz the buffer's impedance is at most 0.43 MΩ (tt, 60 °C), 2.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 0.54 MΩ (tt, 60 °C), 2.9 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By hand the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
 
 Start-up
 ~~~~~~~~
 
-``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` prints agnd_settle, the time after the ramp until agnd stays within 1 mV of its operating point. 1 mV is tighter than 5 % of agnd wherever agnd is more than 20 mV from the centre. At the six points within 20 mV of it, 5 % of agnd is less than 1 mV, down to 14 µV at tt, 60 °C, and the bench reads 1 mV there too, a looser band than 5 %.
+``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` prints agnd_settle, the time after the ramp until agnd stays within 1 mV of its operating point. The table comes from the run with the vb loops drawn, which moved agnd_settle by 0.12 ms or less at 14 points and by 0.96 ms, to 3.88 ms, at fs, 60 °C. 1 mV is tighter than 5 % of agnd wherever agnd is more than 20 mV from the centre. At the six points within 20 mV of it, 5 % of agnd is less than 1 mV, down to 14 µV at tt, 60 °C, and the bench reads 1 mV there too, a looser band than 5 %.
 
 .. csv-table::
    :header: "point", "iref_settle (ms)", "agnd_settle (ms)", "after iref (ms)"
 
-   tt_0, 0.68, 7.33, 6.65
-   tt_27, 0.56, 3.12, 2.56
-   tt_60, 0.43, 5.35, 4.92
-   ss_0, 1.20, 8.26, 7.06
-   ss_27, 0.71, 5.93, 5.22
-   ss_60, 0.59, 9.63, 9.04
-   ff_0, 0.54, 2.00, 1.46
-   ff_27, 0.43, 11.51, 11.08
-   ff_60, 0.34, 4.62, 4.28
-   sf_0, 1.54, 6.68, 5.14
-   sf_0*, 0.001, 0.006, 0.045, 0.000, 0.001, −0.001, −134.48
-   sf_27, 1.07, 4.89, 3.82
-   sf_60, 0.71, 4.97, 4.26
-   fs_0, 0.83, 8.42, 7.60
-   fs_27, 0.64, 6.76, 6.12
-   fs_60, 0.48, 2.92, 2.44
+   tt_0, 0.69, 7.30, 6.62
+   tt_27, 0.56, 3.14, 2.58
+   tt_60, 0.43, 5.31, 4.88
+   ss_0, 1.21, 8.33, 7.12
+   ss_27, 0.72, 5.94, 5.22
+   ss_60, 0.59, 9.69, 9.10
+   ff_0, 0.54, 2.12, 1.58
+   ff_27, 0.43, 11.47, 11.04
+   ff_60, 0.33, 4.69, 4.36
+   sf_0, 1.54, 6.70, 5.16
+   sf_27, 1.08, 4.92, 3.84
+   sf_60, 0.71, 4.95, 4.24
+   fs_0, 0.84, 8.44, 7.60
+   fs_27, 0.64, 6.82, 6.18
+   fs_60, 0.48, 3.88, 3.40
 
-agnd settles 2.00 ms (ff, 0 °C) to 11.51 ms (ff, 27 °C) after the ramp. It comes within 5 ms of iref at seven of the 15 points. At tt, 0 °C, ss, 0 °C, ss, 60 °C, sf, 0 °C and fs, 0 °C, which ``tests/test_bias.py`` checks, it misses by 0.14 to 4.04 ms and stays a listed miss, and at ss, 27 °C, ff, 27 °C and fs, 27 °C, which it does not, by 0.22 to 6.08 ms. Where agnd sits at the centre, the slow part is the last millivolt, while the idle clamp amplifiers slew their outputs to the rails through 2 pF with Ib/8 and their pulls leak into t on the way. Every point is inside the 20 ms of the startup row, which reads the core's current once vdta_top exists.
+agnd settles 2.12 ms (ff, 0 °C) to 11.47 ms (ff, 27 °C) after the ramp. It comes within 5 ms of iref at seven of the 15 points. At tt, 0 °C, ss, 0 °C, ss, 60 °C, sf, 0 °C and fs, 0 °C, which ``tests/test_bias.py`` checks, it misses by 0.16 to 4.10 ms and stays a listed miss, and at ss, 27 °C, ff, 27 °C and fs, 27 °C, which it does not, by 0.22 to 6.04 ms. Where agnd sits at the centre, the slow part is the last millivolt, while the idle clamp amplifiers slew their outputs to the rails through 2 pF with Ib/8 and their pulls leak into t on the way. Every point is inside the 20 ms of the startup row, which reads the core's current once vdta_top exists.
 
 We tried other forms on the way, in decks that are not kept in the repository. Clamp amplifiers with DTMOS loads on both clamps, at equal strength with the centre follower, ran the limit cycle above. The same amplifiers with 1 pF Miller capacitors at Ib/8 settled 1 to 3 ms sooner, but the pair clamp kept only 26° at fs, 27 °C and the tail clamp 31° at sf, 0 °C. Sources of one tail unit left the nb sinks 44 mV at sf, 0 °C and the replicas 11 % under Ib/2.
 
+
+vb loops
+--------
+
+Each OTA's sources take their gates from one ``bias_vb`` set: vb_out (vb1, vb3) for the output sources M1 and M2 and vb_tail (vb2, vb4) for the tail M3. A set holds two loops on a replica of half an OTA, in place of the ideal loops of the bench replicas (``benches/replica_bias.inc``). vb_tail holds two tail units at Ib with their drain at the replica's common source, and vb_out holds the replica's output at the level of agnd with its output current nulled (design review B2).
+
+Both loops are low-impedance at the node that they set (N1). vb_tail and vb_out are each a diode-connected tail unit, whose current the loop's amplifier sets, so each node sees the 1/gm of a diode, about 30 MΩ at tt, 27 °C. The sensed nodes, qt and zr, carry the dominant poles, through CQ and CZ.
+
+.. csv-table::
+   :header: "part", "devices", "what it does"
+
+   "replica", "MQ (two tail units on vb_tail, drain qt, where the tree's output draws Ib), MRT (one tail unit), MRI (one input device, gate and well on t), MRM (M7), MRC (a copy of M7 into zr), MRO (one output unit on vb_out, drain zr)", "p is the core's common source, and zr the core's z, at Ib/2 a side"
+   "tail loop", "bias_vb_tail_amplifier (inputs p and qt), the diode MDT, the base sink MB (Ib/2 on nb), CQ (12 pF) from qt to vss", "holds qt at p, so that two tail units at the core's VSD carry Ib"
+   "output loop", "bias_vb_output_amplifier (inputs zr and t), the diode MDO, CZ (6 pF) from zr to vss", "holds zr at t, so that an output unit carries what M7's copy sinks"
+
+The replica takes the core's unit, input device and M7 from ``design/vdta.toml``, so it cannot drift from the core's sizes. The tables of the two amplifiers are in ``design/sizing.toml`` [vb].
+
+.. csv-table::
+   :header: "amplifier", "device", "size (um)", "nets"
+
+   "tail", "MT, tail", "nfet 2.5/4", "gate nb, Ib/4"
+   "tail", "MA1, MA2, pair", "nfet 40/1, 8 fingers", "gates p and qt"
+   "tail", "ML1, ML2, loads", "DTMOS pfet 10/6, 2 fingers", "diodes at a1 and a2"
+   "tail", "MC1, MC2", "DTMOS pfet 20/6, 4 fingers", "twice the loads, into n1 and into vb_tail"
+   "tail", "MD1, MD2", "nfet 5/2", "turns the MC1 branch into a sink at vb_tail"
+   "output", "MOT, tail", "one tail unit", "gate vb_tail, Ib/2"
+   "output", "MO1, MO2, pair", "DTMOS pfet 67.5/4.5, 6 fingers", "half an input device each, at the core's current density, gates zr and t"
+   "output", "MN1, MN2, loads", "nfet 35/1.8, 4 fingers", "half an M7 each"
+   "output", "MX", "nfet 70/1.8, 8 fingers", "twice MN1, a sink at vb_out"
+
+The tail loop reads p and qt, which sit 95.6 mV below vdd_bias at sf, 0 °C, so its amplifier takes nfet inputs and is a symmetric current-mirror OTA (N2). vb_tail must go down to 45 mV above vss at sf, 0 °C and up to 54 mV below vdd_bias at fs, 60 °C, and the output's sink MD2 and source MC2 both still work there. MB draws Ib/2 from the diode, so the amplifier only trims the diode's current, which at fs, 60 °C is 9 % under Ib/2 because the diode sits at VSG = VSD = 54 mV. The loads are long (L = 6 um), because at fs, 60 °C a DTMOS pfet at zero VSG carries about 0.6 nA per square. With L = 3 um the copies ran on that floor current there, and vb2 came out 6.7 mV low.
+
+The output loop reads zr against t, at the level of agnd, where the core's own DTMOS pair works by the clamp's construction. Its amplifier is therefore half of the core's input branch at the core's current density, on a tail unit from vb_tail, and its MX copies the zr side's load as a sink at vb_out.
+
+Both loops take t, the clamp node that the agnd buffer follows, in place of agnd. agnd carries the current that the core's M2 returns, and vb_out sets that current, so an amplifier that read agnd closed a second loop through the agnd buffer, which is positive for the output loop. In a deck with agnd as the reference, which is not kept in the repository, a 0.2 nA step into vb1 at tt, 27 °C set vb1 and agnd into a limit cycle with a period of about 1.5 ms, which swung vb1 over 230 mV. With agnd on the replica's input device alone, the tail loop rang with the buffer for about 2 ms after a 1 nA step into agnd. t differs from agnd by the buffer's offset, which was 0.16 mV or less at tt, 27 °C, ss, 0 °C, sf, 0 °C and fs, 60 °C in that deck.
+
+We tried other forms on the way, in decks that are not kept in the repository. A tail amplifier whose output was the MC1 branch alone, copied into a sink, pulled vb_tail 57 mV low at fs, 60 °C, where the floor current of MC1 sank into the node whatever the input. With 3 pF on qt and zr and the amplifier's tail at Ib/2, the tail loop crossed unity at 4.1 kHz with 23° of margin at tt, 27 °C.
+
+vb against the replicas
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60``, beside vb1 and vb2 of the bench replicas from ``signoff sim signoff/vdta.toml dc --schematic --at temp=0,27,60``. The bias bench has no core on vb1 to vb4. Voltages are in mV and the block's current from vdd_bias in nA. qt − p and zr − t are the two amplifiers' input errors in the first set.
+
+.. csv-table::
+   :header: "point", "vb1", "replicas", "vb2", "replicas", "vb1 difference", "vb2 difference", "qt − p", "zr − t", "block"
+
+   tt_0, −54.20, −54.40, −55.31, −55.50, 0.20, 0.19, −7.5, −0.80, 41.0
+   tt_27, −13.33, −13.55, −12.93, −13.15, 0.22, 0.22, −3.7, −0.46, 46.8
+   tt_60, 36.58, 36.00, 38.92, 38.30, 0.58, 0.62, 1.3, 0.88, 53.4
+   ss_0, −113.28, −113.92, −115.97, −116.62, 0.64, 0.65, −13.6, −1.21, 38.5
+   ss_27, −73.52, −74.01, −74.64, −75.13, 0.50, 0.49, −9.4, −1.16, 45.2
+   ss_60, −25.00, −25.59, −24.16, −24.73, 0.60, 0.57, −9.2, −2.30, 52.1
+   ff_0, 6.89, 6.81, 7.17, 7.09, 0.07, 0.08, −2.2, 0.18, 42.6
+   ff_27, 49.08, 48.68, 50.52, 50.08, 0.40, 0.44, 2.5, 1.51, 48.2
+   ff_60, 98.06, 97.58, 102.36, 101.72, 0.48, 0.64, 12.8, 3.33, 60.8
+   sf_0, −151.46, −152.28, −154.96, −155.85, 0.82, 0.89, −56.9, −3.47, 40.4
+   sf_27, −113.27, −113.74, −114.36, −114.81, 0.47, 0.45, −30.7, −2.20, 46.1
+   sf_60, −66.86, −67.61, −64.19, −64.90, 0.75, 0.71, −32.4, −5.78, 52.4
+   fs_0, 51.87, 51.31, 52.45, 51.89, 0.56, 0.56, −2.0, −0.60, 43.9
+   fs_27, 93.68, 93.20, 95.76, 95.25, 0.48, 0.52, 4.6, 0.25, 53.0
+   fs_60, 141.35, 143.01, 146.05, 147.26, −1.66, −1.21, 62.2, 3.71, 85.0
+
+vb1 and vb2 lie within 0.9 mV of the replicas at 14 points and within 1.7 mV at fs, 60 °C, where vb1 is 1.66 mV and vb2 1.21 mV low. vb3 and vb4 equal vb1 and vb2 to 0.01 mV. At the slope of N7, about 2.9 % of a source's current per mV of its vb at tt, 27 °C, vb2 at fs, 60 °C gives the core's tail about 3.5 % more current and gm than the replicas, and vb1 gives its output sources about 4.8 % more. The errors of the two amplifiers reach −56.9 mV (qt − p, sf, 0 °C) and +62.2 mV (fs, 60 °C), where the base sink and the diode's need are furthest apart, but the tail units are saturated there, so qt's error moves vb2 by less than 1 mV. At tt, 27 °C the tree's Ib is 0.5 % under the bench's ideal Ib, which by n·UT·ln of the ratio accounts for 0.18 mV of the 0.22 mV.
+
+In the same run the bias bench drew 30 mismatch samples at tt. vb1 has σ = 1.91, 1.89 and 1.83 mV at 0, 27 and 60 °C and vb2 1.71, 1.69 and 1.64 mV, which is mostly the tree's nfet copies, whose Ib has σ = 0.10 nA.
+
+Loops
+~~~~~
+
+``benches/vb.sp`` places the block's cells with the four amplifier inputs apart from the nodes that they sense, and opens each loop in turn by Middlebrook's double injection with the other three closed. The core sits on vb1 to vb4 and on agnd, as in the ground bench, so each vb node carries the gates, wells and wiring of the units that it feeds. A 0.1 nA step into each vb node in turn gives its peak move and the time until it stays within 0.1 mV of its value 5 ms later. vcore1 to vcore4 read the body current that the core's wells return into each node.
+
+The table comes from ``signoff sim signoff/vdta.toml vb --schematic --at temp=0,27,60``, on the schematic core, whose vb nodes lack the wiring of the sources row (201.6 fF on vb_out and 73.6 fF on vb_tail, ``doc/vdta.rst``). The same bench on the extracted core (``signoff sim signoff/vdta.toml vb --at temp=0,27,60``) did not finish. Each run ended after about 30 minutes, before its step response, and we stopped the run after ten points. Where it printed a loop (tt at 0 and 27 °C, ff at 0 and 60 °C, ss at 60 °C), the margin lies 0.6 to 1.3° under the table's, from the wiring on vb. At tt, 60 °C and ff, 27 °C its first operating point put t at +190 mV and agnd at −154 mV, a false solution of the block's dc equations that Newton reached through gmin stepping, so the vb and ground benches now set a nodeset of 0 V on agnd and t as well.
+
+.. csv-table::
+   :header: "point", "tail gain at 1 Hz", "tail unity (Hz)", "tail margin (°)", "output gain at 1 Hz", "output unity (Hz)", "output margin (°)", "vb1 step (mV)", "vb1 settle (ms)", "vb2 step (mV)", "vb2 settle (ms)", "body into vb1 (pA)", "body into vb2 (pA)"
+
+   tt_0, 20.9, 453, 86.2, 31.0, 409, 91.4, 3.24, 1.66, 4.50, 1.25, 0, 0
+   tt_27, 29.1, 529, 83.5, 31.6, 471, 84.0, 3.01, 1.05, 4.48, 1.03, 3, 1
+   tt_60, 47.0, 585, 81.1, 29.5, 469, 83.5, 2.80, 0.98, 4.43, 0.90, 18, 6
+   ss_0, 17.8, 349, 88.6, 21.3, 314, 95.8, 3.31, 2.06, 4.10, 1.61, 3, 1
+   ss_27, 21.0, 426, 86.2, 27.6, 379, 92.5, 3.02, 1.76, 4.11, 1.29, 15, 6
+   ss_60, 24.9, 457, 85.0, 26.7, 431, 85.3, 2.62, 1.12, 3.80, 1.17, 89, 30
+   ff_0, 36.0, 534, 83.6, 32.4, 462, 84.2, 3.24, 1.08, 4.87, 1.05, 0, 0
+   ff_27, 49.3, 584, 81.8, 31.6, 474, 83.1, 3.07, 0.94, 4.80, 0.92, 0, 0
+   ff_60, 40.4, 477, 85.2, 26.1, 480, 85.2, 2.76, 0.82, 4.23, 1.13, 3, 1
+   sf_0, 11.0, 139, 94.0, 7.5, 258, 93.5, 3.03, 1.84, 2.77, 3.04, 9, 4
+   sf_27, 11.6, 177, 93.1, 18.2, 304, 90.7, 2.84, 1.77, 3.11, 2.48, 47, 17
+   sf_60, 15.8, 227, 91.1, 15.3, 291, 95.6, 2.18, 1.72, 2.72, 2.10, 257, 85
+   fs_0, 23.7, 466, 85.7, 25.0, 476, 89.5, 3.28, 1.98, 4.81, 1.24, 0, 0
+   fs_27, 28.3, 440, 86.6, 18.8, 490, 91.1, 3.04, 1.98, 4.47, 1.29, 0, 0
+   fs_60, 4.4, 110, 102.5, 7.9, 462, 92.2, 2.57, 0.80, 2.30, 2.99, 1, 0
+
+The second set's loops match the first's within 0.03°. Every loop keeps 81.1° or more (the tail loop at tt, 60 °C) and crosses unity at 110 to 585 Hz, under the agnd buffer's 624 to 1137 Hz (Analog ground), so the two do not meet. A step moves its node by about the step over the node's conductance, because the diode takes it at once, and the loop then brings the node within 0.1 mV of its final value in 0.80 to 3.04 ms.
+
+The core's wells return at most 257 pA into vb1 and 85 pA into vb2 at sf, 60 °C, from its six output and two tail units. The plan's 0.78 nA counted 18 units, the core's and those of two bench replicas. With it vb1 sits 0.43 mV higher than in the bias bench, which has no core.
+
+Start-up
+~~~~~~~~
+
+``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` ramps vdd_bias and vss from discharged nodes and prints the time after the ramp until each vb stays within 1 mV of its operating point, and block_settle, the last of iref, agnd and vb1 to vb4.
+
+.. csv-table::
+   :header: "point", "iref_settle (ms)", "agnd_settle (ms)", "vb1_settle (ms)", "vb2_settle (ms)", "block_settle (ms)"
+
+   tt_0, 0.69, 7.30, 6.56, 3.02, 7.30
+   tt_27, 0.56, 3.14, 2.34, 2.26, 3.14
+   tt_60, 0.43, 5.31, 2.17, 1.81, 5.31
+   ss_0, 1.21, 8.33, 7.75, 7.49, 8.33
+   ss_27, 0.72, 5.94, 6.02, 5.42, 6.02
+   ss_60, 0.59, 9.69, 2.47, 2.41, 9.69
+   ff_0, 0.54, 2.12, 2.34, 2.26, 2.34
+   ff_27, 0.43, 11.47, 2.41, 1.89, 11.47
+   ff_60, 0.33, 4.69, 2.01, 1.77, 4.69
+   sf_0, 1.54, 6.70, 6.94, 5.20, 6.94
+   sf_27, 1.08, 4.92, 4.24, 3.50, 4.92
+   sf_60, 0.71, 4.95, 2.93, 3.37, 4.95
+   fs_0, 0.84, 8.44, 8.68, 7.98, 8.68
+   fs_27, 0.64, 6.82, 5.64, 5.42, 6.82
+   fs_60, 0.48, 3.88, 4.00, 3.92, 4.00
+
+The whole block settles within 11.47 ms (ff, 27 °C, where agnd is the last), inside 15 ms at every point. vb1 to vb4 settle 1.77 to 8.68 ms after the ramp, the last being vb1 at fs, 0 °C. They take t as their reference, so at the clamped points they settle with agnd, and at ss, 60 °C and ff, 27 °C, where agnd's last millivolt at the centre is slow, they are done within 2.5 ms. No precharge was needed, because each vb node follows its diode as soon as the tree runs.
+
+Current and supply
+~~~~~~~~~~~~~~~~~~
+
+The two sets add 15.4 to 21.5 nA to the block, and 27.0 nA at fs, 60 °C, where MC1 and MC2 of each tail amplifier carry 2.2 and 2.4 nA against about 0.5 nA at tt, 27 °C, the triode ratio of DTMOS loads at a few mV of VSG (bias bench with probes on them, a run that is not kept). The block draws 38.5 to 60.8 nA from vdd_bias, and 85.0 nA at fs, 60 °C (bias run above). The two sets carry 17 900 um² of MIM capacitors.
+
+The vb loops sense vdd_bias, while the core's sources copy vb against vdd (N7). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and 1 mV above vdd_bias moved the core's current from 16.76 to 17.76 nA, against 17.25 nA with the two equal, which is 2.9 % per mV, as the design review estimated. That copy is not kept. The two supplies must therefore be joined at one point, at vdta_top's pins, with no current of either between that point and the cells. vdta_top and its dc run with the supplies 1 mV apart come next.
 
 Benches
 -------
@@ -299,11 +430,12 @@ Benches
 .. csv-table::
    :header: "deck", "signoff bench", "figures"
 
-   "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa, agnd, agnd_tail_mv, agnd_pair_mv, tail_limit_mv, pair_limit_mv, centre_pa, sink_1na_mv to sink_16na_mv, source_1na_mv to source_16na_mv"
-   "benches/startup.sp", "bias_startup", "iref_op, iref_end_na, iref_settle, agnd_op, agnd_end_mv, agnd_settle"
+   "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa, agnd, agnd_tail_mv, agnd_pair_mv, tail_limit_mv, pair_limit_mv, centre_pa, vb_highest_mv, vb_lowest_mv, vb1 to vb4, tail1_error_mv, tail2_error_mv, output1_error_mv, output2_error_mv"
+   "benches/startup.sp", "bias_startup", "iref_op, agnd_op, vb1_op, sink_2na_mv, sink_4na_mv, source_2na_mv, source_4na_mv, iref_end_na, iref_settle, agnd_end_mv, agnd_settle, vb1_settle to vb4_settle, block_settle"
    "benches/loop.sp", "loop", "iref_op, loop_gain_1hz, ugf_khz, phase_margin, iref_step_pct, step_peak_pct, step_settle_ms"
    "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
+   "benches/vb.sp", "vb", "vb1 to vb4, body1_na to body4_na, and for tail1, output1, tail2 and output2 the gain_1hz, ugf_hz and pm, and for vb1 to vb4 the step_peak_mv and step_settle_ms"
 
-The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop and ground benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp and agnd's to 5 ms after iref there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
+The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms and vb1 to vb4 to within 3 mV of the bench replicas there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
 
 The benches take the operating point from a nodeset near the running state, because the zero-current state is a solution of the dc equations too. The start-up bench shows the block leaving that state on its own.

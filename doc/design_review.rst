@@ -69,7 +69,7 @@ First review
      - A diode-connected pfet for vb sits at 47 mV (ff, 60 °C) and 19 mV (fs, 60 °C), in triode, while M1 to M3 copy it saturated with ratios of 1.34 and 2.33. Iq reaches 29.6 and 51 nA.
      - high
      - vb comes from a replica of M1 whose drain is held at agnd by a small loop.
-     - The window study lists the replica's VSD against M3 at every point (within 0.2 mV). vb of M1 and M2 comes from a replica OTA nulled at agnd, which leaves 0.09 mV of systematic offset or less. The dc and bias benches are not yet run.
+     - The window study lists the replica's VSD against M3 at every point (within 0.2 mV). vb of M1 and M2 comes from a replica OTA nulled at agnd, which leaves 0.09 mV of systematic offset or less. The vb loops of the bias block hold vb1 to vb4 within 1.7 mV of the bench replicas at every point, 1.66 mV low at fs, 60 °C (bias bench, ``doc/bias.rst``). The dc bench on vdta_top is not yet run.
    * - B3
      - The pole is 1.62 kHz at sf, 0 °C with the starved tail, and the fs corners would need M7 widened 31 to 39 times (46 000 um² per OTA).
      - high
@@ -172,12 +172,12 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - An amplifier that drives a bias node directly must keep its unity gain near 10 Hz behind plants of gain 15 to 70 and poles of 0.8 to 8 kHz, and then slews at about 4 V/s, so the reference gate and vb would take 25 to 40 ms from discharged nodes.
      - high
      - Every loop-driven node is low-impedance: the amplifier's output current feeds a diode of the unit that the loop sets, and the sensed drains carry the low poles. The start-up precharges the reference gate and every vb node.
-     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. agnd: the ground bench gives the clamp and buffer loops 53.9° and 55.5° or more with the core on agnd, and agnd settles within 1 mV 2.0 to 11.5 ms after the ramp, more than 5 ms after iref at eight of 15 points (``doc/bias.rst``, Analog ground; listed misses). The vb loops and their precharge are not yet run.
+     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. agnd: the ground bench gives the clamp and buffer loops 59.7° and 51.5° or more with the core on agnd and on its own vb loops, and agnd settles within 1 mV 2.1 to 11.5 ms after the ramp, more than 5 ms after iref at eight of 15 points (``doc/bias.rst``, Analog ground; listed misses). vb: the vb bench (``signoff sim signoff/vdta.toml vb``) gives the four vb loops 81.1° or more with the core on vb1 to vb4, each vb node is a diode of a unit, and the start-up bench settles vb1 to vb4 within 1 mV 1.77 to 8.68 ms after the ramp, and the whole block within 11.47 ms (``doc/bias.rst``, vb loops). No precharge was needed, because each node follows its diode once the tree runs.
    * - N2
      - The sensed nodes sit 161.1 mV (reference drains) and 95.6 mV (replica common source) below vdd at sf, 0 °C, so a DTMOS pfet input cannot work, and a single-stage nfet OTA whose output is an input drain cannot bring the gate within 70.6 mV of vss.
      - medium
      - A symmetric current-mirror OTA with nfet inputs, whose DTMOS mirrors are sized at sf, 0 °C.
-     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd clamp amplifiers read replica nodes 92.7 mV below vdd_bias (tail) and at M7's drain (pair), and pull agnd to −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C (bias bench). The vb amplifiers are not yet run.
+     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd clamp amplifiers read replica nodes 92.7 mV below vdd_bias (tail) and at M7's drain (pair), and pull agnd to −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C (bias bench). The vb loops' tail amplifier, a symmetric current-mirror OTA with nfet inputs on p and qt, brings vb_tail to 45.0 mV above vss at sf, 0 °C and 54.0 mV below vdd_bias at fs, 60 °C, and vb1 to vb4 lie within 1.7 mV of the bench replicas at every point (bias bench, ``doc/bias.rst``).
    * - N3
      - The plan quoted the gate's distance from the rails as 27 and 29 mV, which included a 20 mV guard.
      - low
@@ -202,4 +202,4 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - A drop between vdd and vdd_bias moves Ib by about 2.9 % per mV.
      - low
      - The vb loops sense the same supply as the sources that copy them, or vdta_top joins the supplies at one point, and the dc bench shows the sensitivity once.
-     - Not yet run. It comes with the vb loops and vdta_top. The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).
+     - The vb loops sense vdd_bias, so vdta_top must join the two supplies at one point (``doc/bias.rst``, Current and supply). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and above vdd_bias moved the core's current by 2.9 % per mV. The dc run of vdta_top with the supplies 1 mV apart is not yet run. The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 from laburnum_gm import design, resistor, spice
-from laburnum_gm.sizing import GROUND_AMPLIFIERS as AMPLIFIER_TABLES, GROUND_SIZES, LOAD_BODIES
+from laburnum_gm.sizing import GROUND_AMPLIFIERS as AMPLIFIER_TABLES, GROUND_SIZES, LOAD_BODIES, VB_AMPLIFIERS
 from laburnum_gm.devices import Size
 
 PATH = design.ROOT / "design" / "bias.toml"
@@ -11,7 +11,9 @@ SIZE_TABLES = ("mn1", "mp1", "mp2", "gate_diode", "amp_tail", "amp_pair", "amp_l
                "startup_sense", "startup_detect", "startup_switch",
                *(f"ground_{name}" for name in GROUND_SIZES),
                *(f"ground_{amplifier}_{part}" for amplifier in GROUND_AMPLIFIERS
-                 for part in ("tail", "pair", "load", "mirror")))
+                 for part in ("tail", "pair", "load", "mirror")),
+               "vb_unit", "vb_base_sink", "vb_input", "vb_diode",
+               *(f"vb_{amplifier}_{part}" for amplifier, parts in VB_AMPLIFIERS.items() for part in parts))
 NUMBERS = {
     "reference": {"K": int, "ib_units": int, "iref_units": int, "iref_nA": float, "ib_nA": float},
     "resistor": {"device": str, "ohms": float, "l": float, "segments": int, "segment_l": float},
@@ -22,12 +24,16 @@ NUMBERS = {
     "tree": {"outputs": int},
     "ground": {"tail_miller_side": float, "pair_miller_side": float, "buffer_side": float, "output_units": int},
     **{f"ground_{amplifier}": {"skew": int, "load_body": str} for amplifier in GROUND_AMPLIFIERS},
+    "vb": {"tail_side": float, "output_side": float, "tail_units": int},
+    **{f"vb_{amplifier}": {"ratio": int} for amplifier in VB_AMPLIFIERS},
 }
 SIZE_KEYS = {"device": str, "w": float, "l": float, "fingers": int}
 KINDS = {str: "a string", int: "a whole number", float: "a number"}
 SUPPLY = "vdd_bias"
+VB_PORTS = ("vb1", "vb2", "vb3", "vb4")
 CELLS = ("bias_reference", "bias_resistor", "bias_amplifier", "bias_startup", "bias_tree", "bias_compensation",
-         "bias_ground_sense", *GROUND_AMPLIFIERS.values(), "bias_ground_buffer", "bias_ground", "vdta_bias")
+         "bias_ground_sense", *GROUND_AMPLIFIERS.values(), "bias_ground_buffer", "bias_ground",
+         "bias_vb_replica", "bias_vb_tail_amplifier", "bias_vb_output_amplifier", "bias_vb", "vdta_bias")
 
 
 @dataclass(frozen=True)
@@ -96,6 +102,9 @@ def check(table, where="design/bias.toml"):
         body = table[f"ground_{amplifier}"]["load_body"]
         if body not in LOAD_BODIES:
             raise ValueError(f"{where} [ground_{amplifier}] load_body = {body!r} is not one of {', '.join(LOAD_BODIES)}")
+    if table["tree"]["outputs"] != len(VB_PORTS) // 2:
+        raise ValueError(f"{where} [tree] outputs = {table['tree']['outputs']}, but each of the "
+                         f"{len(VB_PORTS) // 2} vb sets takes one")
     try:
         drawn = resistor.segment_length(table["resistor"]["l"], table["resistor"]["segments"])
     except ValueError as error:
@@ -150,21 +159,30 @@ def resistor_string(table):
     return cell
 
 
-def amplifier(table):
+def mirror_amplifier(name, ports, tail_gate, parts, ratio=1, skew=2, body="gate", mirror_units=(1, 1)):
     """Symmetric current-mirror OTA with nfet inputs: inp raises the current that out sinks, inn the current
-    that it sources. The tail copies MN1 from inp."""
-    ratio = table["amplifier"]["ratio"]
-    cell = Cell("bias_amplifier", ("inp", "inn", "out", "vdd", "vss"))
-    cell.items += [mos("MT", table["amp_tail"], "cs", "inp", "vss", "vss"),
-                   mos("MA1", table["amp_pair"], "a1", "inp", "cs", "vss"),
-                   mos("MA2", table["amp_pair"], "a2", "inn", "cs", "vss"),
-                   mos("ML1", table["amp_load"], "a1", "a1", "vdd", "a1"),
-                   mos("ML2", table["amp_load"], "a2", "a2", "vdd", "a2"),
-                   mos("MC1", table["amp_load"], "n1", "a1", "vdd", "a1", ratio),
-                   mos("MC2", table["amp_load"], "out", "a2", "vdd", "a2", ratio),
-                   mos("MD1", table["amp_mirror"], "n1", "n1", "vss", "vss"),
-                   mos("MD2", table["amp_mirror"], "out", "n1", "vss", "vss")]
+    that it sources. MC1 and MC2 are ratio times the loads, MA2 takes skew fingers for every 2 of MA1, and
+    MD1 and MD2 are mirror_units of the mirror table."""
+    pair = size(parts["pair"])
+    wide_pair = Size(pair.w * skew / 2, pair.l, pair.fingers * skew // 2)
+    device = parts["pair"]["device"]
+    load = lambda name, d, g, units=1: mos(name, parts["load"], d, g, "vdd", g if body == "gate" else "vdd", units)
+    cell = Cell(name, ports)
+    cell.items += [mos("MT", parts["tail"], "cs", tail_gate, "vss", "vss"),
+                   Mos("MA1", device, pair, "a1", "inp", "cs", "vss"),
+                   Mos("MA2", device, wide_pair, "a2", "inn", "cs", "vss"),
+                   load("ML1", "a1", "a1"), load("ML2", "a2", "a2"),
+                   load("MC1", "n1", "a1", ratio), load("MC2", "out", "a2", ratio),
+                   mos("MD1", parts["mirror"], "n1", "n1", "vss", "vss", mirror_units[0]),
+                   mos("MD2", parts["mirror"], "out", "n1", "vss", "vss", mirror_units[1])]
     return cell
+
+
+def amplifier(table):
+    """The reference's loop amplifier, whose tail copies MN1 from inp."""
+    parts = {part: table[f"amp_{part}"] for part in ("tail", "pair", "load", "mirror")}
+    return mirror_amplifier("bias_amplifier", ("inp", "inn", "out", "vdd", "vss"), "inp", parts,
+                            table["amplifier"]["ratio"])
 
 
 def startup(table):
@@ -245,22 +263,12 @@ def ground_sense(table):
 
 
 def ground_amplifier(table, amplifier):
-    """Symmetric current-mirror OTA with nfet inputs, its tail on nb: inp raises the current that out sinks.
-    MA2 and MD2 take skew fingers for every 2 of MA1 and MD1."""
+    """A clamp amplifier or the centre follower, its tail on nb. MD2 takes skew fingers for every 2 of MD1."""
     prefix = f"ground_{amplifier}"
-    skew, body = table[prefix]["skew"], table[prefix]["load_body"]
-    pair = size(table[f"{prefix}_pair"])
-    wide_pair = Size(pair.w * skew / 2, pair.l, pair.fingers * skew // 2)
-    device = table[f"{prefix}_pair"]["device"]
-    load = lambda name, d, g: mos(name, table[f"{prefix}_load"], d, g, "vdd", g if body == "gate" else "vdd")
-    cell = Cell(GROUND_AMPLIFIERS[amplifier], ("inp", "inn", "out", "nb", "vdd", "vss"))
-    cell.items += [mos("MT", table[f"{prefix}_tail"], "cs", "nb", "vss", "vss"),
-                   Mos("MA1", device, pair, "a1", "inp", "cs", "vss"),
-                   Mos("MA2", device, wide_pair, "a2", "inn", "cs", "vss"),
-                   load("ML1", "a1", "a1"), load("ML2", "a2", "a2"), load("MC1", "n1", "a1"), load("MC2", "out", "a2"),
-                   mos("MD1", table[f"{prefix}_mirror"], "n1", "n1", "vss", "vss", 2),
-                   mos("MD2", table[f"{prefix}_mirror"], "out", "n1", "vss", "vss", skew)]
-    return cell
+    skew = table[prefix]["skew"]
+    parts = {part: table[f"{prefix}_{part}"] for part in ("tail", "pair", "load", "mirror")}
+    return mirror_amplifier(GROUND_AMPLIFIERS[amplifier], ("inp", "inn", "out", "nb", "vdd", "vss"), "nb", parts,
+                            skew=skew, body=table[prefix]["load_body"], mirror_units=(2, skew))
 
 
 def ground_buffer(table):
@@ -283,8 +291,8 @@ def ground(table):
     """agnd: the buffer follows the clamp node t, which the centre follower holds at centre unless a
     clamp amplifier pulls it away to keep a replica's tail or pair at its margin. The replicas' gates
     (sense) and the buffer's inverting input (fb) are ports, which vdta_bias ties to agnd, so that a
-    bench can open either loop."""
-    cell = Cell("bias_ground", ("centre", "agnd", "sense", "fb", "nb", "vdd", "vss"))
+    bench can open either loop. t is a port too, the vb loops' reference."""
+    cell = Cell("bias_ground", ("centre", "agnd", "t", "sense", "fb", "nb", "vdd", "vss"))
     cell.items += [Instance("xsense", "bias_ground_sense", ("sense", "nb", "vbt", "p", "qh", "d2", "q2", "vdd", "vss")),
                    Instance("xtail", "bias_tail_clamp", ("qh", "p", "yh", "nb", "vdd", "vss")),
                    Instance("xpair", "bias_pair_clamp", ("d2", "q2", "yl", "nb", "vdd", "vss")),
@@ -299,24 +307,88 @@ def ground(table):
     return cell
 
 
+def vb_replica(table):
+    """Half of an OTA of the core on ref: tail units at Ib on qt, where the tree's sink draws Ib, and
+    one unit of the tail feeding one input device and M7, whose copy meets one output unit at zr."""
+    unit, units = table["vb_unit"], table["vb"]["tail_units"]
+    cell = Cell("bias_vb_replica", ("ref", "vb_out", "vb_tail", "qt", "p", "zr", "vdd", "vss"))
+    cell.items += [mos("MQ", unit, "qt", "vb_tail", "vdd", "vb_tail", units),
+                   mos("MRT", unit, "p", "vb_tail", "vdd", "vb_tail"),
+                   mos("MRI", table["vb_input"], "d", "ref", "p", "ref"),
+                   mos("MRM", table["vb_diode"], "d", "d", "vss", "vss"),
+                   mos("MRC", table["vb_diode"], "zr", "d", "vss", "vss"),
+                   mos("MRO", unit, "zr", "vb_out", "vdd", "vb_out")]
+    return cell
+
+
+def vb_tail_amplifier(table):
+    """The tail loop's amplifier, its tail on nb."""
+    parts = {part: table[f"vb_tail_amplifier_{part}"] for part in VB_AMPLIFIERS["tail_amplifier"]}
+    return mirror_amplifier("bias_vb_tail_amplifier", ("inp", "inn", "out", "nb", "vdd", "vss"), "nb", parts,
+                            table["vb_tail_amplifier"]["ratio"])
+
+
+def vb_output_amplifier(table):
+    """DTMOS pfet pair on a tail unit at vbt, nfet diode loads, and ratio times the inp side's load as a
+    sink at out: inp rising lowers that sink."""
+    part = lambda name: table[f"vb_output_amplifier_{name}"]
+    ratio = table["vb_output_amplifier"]["ratio"]
+    cell = Cell("bias_vb_output_amplifier", ("inp", "inn", "out", "vbt", "vdd", "vss"))
+    cell.items += [mos("MOT", table["vb_unit"], "co", "vbt", "vdd", "vbt"),
+                   mos("MO1", part("pair"), "o1", "inp", "co", "inp"),
+                   mos("MO2", part("pair"), "o2", "inn", "co", "inn"),
+                   mos("MN1", part("mirror"), "o1", "o1", "vss", "vss"),
+                   mos("MN2", part("mirror"), "o2", "o2", "vss", "vss"),
+                   mos("MX", part("mirror"), "out", "o1", "vss", "vss", ratio)]
+    return cell
+
+
+def vb(table):
+    """vb_tail and vb_out of one OTA, each a diode-connected unit whose current an amplifier sets.
+
+    The tail amplifier holds qt, the drain of the tail units at Ib, at the replica's common source p,
+    on top of the base sink MB. The output amplifier holds the replica's output zr at ref. The
+    amplifiers' inputs (tail_in, out_in) are ports, which vdta_bias ties to qt and zr, so that a bench
+    can open either loop.
+    """
+    unit, entry = table["vb_unit"], table["vb"]
+    cell = Cell("bias_vb", ("ref", "vb_out", "vb_tail", "qt", "tail_in", "zr", "out_in", "nb", "vdd", "vss"))
+    cell.items += [Instance("xreplica", "bias_vb_replica", ("ref", "vb_out", "vb_tail", "qt", "p", "zr", "vdd", "vss")),
+                   Instance("xtail", "bias_vb_tail_amplifier", ("p", "tail_in", "vb_tail", "nb", "vdd", "vss")),
+                   Instance("xoutput", "bias_vb_output_amplifier", ("out_in", "ref", "vb_out", "vb_tail", "vdd", "vss")),
+                   mos("MDT", unit, "vb_tail", "vb_tail", "vdd", "vb_tail"),
+                   mos("MDO", unit, "vb_out", "vb_out", "vdd", "vb_out"),
+                   mos("MB", table["vb_base_sink"], "vb_tail", "nb", "vss", "vss"),
+                   Mim("CQ", entry["tail_side"], "qt", "vss"),
+                   Mim("CZ", entry["output_side"], "zr", "vss")]
+    return cell
+
+
 def block(table):
-    """vdta_bias on its cells, fed from vdd_bias."""
+    """vdta_bias on its cells, fed from vdd_bias. Each of the tree's outputs draws Ib from the tail
+    replica of one vb set."""
     outputs = tree_ports(table)
-    cell = Cell("vdta_bias", (*outputs, "agnd", "centre", SUPPLY, "vss"))
+    cell = Cell("vdta_bias", (*VB_PORTS, "agnd", "centre", SUPPLY, "vss"))
     cell.items += [Instance("xreference", "bias_reference", ("pg", "d1", "d2", "rt", SUPPLY, "vss")),
                    Instance("xresistor", "bias_resistor", ("rt", "vss")),
                    Instance("xamplifier", "bias_amplifier", ("d1", "d2", "pg", SUPPLY, "vss")),
                    Instance("xstartup", "bias_startup", ("pg", "d1", SUPPLY, "vss")),
                    Instance("xtree", "bias_tree", ("pg", "nb", *outputs, SUPPLY, "vss")),
                    Instance("xcompensation", "bias_compensation", ("d1", "d2", "vss")),
-                   Instance("xground", "bias_ground", ("centre", "agnd", "agnd", "agnd", "nb", SUPPLY, "vss"))]
+                   Instance("xground", "bias_ground", ("centre", "agnd", "t", "agnd", "agnd", "nb", SUPPLY, "vss"))]
+    for index, output in enumerate(outputs):
+        vb_out, vb_tail = VB_PORTS[2 * index:2 * index + 2]
+        zr = f"zr{index + 1}"
+        cell.items.append(Instance(f"xvb{index + 1}", "bias_vb",
+                                   ("t", vb_out, vb_tail, output, output, zr, zr, "nb", SUPPLY, "vss")))
     return cell
 
 
 BUILDERS = {"bias_reference": reference, "bias_resistor": resistor_string, "bias_amplifier": amplifier,
             "bias_startup": startup, "bias_tree": tree, "bias_compensation": compensation,
             "bias_ground_sense": ground_sense, "bias_ground_buffer": ground_buffer, "bias_ground": ground,
-            "vdta_bias": block}
+            "bias_vb_replica": vb_replica, "bias_vb_tail_amplifier": vb_tail_amplifier,
+            "bias_vb_output_amplifier": vb_output_amplifier, "bias_vb": vb, "vdta_bias": block}
 BUILDERS.update({cell: lambda table, amplifier=amplifier: ground_amplifier(table, amplifier)
                  for amplifier, cell in GROUND_AMPLIFIERS.items()})
 

@@ -378,6 +378,7 @@ def bias_design(choices, design, kit=tech.KIT):
                             "d2_units": whole(compensation["d2_units"], "d2_units")}
     bias["tree"] = {"outputs": whole(choices["tree"]["outputs"], "tree outputs")}
     bias.update(ground_design(choices["ground"], kit))
+    bias.update(vb_design(choices["vb"], design, kit))
     return bias
 
 
@@ -402,11 +403,31 @@ def ground_design(ground, kit=tech.KIT):
     return tables
 
 
+def vb_design(vb, design, kit=tech.KIT):
+    """Tables of the vb loops: the core's source unit, input device and M7 for the replica, with the
+    capacitors and the two amplifiers of sizing.toml."""
+    tables = {"vb": {"tail_side": float(vb["tail_side"]), "output_side": float(vb["output_side"]),
+                     "tail_units": whole(design["ota"]["tail_units"], "ota tail_units")},
+              "vb_unit": size_table(design["source"], kit), "vb_base_sink": size_table(vb["base_sink"], kit)}
+    tables["vb_input"] = {key: design["pair"][key] for key in SIZE_KEYS}
+    tables["vb_diode"] = {key: design["mirror"][key] for key in SIZE_KEYS}
+    for amplifier, parts in VB_AMPLIFIERS.items():
+        entry = vb[amplifier]
+        tables[f"vb_{amplifier}"] = {"ratio": whole(entry["ratio"], f"vb {amplifier} ratio")}
+        for part in parts:
+            tables[f"vb_{amplifier}_{part}"] = size_table(entry[part], kit)
+    return tables
+
+
 # tables of the agnd generator, which bias.py reads back from design/bias.toml
 GROUND_SIZES = ("source", "half_sink", "quarter_sink", "small_sink", "input", "diode", "tail_bottom", "tail_top",
                 "pair_bottom", "pair_top", "pull_down", "pull_up", "buffer_pair", "buffer_mirror", "buffer_sink")
 GROUND_AMPLIFIERS = ("tail_clamp", "pair_clamp", "centre")
 LOAD_BODIES = ("gate", "vdd")
+
+# tables of the vb loops
+VB_AMPLIFIERS = {"tail_amplifier": ("tail", "pair", "load", "mirror"), "output_amplifier": ("pair", "mirror")}
+SIZE_KEYS = ("device", "w", "l", "fingers")
 
 
 def whole(value, what):
@@ -439,7 +460,7 @@ def write_designs(sizing_path=SIZING, folder=ROOT / "design", limit=None, kit=te
     bias = bias_design(choices, design, kit)
     folder = Path(folder)
     (folder / "vdta.toml").write_text(toml_text(design, "Sizes of one OTA, used for both."))
-    (folder / "bias.toml").write_text(toml_text(bias, "Bias block: the reference, its ratio to Ib and the agnd generator."))
+    (folder / "bias.toml").write_text(toml_text(bias, "Bias block: the reference, its ratio to Ib, the agnd generator and the vb loops."))
     return design, bias
 
 

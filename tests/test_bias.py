@@ -11,7 +11,8 @@ from test_benches import ROOT, run_bench
 CELLS = ROOT / "build" / "spice" / "vdta_bias.spice"
 CORE = ROOT / "build" / "spice" / "vdta.spice"
 POINTS = ["tt_27"] + [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 60)]
-BENCHES = ("bias", "startup", "loop", "ground")
+BENCHES = ("bias", "startup", "loop", "ground", "vb")
+WITH_CORE = ("ground", "vb")
 JOBS = 4
 LOOP_INSTANCES = {"xreference": "bias_reference", "xamplifier": "bias_amplifier", "xstartup": "bias_startup",
                   "xtree": "bias_tree"}
@@ -26,13 +27,19 @@ BEFORE, RISE, END = 0.99e-3, 1e-3, 6e-3   # loop bench: iref read before vdd_bia
 CALM = 1e-3                        # loop bench: step settling band
 AGND_BAND = 3.0                    # agnd against the bench replicas', mV
 GROUND_SETTLE = 5.0                # agnd settles within this many ms of iref
+VB_BAND = 3.0                      # vb1 to vb4 against the bench replicas', mV
+BLOCK_SETTLE = 15.0                # the whole block settles within this many ms of the ramp
+VB_NODES = ("vb1", "vb2", "vb3", "vb4")
+VB_LOOPS = ("tail1", "output1", "tail2", "output2")
+VB_STEP = 0.1e-9                   # current step into each vb node in the vb bench, A
+RAIL = 180.0                       # the bias bench's reach for vb and the nodes its loops sense, mV from the centre
 CLAMPED = {"fs_0": None,           # a clamped point and the miss that it is kept as, or None
            "sf_0": "laburnum:miss:agnd_clamp_sf_0 the tail clamp leaves agnd 6.0 mV above the replicas' -134.2 mV",
            "fs_60": "laburnum:miss:agnd_clamp_fs_60 the pair clamp leaves agnd 5.0 mV above the replicas' +110.6 mV"}
-SLOW_GROUND = {"tt_0": "laburnum:miss:agnd_settle_tt_0 agnd settles 7.3 ms after the ramp, 6.7 ms after iref",
+SLOW_GROUND = {"tt_0": "laburnum:miss:agnd_settle_tt_0 agnd settles 7.3 ms after the ramp, 6.6 ms after iref",
                "ss_0": "laburnum:miss:agnd_settle_ss_0 agnd settles 8.3 ms after the ramp, 7.1 ms after iref",
-               "ss_60": "laburnum:miss:agnd_settle_ss_60 agnd settles 9.6 ms after the ramp, 9.0 ms after iref",
-               "sf_0": "laburnum:miss:agnd_settle_sf_0 agnd settles 6.7 ms after the ramp, 5.1 ms after iref",
+               "ss_60": "laburnum:miss:agnd_settle_ss_60 agnd settles 9.7 ms after the ramp, 9.1 ms after iref",
+               "sf_0": "laburnum:miss:agnd_settle_sf_0 agnd settles 6.7 ms after the ramp, 5.2 ms after iref",
                "fs_0": "laburnum:miss:agnd_settle_fs_0 agnd settles 8.4 ms after the ramp, 7.6 ms after iref"}
 
 
@@ -339,6 +346,7 @@ def test_run_that_ends_outside_the_band_prints_no_settling(tmp_path):
     # a band far under the solver's tolerance, which the last point of the run cannot meet
     values = once(run_bench("startup", tmp_path, cells=CELLS, change=startup_band(1e-9)))
     assert "iref_end_na" in values and "iref_settle" not in values
+    assert "agnd_settle" in values and "block_settle" not in values
 
 
 def test_iref_rises_with_vdd_bias(supply_step_tt):
@@ -365,7 +373,7 @@ def corners(tmp_path_factory, ground_cells):
 
     def run(job):
         point, name = job
-        cells = ground_cells if name == "ground" else CELLS
+        cells = ground_cells if name in WITH_CORE else CELLS
         return once(run_bench(name, folder / point / name, point, cells=cells))
 
     jobs = [(point, name) for point in POINTS for name in BENCHES]
@@ -413,18 +421,50 @@ def test_agnd_settles_after_iref(corners, point):
     assert values["agnd_settle"] <= values["iref_settle"] + GROUND_SETTLE
 
 
-# ANALOG GROUND AGAINST THE REPLICAS
-def replica_ground(point, folder):
-    """agnd of the bench replicas at point, from the dc bench on the schematic core."""
-    return once(run_bench("dc", folder, point))["analog_ground"]
+# ANALOG GROUND AND VB AGAINST THE REPLICAS
+@pytest.fixture(scope="module")
+def replicas(tmp_path_factory):
+    """agnd and vb1 to vb4 of the bench replicas at every point, from the dc bench on the schematic core."""
+    folder = tmp_path_factory.mktemp("replicas")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = pool.map(lambda point: once(run_bench("dc", folder / point, point)), POINTS)
+    return dict(zip(POINTS, results))
 
 
 @pytest.mark.parametrize("point", marked(["tt_27", *CLAMPED], CLAMPED))
-def test_agnd_is_the_replicas_clamp(corners, point, tmp_path):
-    replica = replica_ground(point, tmp_path)
+def test_agnd_is_the_replicas_clamp(corners, replicas, point):
+    replica = replicas[point]["analog_ground"]
     generated = corners[point]["bias"]["agnd"]
     assert generated == pytest.approx(replica, abs=AGND_BAND), \
         f"agnd {generated:.2f} mV from the generator, {replica:.2f} mV from the bench replicas at {point}"
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_vb_is_the_replicas(corners, replicas, point):
+    for node in VB_NODES:
+        generated, replica = corners[point]["bias"][node], replicas[point][node]
+        assert generated == pytest.approx(replica, abs=VB_BAND), \
+            f"{node} {generated:.2f} mV from its loop, {replica:.2f} mV from the bench replicas at {point}"
+
+
+# VB LOOPS
+@pytest.mark.parametrize("point", POINTS)
+def test_vb_loops_have_45_degrees(corners, point):
+    values = corners[point]["vb"]
+    for loop in VB_LOOPS:
+        assert values[f"{loop}_gain_1hz"] > 1, f"the {loop} loop has no gain at {point}"
+        assert values[f"{loop}_pm"] >= 45, f"the {loop} loop keeps {values[f'{loop}_pm']:.1f} degrees at {point}"
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_block_settles_within_15_ms(corners, point):
+    # agnd is the last to settle at tt, 0 C and vb1 at fs, 0 C, so the bench's greatest is taken both ways
+    values = corners[point]["startup"]
+    for node in VB_NODES:
+        assert f"{node}_settle" in values, f"{node} ends outside 1 mV of its operating point at {point}"
+    assert values["block_settle"] <= BLOCK_SETTLE
+    last = max(values[name] for name in ("iref_settle", "agnd_settle", *(f"{node}_settle" for node in VB_NODES)))
+    assert values["block_settle"] == pytest.approx(last, abs=1e-4)
 
 
 # CLAMP LOOP GAIN
@@ -467,7 +507,7 @@ def opened_clamp(tmp_path):
     clamp still closes a loop through the buffer and catches agnd 11 to 16 mV above the centre at
     tt, 27 C.
     """
-    text, count = re.subn(r"^xground centre agnd agnd agnd ", "xground centre agnd vdd_bias agnd ",
+    text, count = re.subn(r"^xground centre agnd t agnd agnd ", "xground centre agnd t vdd_bias agnd ",
                           CELLS.read_text(), flags=re.M)
     assert count == 1, "vdta_bias has no single xground on agnd"
     path = tmp_path / "opened.spice"
@@ -511,13 +551,13 @@ def test_agnd_past_150_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
 @pytest.fixture(scope="module")
 def ground_startup_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ground_startup")
-    values = once(run_bench("startup", folder, cells=CELLS, probes=["wrdata agnd.txt v(agnd)"]))
+    values = once(run_bench("startup", folder, cells=CELLS, probes=["wrdata agnd.txt v(agnd)", "wrdata vb1.txt v(vb1)"]))
     time, ground = np.loadtxt(folder / "agnd.txt", unpack=True)
-    return values, time, ground
+    return values, time, ground, np.loadtxt(folder / "vb1.txt", unpack=True)
 
 
 def test_agnd_settles_when_it_last_enters_1_mv(ground_startup_tt):
-    values, time, ground = ground_startup_tt
+    values, time, ground, _ = ground_startup_tt
     settled = (last_entry(time, np.abs(ground - values["agnd_op"] * 1e-3) - 1e-3) - RAMP) * 1e3
     assert settled == pytest.approx(values["agnd_settle"], abs=0.02), \
         f"agnd settles {settled:.3f} ms after the ramp from the waveform, {values['agnd_settle']:.3f} ms in the bench"
@@ -555,6 +595,10 @@ def test_design_file_loads(table):
     (r'^load_body = "vdd"$', 'load_body = "well"',
      r"bias.toml \[ground_pair_clamp\] load_body = 'well' is not one of gate, vdd"),
     (r"^tail_miller_side = .*\n", "", r"bias.toml \[ground\] has no tail_miller_side"),
+    (r"^\[vb\]\n[^\[]*", "", r"bias.toml has no \[vb\]"),
+    (r"^\[vb_output_amplifier\]\nratio = 2$", "[vb_output_amplifier]\nratio = 0",
+     r"bias.toml \[vb_output_amplifier\] ratio = 0 must be positive"),
+    (r"^outputs = 2$", "outputs = 3", r"bias.toml \[tree\] outputs = 3, but each of the 2 vb sets takes one"),
 ])
 def test_garbled_design_file_fails(tmp_path, pattern, replacement, message):
     with pytest.raises(ValueError, match=message):
@@ -599,3 +643,197 @@ def test_segment_length_passes(length, segments, piece):
 def test_segment_length_refuses(length, segments, message):
     with pytest.raises(ValueError, match=message):
         resistor.segment_length(length, segments)
+
+
+# VB LOOP GAINS BY HAND
+VB_DEVICES = {"ma1": "xvb1.xtail.xma1", "ma2": "xvb1.xtail.xma2", "mc2": "xvb1.xtail.xmc2",
+              "md2": "xvb1.xtail.xmd2", "mdt": "xvb1.xmdt", "mb": "xvb1.xmb", "mq": "xvb1.xreplica.xmq",
+              "mrt": "xvb1.xreplica.xmrt", "mri": "xvb1.xreplica.xmri", "mo1": "xtree.xmo1",
+              "mo1a": "xvb1.xoutput.xmo1", "mo2a": "xvb1.xoutput.xmo2", "mx": "xvb1.xoutput.xmx",
+              "mdo": "xvb1.xmdo", "mro": "xvb1.xreplica.xmro", "mrc": "xvb1.xreplica.xmrc"}
+NFETS = ("ma1", "ma2", "md2", "mb", "mo1", "mx", "mrc")
+
+
+def vb_probes(devices, quantities, bench_devices=VB_DEVICES):
+    lines = []
+    for device in devices:
+        kind = "nfet" if device in NFETS else "pfet"
+        for quantity in quantities:
+            key = f"{device}_{quantity}"
+            lines += [f"let {key} = @m.{bench_devices[device]}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]",
+                      f"echo {key} = $&{key}"]
+    return lines
+
+
+@pytest.fixture(scope="module")
+def vb_tt(tmp_path_factory, ground_cells):
+    probes = ["op", *vb_probes(VB_DEVICES, ("gm", "gmbs", "gds"))]
+    return once(run_bench("vb", tmp_path_factory.mktemp("vb"), cells=ground_cells, probes=probes))
+
+
+def source_weighted(gm, own, other):
+    """Drain current of one half of a pair per volt on its gate, with its common source free and the
+    tail fixed: own and other are the source conductances of the two halves."""
+    return gm * other / (own + other)
+
+
+def tail_node_conductance(op, ratio):
+    """Conductance of vb_tail with tail_in held: the diode MDT and the drains on the node, less the
+    positive path through the replica's common source p into MA1."""
+    diode = op["mdt_gm"] + op["mdt_gmbs"] + op["mdt_gds"]
+    drains = op["mc2_gds"] + op["md2_gds"] + op["mb_gds"]
+    source1, source2 = (op[f"{half}_gm"] + op[f"{half}_gmbs"] + op[f"{half}_gds"] for half in ("ma1", "ma2"))
+    follower = (op["mrt_gm"] + op["mrt_gmbs"]) / (op["mri_gm"] + op["mri_gmbs"] + op["mri_gds"] + op["mrt_gds"])
+    return diode + drains - 2 * ratio * source_weighted(op["ma1_gm"], source1, source2) * follower
+
+
+def tail_loop_gain(op, ratio):
+    """Return ratio of the tail loop at dc: MA2's current per volt of qt, twice through the mirrors,
+    into vb_tail, then the tail units' current into qt over its conductance."""
+    source1, source2 = (op[f"{half}_gm"] + op[f"{half}_gmbs"] + op[f"{half}_gds"] for half in ("ma1", "ma2"))
+    amplifier = 2 * ratio * source_weighted(op["ma2_gm"], source2, source1)
+    plant = (op["mq_gm"] + op["mq_gmbs"]) / (op["mq_gds"] + op["mo1_gds"])
+    return amplifier / tail_node_conductance(op, ratio) * plant
+
+
+def output_loop_gain(op, ratio):
+    """Return ratio of the output loop at dc: MO1's current per volt of zr, with gate and well together,
+    copied ratio times into vb_out, then the output unit's current into zr over its conductance."""
+    half1, half2 = (op[f"{half}_gm"] + op[f"{half}_gmbs"] for half in ("mo1a", "mo2a"))
+    amplifier = ratio * half1 * half2 / (half1 + half2)
+    node = op["mdo_gm"] + op["mdo_gmbs"] + op["mdo_gds"] + op["mx_gds"]
+    plant = (op["mro_gm"] + op["mro_gmbs"]) / (op["mro_gds"] + op["mrc_gds"])
+    return amplifier / node * plant
+
+
+def test_tail_loop_gain_is_amplifier_times_plant(vb_tt, table):
+    estimate = tail_loop_gain(vb_tt, table["vb_tail_amplifier"]["ratio"])
+    simulated = vb_tt["tail1_gain_1hz"]
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"tail loop gain {estimate:.1f} from the small-signal gains, {simulated:.1f} in ngspice"
+
+
+def test_output_loop_gain_is_amplifier_times_plant(vb_tt, table):
+    estimate = output_loop_gain(vb_tt, table["vb_output_amplifier"]["ratio"])
+    simulated = vb_tt["output1_gain_1hz"]
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"output loop gain {estimate:.1f} from the small-signal gains, {simulated:.1f} in ngspice"
+
+
+def test_vb_loops_cross_unity_at_transconductance_over_the_sensed_capacitor(vb_tt, table):
+    # Above the sensed node's pole the loop gain is its dc gain times that node's conductance over
+    # j·2π·f·C, and CQ and CZ are most of the capacitance of qt and zr.
+    for loop, side, gain, sense in (
+            ("tail1", "tail_side", tail_loop_gain(vb_tt, table["vb_tail_amplifier"]["ratio"]),
+             vb_tt["mq_gds"] + vb_tt["mo1_gds"]),
+            ("output1", "output_side", output_loop_gain(vb_tt, table["vb_output_amplifier"]["ratio"]),
+             vb_tt["mro_gds"] + vb_tt["mrc_gds"])):
+        capacitance = MIM_DENSITY * (table["vb"][side] + MIM_GROWTH) ** 2
+        estimate = gain * sense / (2 * np.pi * capacitance)
+        simulated = vb_tt[f"{loop}_ugf_hz"]
+        assert 1 / 1.5 < estimate / simulated < 1.5, \
+            f"the {loop} loop crosses unity at {estimate:.0f} Hz by hand, {simulated:.0f} Hz in ngspice"
+
+
+def test_tail_step_moves_vb_tail_by_step_over_its_conductance(vb_tt, table):
+    # the diode takes the step at once, and the loop pulls vb_tail back over about a millisecond
+    estimate = VB_STEP / tail_node_conductance(vb_tt, table["vb_tail_amplifier"]["ratio"]) * 1e3
+    simulated = vb_tt["vb2_step_peak_mv"]
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"vb2 moves {estimate:.2f} mV as step over conductance, {simulated:.2f} mV in ngspice"
+
+
+# SLEW OF VB_TAIL
+SLEW_DEVICES = {"mq": "xdut.xvb1.xreplica.xmq", "mrt": "xdut.xvb1.xreplica.xmrt", "mdt": "xdut.xvb1.xmdt",
+                "mot": "xdut.xvb1.xoutput.xmot", "mc2": "xdut.xvb1.xtail.xmc2", "md2": "xdut.xvb1.xtail.xmd2",
+                "mb": "xdut.xvb1.xmb"}
+
+
+def vb_tail_step(body):
+    """The bias bench's circuit with STEP into vb2 from 1 us, and none of its analyses."""
+    body = body.replace("* DEVICE UNDER TEST", f"istep 0 vb2 dc 0 pulse(0 {STEP} 1u 1n 1n 1 2)\n\n* DEVICE UNDER TEST")
+    return body[:body.index(".control")] + ".control\n.endc\n.end\n"
+
+
+@pytest.fixture(scope="module")
+def vb_slew_tt(tmp_path_factory):
+    probes = ["op"]
+    probes += vb_probes(("mq", "mrt", "mot"), ("cgg", "cgb", "cbg", "cbb", "capbs", "capbd"), SLEW_DEVICES)
+    probes += vb_probes(("mdt",), ("css", "capbs"), SLEW_DEVICES)
+    probes += vb_probes(("mc2", "md2", "mb"), ("cdd", "capbd"), SLEW_DEVICES)
+    end = 1e-6 + WINDOW
+    probes += [f"tran 1n {end}", "meas tran before find v(vb2) at=1u", f"meas tran after find v(vb2) at={end}",
+               f"let slope = (after - before)/{WINDOW}", "echo slope = $&slope"]
+    return once(run_bench("bias", tmp_path_factory.mktemp("vb_slew"), cells=CELLS, change=vb_tail_step,
+                          probes=probes))
+
+
+def vb_tail_capacitance(op):
+    """Capacitance of vb_tail with qt, p, co and the supplies held: the DTMOS units whose gate and well
+    are on it, the diode but for its source, and the drains of the amplifier and the base sink."""
+    total = sum(op[f"{device}_{name}"] for device in ("mq", "mrt", "mot")
+                for name in ("cgg", "cgb", "cbg", "cbb", "capbs", "capbd"))
+    total += op["mdt_css"] + op["mdt_capbs"]
+    total += sum(op[f"{device}_cdd"] + op[f"{device}_capbd"] for device in ("mc2", "md2", "mb"))
+    return total
+
+
+def test_vb_tail_slews_at_current_over_capacitance(vb_slew_tt):
+    estimate = STEP / vb_tail_capacitance(vb_slew_tt)
+    simulated = vb_slew_tt["slope"]
+    assert 1 / 1.5 < estimate / simulated < 1.5, \
+        f"vb2 slews at {estimate * 1e-3:.3f} mV/us as step over capacitance, {simulated * 1e-3:.3f} mV/us in ngspice"
+
+
+def test_vb1_settles_when_it_last_enters_1_mv(ground_startup_tt):
+    values, _, _, (time, level) = ground_startup_tt
+    settled = (last_entry(time, np.abs(level - values["vb1_op"] * 1e-3) - 1e-3) - RAMP) * 1e3
+    assert settled == pytest.approx(values["vb1_settle"], abs=0.02), \
+        f"vb1 settles {settled:.3f} ms after the ramp from the waveform, {values['vb1_settle']:.3f} ms in the bench"
+
+
+# OPENED VB LOOP
+def opened_tail_loop(tmp_path):
+    """The block's netlist with the first tail amplifier's input on vdd_bias in place of qt.
+
+    The amplifier then sources all it can into vb_tail against the base sink, whose diode keeps vb2 in
+    the supply, so the node that rails is qt, pulled to vss by the tree's sink.
+    """
+    text, count = re.subn(r"^xvb1 t vb1 vb2 ib1 ib1 ", "xvb1 t vb1 vb2 ib1 vdd_bias ", CELLS.read_text(), flags=re.M)
+    assert count == 1, "vdta_bias has no single xvb1 with its tail input on ib1"
+    path = tmp_path / "opened.spice"
+    path.write_text(text)
+    return path
+
+
+def test_opened_vb_loop_rails_its_node_and_voids_the_bench(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_bench("bias", tmp_path / "run", cells=opened_tail_loop(tmp_path))
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert re.search(r"^xdut.ib1: at -\d.* mV against a rail so a vb loop is open", log, re.M), \
+        "the bench does not say that the loop of qt is open"
+    assert not re.search(r"^vb1 = ", log, re.M), "the bench prints vb with a loop open"
+
+
+def shifted_vb(offset):
+    """The bias bench with offset mV added to every vb before its reach is judged."""
+    def change(body):
+        line = "let level = v($node)*1e3\n  if abs(level) > 180"
+        assert body.count(line) == 1, "the bias bench has no single reach check of vb"
+        return body.replace(line, line.replace("*1e3", f"*1e3 + {offset}"))
+    return change
+
+
+@pytest.mark.parametrize("reading, voided", [(RAIL + 0.5, True), (RAIL - 0.5, False), (-RAIL - 0.5, True),
+                                             (-RAIL + 0.5, False)])
+def test_vb_past_180_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
+    # the offset puts the node that sits farthest out on the side of the reading just past or just
+    # inside the reach, and every other node inside it
+    offset = reading - (bias_tt["vb_highest_mv"] if reading > 0 else bias_tt["vb_lowest_mv"])
+    if voided:
+        with pytest.raises(RuntimeError, match="ngspice failed"):
+            run_bench("bias", tmp_path, cells=CELLS, change=shifted_vb(offset))
+        assert "against a rail so a vb loop is open" in (tmp_path / "run.log").read_text()
+    else:
+        values = once(run_bench("bias", tmp_path, cells=CELLS, change=shifted_vb(offset)))
+        assert all(node in values for node in VB_NODES)

@@ -438,3 +438,21 @@ def test_unknown_load_body_fails(body):
     choice["ground"]["centre"]["load_body"] = body
     with pytest.raises(ValueError, match="centre load_body must be one of gate, vdd"):
         sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+@pytest.mark.parametrize("ratio", [0, 1.5, True])
+def test_vb_amplifier_ratio_that_is_no_whole_number_fails(ratio):
+    choice = sizing.load_sizing()
+    choice["vb"]["tail_amplifier"]["ratio"] = ratio
+    with pytest.raises(ValueError, match="vb tail_amplifier ratio must be a whole number"):
+        sizing.bias_design(choice, sizing.vdta_design(choice))
+
+
+def test_vb_replica_takes_the_core_units():
+    choice = sizing.load_sizing()
+    design = sizing.vdta_design(choice)
+    bias = sizing.bias_design(choice, design)
+    assert bias["vb_unit"] == design["source"]
+    assert bias["vb_input"] == {key: design["pair"][key] for key in ("device", "w", "l", "fingers")}
+    assert bias["vb_diode"] == {key: design["mirror"][key] for key in ("device", "w", "l", "fingers")}
+    assert bias["vb"]["tail_units"] == design["ota"]["tail_units"]
