@@ -66,7 +66,7 @@ end
 
 * VB LOOPS
 * A vb, or a node that a vb loop senses, within 20 mV of a rail means that its loop is open, and voids
-* the run. Every node sits more than 40 mV inside that at every corner point.
+* the run. Every node sits 25 mV or more inside that at the corner points (vb2 at sf 0 C).
 let railed = 0
 let highest = -1e3
 let lowest = 1e3

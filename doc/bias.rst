@@ -387,7 +387,7 @@ The table comes from ``signoff sim signoff/vdta.toml vb --schematic --at temp=0,
    fs_27, 28.3, 440, 86.6, 18.8, 490, 91.1, 3.04, 1.98, 4.47, 1.29, 0, 0
    fs_60, 4.4, 110, 102.5, 7.9, 462, 92.2, 2.57, 0.80, 2.30, 2.99, 1, 0
 
-The second set's loops match the first's within 0.03°. Every loop keeps 81.1° or more (the tail loop at tt, 60 °C) and crosses unity at 110 to 585 Hz, under the agnd buffer's 624 to 1137 Hz (Analog ground), so the two do not meet. A step moves its node by about the step over the node's conductance, because the diode takes it at once, and the loop then brings the node within 0.1 mV of its final value in 0.80 to 3.04 ms.
+The second set's loops match the first's within 0.03°. Every loop keeps 81.1° or more (the tail loop at tt, 60 °C) and crosses unity at 110 to 585 Hz, under the agnd buffer's 851 to 1259 Hz (Analog ground), so the two do not meet. A step moves its node by about the step over the node's conductance, because the diode takes it at once, and the loop then brings the node within 0.1 mV of its final value in 0.80 to 3.04 ms.
 
 The core's wells return at most 257 pA into vb1 and 85 pA into vb2 at sf, 60 °C, from its six output and two tail units. The plan's 0.78 nA counted 18 units, the core's and those of two bench replicas. With it vb1 sits 0.43 mV higher than in the bias bench, which has no core.
 
@@ -436,6 +436,6 @@ Benches
    "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
    "benches/vb.sp", "vb", "vb1 to vb4, body1_na to body4_na, and for tail1, output1, tail2 and output2 the gain_1hz, ugf_hz and pm, and for vb1 to vb4 the step_peak_mv and step_settle_ms"
 
-The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms and vb1 to vb4 to within 3 mV of the bench replicas there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
+The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms, vb1 to vb4 to within 3 mV of the bench replicas, and each vb with the core's wells on it to within 1 mV of its value without them there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
 
 The benches take the operating point from a nodeset near the running state, because the zero-current state is a solution of the dc equations too. The start-up bench shows the block leaving that state on its own.

@@ -32,6 +32,7 @@ BLOCK_SETTLE = 15.0                # the whole block settles within this many ms
 VB_NODES = ("vb1", "vb2", "vb3", "vb4")
 VB_LOOPS = ("tail1", "output1", "tail2", "output2")
 VB_STEP = 0.1e-9                   # current step into each vb node in the vb bench, A
+BODY_SHIFT = 1.0                   # vb with the core's wells on it against vb without them, mV
 RAIL = 180.0                       # the bias bench's reach for vb and the nodes its loops sense, mV from the centre
 CLAMPED = {"fs_0": None,           # a clamped point and the miss that it is kept as, or None
            "sf_0": "laburnum:miss:agnd_clamp_sf_0 the tail clamp leaves agnd 6.0 mV above the replicas' -134.2 mV",
@@ -454,6 +455,15 @@ def test_vb_loops_have_45_degrees(corners, point):
     for loop in VB_LOOPS:
         assert values[f"{loop}_gain_1hz"] > 1, f"the {loop} loop has no gain at {point}"
         assert values[f"{loop}_pm"] >= 45, f"the {loop} loop keeps {values[f'{loop}_pm']:.1f} degrees at {point}"
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_vb_nodes_sink_the_core_body_current(corners, point):
+    # the vb bench has the core's wells on vb1 to vb4 and the bias bench has none
+    for node in VB_NODES:
+        loaded, bare = corners[point]["vb"][node], corners[point]["bias"][node]
+        assert loaded == pytest.approx(bare, abs=BODY_SHIFT), \
+            f"{node} moves {loaded - bare:+.2f} mV with the core's body current on it at {point}"
 
 
 @pytest.mark.parametrize("point", POINTS)
