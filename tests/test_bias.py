@@ -76,15 +76,19 @@ def device_names(table):
     return names
 
 
-def device_probes(table, devices, quantities):
-    """Probe lines that print each quantity of each device as DEVICE_QUANTITY."""
-    names = device_names(table)
+def probe_lines(names, devices, quantities):
+    """Probe lines that print each quantity of each device as DEVICE_QUANTITY, with names giving each
+    device's ngspice name."""
     lines = []
     for device in devices:
         for quantity in quantities:
             key = f"{device}_{quantity}"
             lines += [f"let {key} = {names[device]}[{quantity}]", f"echo {key} = $&{key}"]
     return lines
+
+
+def device_probes(table, devices, quantities):
+    return probe_lines(device_names(table), devices, quantities)
 
 
 def once(values):
@@ -665,14 +669,9 @@ NFETS = ("ma1", "ma2", "md2", "mb", "mo1", "mx", "mrc")
 
 
 def vb_probes(devices, quantities, bench_devices=VB_DEVICES):
-    lines = []
-    for device in devices:
-        kind = "nfet" if device in NFETS else "pfet"
-        for quantity in quantities:
-            key = f"{device}_{quantity}"
-            lines += [f"let {key} = @m.{bench_devices[device]}.msky130_fd_pr__{kind}_01v8_lvt[{quantity}]",
-                      f"echo {key} = $&{key}"]
-    return lines
+    names = {device: f"@m.{path}.msky130_fd_pr__{'nfet' if device in NFETS else 'pfet'}_01v8_lvt"
+             for device, path in bench_devices.items()}
+    return probe_lines(names, devices, quantities)
 
 
 @pytest.fixture(scope="module")
@@ -687,12 +686,17 @@ def source_weighted(gm, own, other):
     return gm * other / (own + other)
 
 
+def pair_sources(op):
+    """Source conductances of MA1 and MA2 of the tail amplifier."""
+    return tuple(op[f"{half}_gm"] + op[f"{half}_gmbs"] + op[f"{half}_gds"] for half in ("ma1", "ma2"))
+
+
 def tail_node_conductance(op, ratio):
     """Conductance of vb_tail with tail_in held: the diode MDT and the drains on the node, less the
     positive path through the replica's common source p into MA1."""
     diode = op["mdt_gm"] + op["mdt_gmbs"] + op["mdt_gds"]
     drains = op["mc2_gds"] + op["md2_gds"] + op["mb_gds"]
-    source1, source2 = (op[f"{half}_gm"] + op[f"{half}_gmbs"] + op[f"{half}_gds"] for half in ("ma1", "ma2"))
+    source1, source2 = pair_sources(op)
     follower = (op["mrt_gm"] + op["mrt_gmbs"]) / (op["mri_gm"] + op["mri_gmbs"] + op["mri_gds"] + op["mrt_gds"])
     return diode + drains - 2 * ratio * source_weighted(op["ma1_gm"], source1, source2) * follower
 
@@ -700,7 +704,7 @@ def tail_node_conductance(op, ratio):
 def tail_loop_gain(op, ratio):
     """Return ratio of the tail loop at dc: MA2's current per volt of qt, twice through the mirrors,
     into vb_tail, then the tail units' current into qt over its conductance."""
-    source1, source2 = (op[f"{half}_gm"] + op[f"{half}_gmbs"] + op[f"{half}_gds"] for half in ("ma1", "ma2"))
+    source1, source2 = pair_sources(op)
     amplifier = 2 * ratio * source_weighted(op["ma2_gm"], source2, source1)
     plant = (op["mq_gm"] + op["mq_gmbs"]) / (op["mq_gds"] + op["mo1_gds"])
     return amplifier / tail_node_conductance(op, ratio) * plant
