@@ -37,7 +37,7 @@ let vb1_op = v(vb1)
 let vb2_op = v(vb2)
 let vb3_op = v(vb3)
 let vb4_op = v(vb4)
-set levels = ( $&vb1_op $&vb2_op $&vb3_op $&vb4_op )
+set levels = ( $&ground $&vb1_op $&vb2_op $&vb3_op $&vb4_op )
 let vb1_op_mv = vb1_op*1e3
 echo vb1_op = $&vb1_op_mv
 
@@ -84,28 +84,15 @@ if abs(end_current/$running - 1) < 0.05
   let unsettled = 0
   let block_settle = settle
 end
-let drift = abs(v(agnd) - $ground)
-let away = drift gt 1e-3
-let last_away = vecmax(time*away)
-meas tran end_ground find v(agnd) at=20m
-let agnd_end_mv = end_ground*1e3
-echo agnd_end_mv = $&agnd_end_mv
-if abs(end_ground - $ground) < 1e-3
-  let ground_settle = last_away*1e3 - 1
-  if ground_settle < 0
-    let ground_settle = 0
-  end
-  echo agnd_settle = $&ground_settle
-  let block_settle = max(block_settle, ground_settle)
-else
-  let unsettled = 1
-end
+* agnd and each vb settle within 1 mV of their operating points
 set index = 1
-foreach node vb1 vb2 vb3 vb4
+foreach node agnd vb1 vb2 vb3 vb4
   let drift = abs(v($node) - $levels[$index])
   let away = drift gt 1e-3
   let last_away = vecmax(time*away)
   meas tran end_level find v($node) at=20m
+  let end_mv = end_level*1e3
+  echo {$node}_end_mv = $&end_mv
   if abs(end_level - $levels[$index]) < 1e-3
     let node_settle = last_away*1e3 - 1
     if node_settle < 0
@@ -114,8 +101,6 @@ foreach node vb1 vb2 vb3 vb4
     echo {$node}_settle = $&node_settle
     let block_settle = max(block_settle, node_settle)
   else
-    let end_mv = end_level*1e3
-    echo $node: ends at $&end_mv mV, outside 1 mV of its operating point
     let unsettled = 1
   end
   let next = $index + 1

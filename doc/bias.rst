@@ -265,7 +265,7 @@ The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 
    fs_27, 0.002, 0.018, 0.092, 0.002, 0.004, −0.003, −0.01
    fs_60, 0.002, 0.012, 0.049, 0.002, 0.005, −0.004, −0.01
 
-At 8.54 Hz the buffer's impedance is at most 0.43 MΩ (tt, 60 °C), 2.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 0.54 MΩ (tt, 60 °C), 2.9 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By hand the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
+At 8.54 Hz the buffer's impedance is at most 0.43 MΩ (tt, 60 °C), 2.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 0.54 MΩ (tt, 60 °C), 2.9 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By arithmetic the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
 
 Start-up
 ~~~~~~~~
@@ -431,7 +431,7 @@ Benches
    :header: "deck", "signoff bench", "figures"
 
    "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa, agnd, agnd_tail_mv, agnd_pair_mv, tail_limit_mv, pair_limit_mv, centre_pa, vb_highest_mv, vb_lowest_mv, vb1 to vb4, tail1_error_mv, tail2_error_mv, output1_error_mv, output2_error_mv"
-   "benches/startup.sp", "bias_startup", "iref_op, agnd_op, vb1_op, sink_2na_mv, sink_4na_mv, source_2na_mv, source_4na_mv, iref_end_na, iref_settle, agnd_end_mv, agnd_settle, vb1_settle to vb4_settle, block_settle"
+   "benches/startup.sp", "bias_startup", "iref_op, agnd_op, vb1_op, sink_2na_mv, sink_4na_mv, source_2na_mv, source_4na_mv, iref_end_na, iref_settle, agnd_end_mv, agnd_settle, vb1_end_mv to vb4_end_mv, vb1_settle to vb4_settle, block_settle"
    "benches/loop.sp", "loop", "iref_op, loop_gain_1hz, ugf_khz, phase_margin, iref_step_pct, step_peak_pct, step_settle_ms"
    "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
    "benches/vb.sp", "vb", "vb1 to vb4, body1_na to body4_na, and for tail1, output1, tail2 and output2 the gain_1hz, ugf_hz and pm, and for vb1 to vb4 the step_peak_mv and step_settle_ms"

@@ -521,30 +521,43 @@ def opened_clamp(tmp_path):
     clamp still closes a loop through the buffer and catches agnd 11 to 16 mV above the centre at
     tt, 27 C.
     """
-    text, count = re.subn(r"^xground centre agnd t agnd agnd ", "xground centre agnd t vdd_bias agnd ",
-                          CELLS.read_text(), flags=re.M)
-    assert count == 1, "vdta_bias has no single xground on agnd"
+    return rewired_block(tmp_path, r"^xground centre agnd t agnd agnd ", "xground centre agnd t vdd_bias agnd ",
+                         "xground on agnd")
+
+
+def rewired_block(tmp_path, pattern, replacement, what):
+    """The block's netlist with the one line that pattern matches rewired, written into tmp_path."""
+    text, count = re.subn(pattern, replacement, CELLS.read_text(), flags=re.M)
+    assert count == 1, f"vdta_bias has no single {what}"
     path = tmp_path / "opened.spice"
     path.write_text(text)
     return path
 
 
-def test_opened_clamp_loop_throws_agnd_out_and_voids_the_bench(tmp_path):
+def voided_bias_log(tmp_path, **options):
+    """The log of a bias bench run that must void itself."""
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run_bench("bias", tmp_path / "run", cells=opened_clamp(tmp_path))
-    log = (tmp_path / "run" / "run.log").read_text()
+        run_bench("bias", tmp_path, **options)
+    return (tmp_path / "run.log").read_text()
+
+
+def test_opened_clamp_loop_throws_agnd_out_and_voids_the_bench(tmp_path):
+    log = voided_bias_log(tmp_path / "run", cells=opened_clamp(tmp_path))
     assert re.search(r"^agnd: at -?\d.* a loop of the agnd generator is open", log, re.M), \
         "the bench does not say that a loop is open"
     assert not re.search(r"^agnd = ", log, re.M), "the bench prints agnd past the clamp's reach"
 
 
-def shifted_ground(offset):
-    """The bias bench with offset mV added to agnd before its reach is judged."""
+def shifted(line, offset):
+    """The bias bench with offset mV added to the reading of line before its reach is judged."""
     def change(body):
-        line = "let agnd_mv = v(agnd)*1e3"
-        assert body.count(line) == 1, "the bias bench has no single agnd_mv"
+        assert body.count(line) == 1, f"the bias bench has no single '{line}'"
         return body.replace(line, f"{line} + {offset}")
     return change
+
+
+GROUND_READING = "let agnd_mv = v(agnd)*1e3"
+VB_READING = "let level = v($node)*1e3"
 
 
 @pytest.mark.parametrize("reading, voided", [(150.5, True), (149.5, False), (-150.5, True), (-149.5, False)])
@@ -552,12 +565,11 @@ def test_agnd_past_150_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
     # agnd sits a fraction of a mV off the centre at tt, 27 C; the offset puts the reading just past
     # or just inside the reach on either side
     offset = reading - bias_tt["agnd"]
+    change = shifted(GROUND_READING, offset)
     if voided:
-        with pytest.raises(RuntimeError, match="ngspice failed"):
-            run_bench("bias", tmp_path, cells=CELLS, change=shifted_ground(offset))
-        assert "a loop of the agnd generator is open" in (tmp_path / "run.log").read_text()
+        assert "a loop of the agnd generator is open" in voided_bias_log(tmp_path, cells=CELLS, change=change)
     else:
-        values = once(run_bench("bias", tmp_path, cells=CELLS, change=shifted_ground(offset)))
+        values = once(run_bench("bias", tmp_path, cells=CELLS, change=change))
         assert values["agnd"] == pytest.approx(reading, abs=1e-3)
 
 
@@ -659,7 +671,7 @@ def test_segment_length_refuses(length, segments, message):
         resistor.segment_length(length, segments)
 
 
-# VB LOOP GAINS BY HAND
+# VB LOOPS FROM THE OPERATING POINT
 VB_DEVICES = {"ma1": "xvb1.xtail.xma1", "ma2": "xvb1.xtail.xma2", "mc2": "xvb1.xtail.xmc2",
               "md2": "xvb1.xtail.xmd2", "mdt": "xvb1.xmdt", "mb": "xvb1.xmb", "mq": "xvb1.xreplica.xmq",
               "mrt": "xvb1.xreplica.xmrt", "mri": "xvb1.xreplica.xmri", "mo1": "xtree.xmo1",
@@ -746,7 +758,7 @@ def test_vb_loops_cross_unity_at_transconductance_over_the_sensed_capacitor(vb_t
         estimate = gain * sense / (2 * np.pi * capacitance)
         simulated = vb_tt[f"{loop}_ugf_hz"]
         assert 1 / 1.5 < estimate / simulated < 1.5, \
-            f"the {loop} loop crosses unity at {estimate:.0f} Hz by hand, {simulated:.0f} Hz in ngspice"
+            f"the {loop} loop crosses unity at {estimate:.0f} Hz from the operating point, {simulated:.0f} Hz in ngspice"
 
 
 def test_tail_step_moves_vb_tail_by_step_over_its_conductance(vb_tt, table):
@@ -813,29 +825,15 @@ def opened_tail_loop(tmp_path):
     The amplifier then sources all it can into vb_tail against the base sink, whose diode keeps vb2 in
     the supply, so the node that rails is qt, pulled to vss by the tree's sink.
     """
-    text, count = re.subn(r"^xvb1 t vb1 vb2 ib1 ib1 ", "xvb1 t vb1 vb2 ib1 vdd_bias ", CELLS.read_text(), flags=re.M)
-    assert count == 1, "vdta_bias has no single xvb1 with its tail input on ib1"
-    path = tmp_path / "opened.spice"
-    path.write_text(text)
-    return path
+    return rewired_block(tmp_path, r"^xvb1 t vb1 vb2 ib1 ib1 ", "xvb1 t vb1 vb2 ib1 vdd_bias ",
+                         "xvb1 with its tail input on ib1")
 
 
 def test_opened_vb_loop_rails_its_node_and_voids_the_bench(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        run_bench("bias", tmp_path / "run", cells=opened_tail_loop(tmp_path))
-    log = (tmp_path / "run" / "run.log").read_text()
+    log = voided_bias_log(tmp_path / "run", cells=opened_tail_loop(tmp_path))
     assert re.search(r"^xdut.ib1: at -\d.* mV against a rail so a vb loop is open", log, re.M), \
         "the bench does not say that the loop of qt is open"
     assert not re.search(r"^vb1 = ", log, re.M), "the bench prints vb with a loop open"
-
-
-def shifted_vb(offset):
-    """The bias bench with offset mV added to every vb before its reach is judged."""
-    def change(body):
-        line = "let level = v($node)*1e3\n  if abs(level) > 180"
-        assert body.count(line) == 1, "the bias bench has no single reach check of vb"
-        return body.replace(line, line.replace("*1e3", f"*1e3 + {offset}"))
-    return change
 
 
 @pytest.mark.parametrize("reading, voided", [(RAIL + 0.5, True), (RAIL - 0.5, False), (-RAIL - 0.5, True),
@@ -844,10 +842,9 @@ def test_vb_past_180_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
     # the offset puts the node that sits farthest out on the side of the reading just past or just
     # inside the reach, and every other node inside it
     offset = reading - (bias_tt["vb_highest_mv"] if reading > 0 else bias_tt["vb_lowest_mv"])
+    change = shifted(VB_READING, offset)
     if voided:
-        with pytest.raises(RuntimeError, match="ngspice failed"):
-            run_bench("bias", tmp_path, cells=CELLS, change=shifted_vb(offset))
-        assert "against a rail so a vb loop is open" in (tmp_path / "run.log").read_text()
+        assert "against a rail so a vb loop is open" in voided_bias_log(tmp_path, cells=CELLS, change=change)
     else:
-        values = once(run_bench("bias", tmp_path, cells=CELLS, change=shifted_vb(offset)))
+        values = once(run_bench("bias", tmp_path, cells=CELLS, change=change))
         assert all(node in values for node in VB_NODES)
