@@ -12,6 +12,8 @@ BIAS_PARTS := bias_reference bias_resistor bias_amplifier bias_startup bias_tree
               bias_ground_sense bias_tail_clamp bias_pair_clamp bias_centre bias_ground_buffer bias_ground \
               bias_vb_replica bias_vb_tail_amplifier bias_vb_output_amplifier bias_vb
 BIAS_CELLS := $(BIAS_PARTS) vdta_bias
+# the core on its own bias block, a schematic until the bias layout
+TOP_CELLS := vdta_top
 SOURCES := $(wildcard laburnum_gm/*.py laburnum_gm/cells/*.py) $(wildcard design/*.toml)
 
 # xschem exits 0 without a netlist when its HOME has no .xschem, or when many start at once
@@ -38,12 +40,13 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.build $* --out build/gds
 
 # SCHEMATICS AND NETLISTS
-schematics: $(CELLS:%=build/xschem/%.sch) $(BIAS_CELLS:%=build/xschem/%.sch)
+schematics: $(CELLS:%=build/xschem/%.sch) $(BIAS_CELLS:%=build/xschem/%.sch) $(TOP_CELLS:%=build/xschem/%.sch)
 
 build/xschem/%.sch: $(SOURCES) $(VENV)/.installed
 	$(PY) -m laburnum_gm.schematic $* --out build/xschem
 
-netlists: $(CELLS:%=build/spice/%.spice) $(BIAS_CELLS:%=build/spice/%.spice) build/spice/vdta.devices
+netlists: $(CELLS:%=build/spice/%.spice) $(BIAS_CELLS:%=build/spice/%.spice) $(TOP_CELLS:%=build/spice/%.spice) \
+          build/spice/vdta.devices
 
 build/spice/%.spice: build/xschem/%.sch xschem/xschemrc | $(HOME)/.xschem
 	@mkdir -p build/spice
@@ -56,6 +59,7 @@ $(HOME)/.xschem:
 
 build/spice/vdta.spice: $(VDTA_PARTS:%=build/xschem/%.sch)
 build/spice/vdta_bias.spice: $(BIAS_PARTS:%=build/xschem/%.sch)
+build/spice/vdta_top.spice: $(VDTA_PARTS:%=build/xschem/%.sch) build/xschem/vdta.sch $(BIAS_CELLS:%=build/xschem/%.sch)
 
 # DEVICE TABLE OF THE CORE
 build/spice/vdta.devices: build/spice/vdta.spice

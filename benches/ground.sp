@@ -1,7 +1,7 @@
 Ground bench: loops of the agnd generator with the core on agnd, its output impedance and a load step
-* The cells of vdta_bias are placed as the block places them, with the replicas' gates (sense) and the
-* buffer's inverting input (fb) apart from agnd, so that vclamp, iclamp and vbuffer, ibuffer open each
-* loop in turn (Middlebrook's method). All of them are 0 at dc.
+* The cells of vdta_bias are placed as the block places them, with the replicas' gates (sense) apart
+* from t and the buffer's inverting input (fb) apart from agnd, so that vclamp, iclamp and vbuffer,
+* ibuffer open each loop in turn (Middlebrook's method). All of them are 0 at dc.
 * The core sits on agnd with its inputs on agnd and each output on agnd through 1 MOhm, and takes vb1
 * to vb4 from the block's vb loops, which load the clamp node t as the block does. agnd then carries
 * the core's own load: the gate and well of the second OTA's agnd input and the first OTA's second output.
@@ -29,8 +29,8 @@ xvb2 t vb3 vb4 qt2 qt2 zr2 zr2 nb vdd_bias vss bias_vb
 
 * LOOP BREAKS
 * Each loop is measured with the other closed, so each figure is the return ratio at its own break.
-vclamp sense agnd dc 0 ac 0
-iclamp 0 agnd dc 0 ac 0
+vclamp sense t dc 0 ac 0
+iclamp 0 t dc 0 ac 0
 vbuffer fb agnd dc 0 ac 0
 ibuffer 0 agnd dc 0 ac 0
 iload 0 agnd dc 0 ac 0 pwl(0 0 1 0)
@@ -51,7 +51,7 @@ set rest = $&rest
 * CLAMP LOOP
 alter vclamp acmag = 1
 ac dec 20 0.1 1e6
-let tv = -v(agnd)/v(sense)
+let tv = -v(t)/v(sense)
 set voltage_plot = $curplot
 alter vclamp acmag = 0
 alter iclamp acmag = 1

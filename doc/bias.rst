@@ -161,7 +161,7 @@ Circuit
 .. csv-table::
    :header: "part", "devices", "what it does"
 
-   "tail replica", "MRT (source at Ib/2), MRI (one input device, 135/4.5 um in 12 fingers, gate and well on agnd), MRM (M7, 70/1.8 um in 8 fingers)", "p is the core's common source at agnd"
+   "tail replica", "MRT (source at Ib/2), MRI (one input device, 135/4.5 um in 12 fingers, gate and well on t), MRM (M7, 70/1.8 um in 8 fingers)", "p is the core's common source at the level of agnd"
    "tail margin", "MHB, MHT, a DTMOS self-cascode from vdd_bias, MHT 35 times MHB; MHD and MHS bias their gate", "qh sits a margin below vdd_bias"
    "pair replica and margin", "MST, MSX, MSI, MSM as the tail replica, with the self-cascode MSB, MSC hanging from p2, its body on p2", "q2 sits a margin below p2, to be held against d2"
    "tail clamp", "bias_tail_clamp, MH and CH (2 pF)", "pulls t down while p is above qh"
@@ -173,7 +173,7 @@ The margin is made by self-cascodes, whose middle node sits UT·ln(1 + S_top/S_b
 
 The pair replica feeds its self-cascode from its own common source, so its input device runs under Ib/2 where that self-cascode starves. That is harmless for the pair test, which reads VSG4 − VGS7 and so moves by only (n_p − n_n)·UT per e-fold of current. The tail test reads VSG4 alone and has its own replica.
 
-The clamp node t is held by the centre follower at centre. A clamp amplifier drives its pull, MH or ML, with a Miller capacitor from its output to t, so that its loop is a two-stage amplifier whose second stage is the pull and whose output is t, through the buffer and a replica. The amplifiers are symmetric current-mirror OTAs with nfet inputs, whose outputs reach within a few mV of either rail (N2).
+The clamp node t is held by the centre follower at centre. A clamp amplifier drives its pull, MH or ML, with a Miller capacitor from its output to t, so that its loop is a two-stage amplifier whose second stage is the pull and whose output is t, through a replica, whose gates sit on t (The block with the core, below). The amplifiers are symmetric current-mirror OTAs with nfet inputs, whose outputs reach within a few mV of either rail (N2).
 
 - The tail clamp works at the slow pfet corners, where only DTMOS loads give its pair room. In its off state at the fast corners those loads sit at VSG ≈ 0 and carry the floor current of an lvt pfet at zero bias, which alone reaches 0.6 nA per square at fs, 60 °C. So MA2 and MD2 take 3 fingers for every 2 of MA1 and MD1. In balance the two cancel, and in the off state the output's nfet side then sinks 1.5 times the floor that its pfet side sources, which holds MH off.
 - The pair clamp works at the fast pfet corners. Its loads are ordinary pfets of W/L 1/40 on vdd, which stay saturated there. At the slow corners they cannot conduct and the amplifier collapses, but ML, a W/L 1/10 pfet on vdd, then needs more than the supply to turn on. CKL (2 pF) from its gate to vdd_bias lifts that gate with the supply ramp, so ML starts off.
@@ -422,7 +422,47 @@ Current and supply
 
 The two sets add 15.4 to 21.5 nA to the block, and 27.0 nA at fs, 60 °C, where MC1 and MC2 of each tail amplifier carry 2.2 and 2.4 nA against about 0.5 nA at tt, 27 °C, the triode ratio of DTMOS loads at a few mV of VSG (bias bench with probes on them, a run that is not kept). The block draws 38.5 to 60.8 nA from vdd_bias, and 85.0 nA at fs, 60 °C (bias run above). The two sets carry 17 900 um² of MIM capacitors.
 
-The vb loops sense vdd_bias, while the core's sources copy vb against vdd (N7). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and 1 mV above vdd_bias moved the core's current from 16.76 to 17.76 nA, against 17.25 nA with the two equal, which is 2.9 % per mV, as the design review estimated. That copy is not kept. The two supplies must therefore be joined at one point, at vdta_top's pins, with no current of either between that point and the cells. vdta_top and its dc run with the supplies 1 mV apart come next.
+The vb loops sense vdd_bias, while the core's sources copy vb against vdd (N7). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and 1 mV above vdd_bias moved the core's current from 16.76 to 17.76 nA, against 17.25 nA with the two equal, which is 2.9 % per mV, as the design review estimated. That copy is not kept. The two supplies must therefore be joined at one point outside vdta_top's pins, with no current of either between that point and the cells. ``tests/test_top.py`` runs the top dc bench at tt, 27 °C with vdd_bias 1 mV above and then 1 mV below vdd. vb1 follows vdd_bias within 0.1 mV, and the core's current moves by −2.87 % per mV, against −2.88 % per mV from the slope (gm + gmbs)/id of a tail unit in the same run.
+
+The block with the core
+-----------------------
+
+``vdta_top`` places the block beside the core, on vb1 to vb4 and agnd (``doc/vdta.rst``, The core on its own bias). Its start-up bench, ``benches/startup.sp``, ramps vdd, vdd_bias and vss from discharged nodes in 1 ms and prints settle, the time after the ramp until the core's current from vdd stays within 5 % of the operating point of the same deck. It is the bench of the startup row, which signoff holds on the schematic until the block is laid out.
+
+Latch with the core on agnd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of that bench, with the agnd replicas reading agnd as the bias bench had them, ended at ss, 0 °C and sf, 0 °C in a second dc state, with the core at 11.0 and 6.3 nA against its 14.6 and 14.3 nA. At sf, 0 °C agnd sat at −184.1 mV, 16 mV above vss, where the mirror outputs of the core are in triode. The core's outputs sank 0.9 nA each from agnd, more than the buffer's 2·Ib of source could return, so the buffer's first stage lay against vss. The replicas read that low agnd, saw 147 mV across their tail, and left t at the centre, 0.5 mV. The vb loops take t as their reference, so they set vb1 for an input at the centre, where the replica's tail has 4 mV across it, and vb1 came to −106.7 mV against −151.4 mV. The core's output sources, 45 mV short of their VSG, stayed too weak to lift agnd. The bias bench has no core to sink from agnd, so it never showed the state.
+
+The replicas now read t, the vb loops' own reference, through the port sense of ``bias_ground``, and the buffer alone follows t into agnd. The clamp then sets t from the replicas whatever agnd does, the vb loops follow t, and the core's sources return what its mirrors sink. With that change the same bench settles at all 15 points. The clamp's loop no longer runs through the buffer, so agnd now carries the buffer's offset from t at the clamped points too, as it did at the centre.
+
+Start-up
+~~~~~~~~
+
+From ``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp=0,27,60``. iq is the operating point that the run must end in.
+
+.. csv-table::
+   :header: "point", "iq (nA)", "settle (ms)"
+
+   tt_0, 15.32, 5.12
+   tt_27, 17.25, 2.14
+   tt_60, 19.51, 1.64
+   ss_0, 14.62, 6.21
+   ss_27, 16.72, 5.34
+   ss_60, 19.35, 2.34
+   ff_0, 15.67, 2.12
+   ff_27, 17.32, 1.66
+   ff_60, 20.11, 1.59
+   sf_0, 14.26, 5.63
+   sf_27, 16.84, 2.99
+   sf_60, 20.40, 3.16
+   fs_0, 15.50, 8.20
+   fs_27, 17.36, 5.58
+   fs_60, 20.71, 3.66
+
+The core settles 1.59 to 8.20 ms after the ramp, the last at fs, 0 °C, against the 20 ms of the row. Its current is within 5 % once vb1 to vb4 are within n·UT·ln(1.05) of their operating points, 1.7 mV at tt, 27 °C with the slope (gm + gmbs)/id of a source unit. The reference starts first, 0.56 ms after the ramp there, and then the slower vb loop closes the rest at its own time constant, 1/(2π·471 Hz) = 0.34 ms, from at most half the supply, which takes ln(200 mV/1.7 mV) = 4.8 time constants. That gives about 2.2 ms against the 2.14 ms simulated. ``tests/test_top.py`` holds this estimate within a factor of 2 of the bench at tt, 27 °C, with the reference's start read from the same run's iref and the loop's unity-gain frequency from the vb bench. It also recomputes settle from the waveform, and shows that a narrower band settles later and that a band the run cannot reach prints no settle.
+
+Removing the start-up switch MSU from a copy of ``build/spice/vdta_top.spice`` (``tests/test_top.py``) leaves iref at 28 pA at tt, 27 °C, and the core at 0.72 nA, 4.2 % of its 17.25 nA, with vb1 at +82.8 mV, so the bench prints no settle. The [[fault]] that removes it comes with the layout of ``vdta_top``.
 
 Benches
 -------

@@ -129,7 +129,7 @@ These cases came from a second reading of the plan and the specification. Where 
      - A start-up device too weak at ss or sf, 0 °C leaves the reference in its zero-current state. The core then draws only leakage, which is already the final value when the ramp ends, so settle passes at about 0 ms. The other benches start from an operating point that ngspice solves in the running state, and Iq has only a maximum, so a dead block meets every row.
      - high
      - The startup bench ramps from discharged nodes and fails unless the final core current lies within 5 % of the running operating point at that corner and temperature. A planted fault removes the start-up device.
-     - ``benches/startup.sp`` on ``vdta_bias`` alone ramps from discharged nodes and prints iref_settle only when the run ends within 5 % of the operating point. It settles in 1.55 ms or less at every point, and with the start-up switch removed iref stays below 0.13 nA at seven of ten points (``doc/bias.rst``). The bench on the VDTA's own current and the fault come with vdta_top, and the rule stands in the pending row ``vdta:spec:startup``.
+     - ``benches/startup.sp`` on ``vdta_bias`` alone ramps from discharged nodes and prints iref_settle only when the run ends within 5 % of the operating point. It settles in 1.55 ms or less at every point, and with the start-up switch removed iref stays below 0.13 nA at seven of ten points (``doc/bias.rst``). ``benches/startup.sp`` on ``vdta_top`` ramps every supply from discharged nodes and prints settle, the time until the core's own current stays within 5 % of its operating point, only when the run ends inside that band. On the schematic it settles in 1.59 to 8.20 ms at all 15 points (``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp=0,27,60``, ``doc/bias.rst``, The block with the core). That bench found the block latched with agnd near vss at ss and sf, 0 °C, which the agnd replicas on t now remove. A copy of ``vdta_top`` without the start-up switch leaves the core at 0.72 nA of its 17.25 nA at tt, 27 °C (``tests/test_top.py``). The layout and the fault come with the bias layout, and the row stands in the pending row ``vdta:spec:startup``.
    * - R3
      - Gm follows 1/R, and the kit's ll and hh sections move R by −15.00 % and +15.00 % at 0, 27 and 60 °C. No bench runs them. A design at 43 nA/V with the typical resistor falls to 37.4 nA/V at hh, and one at 65 nA/V reaches 76.5 nA/V at ll. The bandwidth falls with gm, so the 2.3 kHz budget becomes 2.0 kHz at hh.
      - medium
@@ -202,4 +202,4 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - A drop between vdd and vdd_bias moves Ib by about 2.9 % per mV.
      - low
      - The vb loops sense the same supply as the sources that copy them, or vdta_top joins the supplies at one point, and the dc bench shows the sensitivity once.
-     - The vb loops sense vdd_bias, so vdta_top must join the two supplies at one point (``doc/bias.rst``, Current and supply). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and above vdd_bias moved the core's current by 2.9 % per mV. The dc run of vdta_top with the supplies 1 mV apart is not yet run. The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).
+     - The vb loops sense vdd_bias, so vdta_top must join the two supplies at one point (``doc/bias.rst``, Current and supply). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and above vdd_bias moved the core's current by 2.9 % per mV. The top dc bench on ``vdta_top`` at tt, 27 °C with vdd_bias 1 mV above and below vdd moves vb1 with vdd_bias and the core's current by −2.87 % per mV, against −2.88 % from the slope (gm + gmbs)/id of a source unit (``tests/test_top.py``, ``doc/bias.rst``, Current and supply). The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).

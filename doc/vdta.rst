@@ -200,7 +200,74 @@ The core table of ``make window`` (``build/window/design_core/table.csv``, ``doc
 
 The study reads gm2 into xp only. Into xn, gm2 lies 0.7 % to 3.5 % lower (3.5 % at tt, 0 °C, 3.4 % at ss, 0 °C) and its −3 dB frequency up to 0.9 % lower. z drives one input of OTA 2, so half of its swing is common mode. The common source follows it, and the tail's output conductance changes Ib by gds3·v(z)/2, which the mirrors turn into B·gds3·v(z)/4 out of both xp and xn. That adds to gm2 at xp and takes from it at xn, a difference of B·gds3/2. At tt, 27 °C the tail has gds3 = 0.918 nS, which gives 1.38 nA/V against the 1.36 nA/V between xp and xn, and ``tests/test_benches.py`` holds this within 25 %. gm1 is read the same way at z, so it carries the same common-mode share as gm2 at xp. The differential transconductance is the mean of the two outputs.
 
+The core on its own bias
+------------------------
+
+``vdta_top`` is the VDTA as a user places it: one ``vdta`` and one ``vdta_bias``, with no bench replica. ``laburnum_gm/schematic.py`` writes its schematic and a box symbol that the filter benches can place, and ``make netlists`` netlists it into ``build/spice/vdta_top.spice``. The block's vb1 to vb4 feed the core's, and its agnd is the core's and the port's.
+
+.. csv-table::
+   :header: "port", "direction", "meaning"
+
+   "vp, vn", "in", "inputs of the first OTA"
+   "z", "out", "output of the first OTA and input of the second"
+   "xp, xn", "out", "+gm2·(v(z) − v(agnd)) and −gm2·(v(z) − v(agnd))"
+   "agnd", "out", "analog ground, made by the bias block"
+   "vdd", "supply", "+0.2 V, the core alone, so that iq leaves the bias block out"
+   "vdd_bias", "supply", "+0.2 V, the bias block alone"
+   "vss", "supply", "−0.2 V, also the substrate"
+   "centre", "in", "the split supply's 0 V, which feeds one gate of the bias block and nothing else"
+
+The vb loops hold their replicas against vdd_bias, while the core's sources copy vb against vdd, so the two supplies must be joined at one point outside the cell (``doc/bias.rst``, Current and supply).
+
+Three decks place the cell, with every output held at agnd through a 0 V source. ``benches/vdta_top.inc`` holds the sources, the cell and a nodeset near the running state, and voids a run whose operating point leaves a node of the reference, agnd, t or a vb more than 180 mV from the centre, past the reach of every loop, where Newton has stopped on a false solution. ``benches/top_dc.sp`` (signoff bench ``top_dc``) prints iq from vdd and i_block from vdd_bias. ``benches/top_ac.sp`` (``top_ac``) runs the ac bench's figures, which ``benches/ac_figures.inc`` holds for both decks. ``benches/startup.sp`` (``startup``) is the start-up bench of the specification's row (``doc/bias.rst``, Start-up of vdta_top). The figures below come from ``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp=0,27,60``, beside the core on the bench replicas from ``signoff sim signoff/vdta.toml dc ac --schematic --at temp=0,27,60``. Both are schematics. The spec's dc and ac rows stay on the extracted core with the replicas until vdta_top is laid out.
+
+.. csv-table::
+   :header: "point", "iq (nA)", "replicas", "difference (%)", "vb1 − replicas (mV)", "vb2 − replicas (mV)", "agnd (mV)", "replicas", "i_block (nA)"
+
+   tt_0, 15.32, 15.43, −0.67, +0.20, +0.18, −28.52, −31.42, 41.0
+   tt_27, 17.25, 17.37, −0.66, +0.23, +0.23, 0.46, 0.00, 46.8
+   tt_60, 19.51, 19.83, −1.60, +0.60, +0.62, −0.27, 0.00, 53.4
+   ss_0, 14.62, 14.93, −2.11, +0.64, +0.66, −89.54, −94.58, 38.5
+   ss_27, 16.71, 16.98, −1.57, +0.52, +0.50, −48.04, −51.37, 45.2
+   ss_60, 19.35, 19.71, −1.86, +0.73, +0.62, −0.47, 0.00, 52.0
+   ff_0, 15.67, 15.70, −0.24, +0.07, +0.08, 0.67, 0.00, 42.6
+   ff_27, 17.32, 17.52, −1.16, +0.40, +0.44, 0.50, 0.00, 48.2
+   ff_60, 20.11, 20.41, −1.43, +0.50, +0.64, 18.54, 16.55, 60.8
+   sf_0, 14.26, 14.68, −2.86, +0.86, +0.90, −128.20, −134.24, 40.4
+   sf_27, 16.84, 17.13, −1.70, +0.58, +0.49, −87.61, −91.49, 46.1
+   sf_60, 20.40, 21.03, −3.00, +1.19, +0.87, −36.95, −39.13, 52.4
+   fs_0, 15.50, 15.77, −1.66, +0.56, +0.56, 69.21, 68.61, 43.9
+   fs_27, 17.36, 17.60, −1.41, +0.48, +0.52, 88.43, 87.36, 53.0
+   fs_60, 20.71, 19.97, +3.70, −1.65, −1.21, 115.39, 110.56, 85.0
+
+.. csv-table::
+   :header: "point", "gm1 (nA/V)", "gm2 into xp", "gm2 into xn", "f3db_gm1 (kHz)", "f3db_gm2 into xp", "f3db_gm2 into xn", "worst DC check (%)"
+
+   tt_0, 53.61 (53.82), 53.61 (53.82), 51.61 (51.95), 4.09 (4.24), 3.93 (4.24), 4.48 (4.22), 0.28
+   tt_27, 55.51 (55.85), 55.51 (55.85), 54.15 (54.48), 4.11 (4.24), 3.96 (4.24), 4.45 (4.22), 0.24
+   tt_60, 55.40 (56.32), 55.40 (56.32), 54.85 (55.76), 4.19 (4.34), 4.05 (4.34), 4.49 (4.32), 0.20
+   ss_0, 50.68 (51.42), 50.68 (51.42), 48.74 (49.68), 4.01 (4.25), 3.85 (4.25), 4.44 (4.22), 0.28
+   ss_27, 53.89 (54.55), 53.89 (54.55), 52.00 (52.78), 4.04 (4.23), 3.88 (4.23), 4.43 (4.20), 0.24
+   ss_60, 56.30 (57.23), 56.30 (57.23), 54.62 (55.48), 4.07 (4.25), 3.92 (4.25), 4.42 (4.22), 0.20
+   ff_0, 53.95 (54.06), 53.95 (54.06), 53.05 (53.16), 4.16 (4.26), 4.02 (4.26), 4.48 (4.25), 0.27
+   ff_27, 54.21 (54.85), 54.21 (54.85), 53.73 (54.36), 4.18 (4.32), 4.04 (4.32), 4.48 (4.30), 0.23
+   ff_60, 54.51 (55.36), 54.51 (55.36), 54.14 (54.99), 4.42 (4.58), 4.27 (4.58), 4.72 (4.55), 0.21
+   sf_0, 49.96 (50.79), 49.97 (50.79), 48.03 (49.10), 3.94 (4.18), 3.81 (4.18), 4.31 (4.15), 0.28
+   sf_27, 54.14 (54.77), 54.14 (54.77), 52.22 (53.00), 4.04 (4.23), 3.90 (4.23), 4.41 (4.20), 0.24
+   sf_60, 54.49 (55.80), 54.49 (55.80), 52.62 (53.95), 4.38 (4.60), 4.24 (4.60), 4.76 (4.56), 0.22
+   fs_0, 52.95 (53.76), 52.95 (53.76), 51.46 (52.26), 4.15 (4.32), 3.99 (4.32), 4.52 (4.31), 0.27
+   fs_27, 54.59 (55.30), 54.59 (55.30), 53.71 (54.42), 4.17 (4.32), 4.02 (4.32), 4.49 (4.31), 0.23
+   fs_60, 59.07 (57.04), 59.07 (57.04), 58.42 (56.46), 4.38 (4.33), 4.22 (4.33), 4.68 (4.32), 0.19
+
+The ac table gives the replicas' figure in parentheses. Every row holds at every point with margin: gm1 49.96 to 59.07 nA/V, gm2 48.03 to 59.07 nA/V, iq 14.26 to 20.71 nA, both DC checks at 0.28 % or less and both bandwidths at 3.81 kHz or more. The bias block draws 38.5 to 60.8 nA beside the core, and 85.0 nA at fs, 60 °C.
+
+iq, gm1 and gm2 lie within 2 % of the replicas at eleven of the 15 points. At ss, 0 °C, sf, 0 °C, sf, 60 °C and fs, 60 °C iq differs by −2.11, −2.86, −3.00 and +3.70 %, and gm by up to −2.17 % at sf, 0 °C (gm2 into xn), −2.46 % at sf, 60 °C and +3.56 % at fs, 60 °C. The cause is the difference of vb1 and vb2 against the replicas, which the bias bench gives in ``doc/bias.rst`` (vb against the replicas). A source's current follows its vb by the slope (gm + gmbs)/id of the DTMOS unit, about 2.9 % per mV at tt, 27 °C, so vb1 and vb2 0.86 and 0.90 mV above the replicas at sf, 0 °C take 2.73 % off iq, against the 2.86 % simulated, and 1.65 and 1.21 mV below them at fs, 60 °C add 4.12 %, against 3.70 %. ``tests/test_top.py`` holds the difference of iq to that of vb1 and vb2 within 0.5 percentage points at the eleven points of the tests, and gm1 and gm2 at tt, 27 °C within 2 % of the replicas. agnd itself sits up to 6.04 mV above the replicas' clamp (sf, 0 °C), which moves the sources' VSD and hardly their current.
+
+The bandwidths move for another reason. f3db_gm1 falls by 2.5 to 5.7 %, but at fs, 60 °C, where gm is 3.6 % up and the bandwidth 1.0 % up, and f3db_gm2 falls by 2.6 to 9.3 % into xp and rises by 3.7 to 8.3 % into xn. The buffer drives agnd, and its impedance rises above its unity-gain frequency of about 1 kHz (``doc/bias.rst``, Loops). The current of the drive returns through it, so agnd, and with it the common mode of the second OTA, moves at the kHz of the pole, and the common source turns that into equal currents out of xp and xn, as the tail's conductance does at dc (Against the window study above). A copy of the top ac bench at tt, 27 °C with 1 uF from agnd to ground gave 4.19 kHz for gm1 and 4.19 and 4.22 kHz for gm2 into xp and xn, against 4.24, 4.24 and 4.22 kHz on the replicas. That copy is not kept. The mean of the two gm2 bandwidths lies 0.1 to 2.5 % under the replicas', and 2.9 % over them at fs, 60 °C, about as far as gm itself.
+
+The top benches take a nodeset of the block's own nodes and of nodes that hardly move with the corner: the core's drains and common sources, the reference's resistor node, the tree's node nb, the start-up node x and the tree's outputs. With the bias bench's nodeset alone, Newton stopped at sf, 27 °C on a false solution with pg at 0.32 V and d2 at 0.83 V, beyond vdd_bias, and a core current of 0.56 nA. Each operating point still takes about 2 600 to 12 000 Newton iterations, and about 52 000 to 58 000 at ss and sf at 0 and 27 °C, 25 to 38 s on the schematic. The top ac bench solves seven of them. Starting each point near its own answer is the next step of the work.
+
 Next
 ----
 
-The bias generator ``vdta_bias`` replaces the bench replicas, and ``vdta_top`` joins it to the core, so that no ideal loop biases a figure of the benches.
+The bias block is laid out, and the dc and ac benches move from the extracted core on its replicas onto the extracted ``vdta_top``, so that no ideal loop biases a figure of the benches.

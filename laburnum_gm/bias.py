@@ -290,8 +290,8 @@ def ground_buffer(table):
 def ground(table):
     """agnd: the buffer follows the clamp node t, which the centre follower holds at centre unless a
     clamp amplifier pulls it away to keep a replica's tail or pair at its margin. The replicas' gates
-    (sense) and the buffer's inverting input (fb) are ports, which vdta_bias ties to agnd, so that a
-    bench can open either loop. t is a port too, the vb loops' reference."""
+    (sense) and the buffer's inverting input (fb) are ports, which vdta_bias ties to t and agnd, so
+    that a bench can open either loop. t is a port too, the vb loops' reference."""
     cell = Cell("bias_ground", ("centre", "agnd", "t", "sense", "fb", "nb", "vdd", "vss"))
     cell.items += [Instance("xsense", "bias_ground_sense", ("sense", "nb", "vbt", "p", "qh", "d2", "q2", "vdd", "vss")),
                    Instance("xtail", "bias_tail_clamp", ("qh", "p", "yh", "nb", "vdd", "vss")),
@@ -366,7 +366,13 @@ def vb(table):
 
 def block(table):
     """vdta_bias on its cells, fed from vdd_bias. Each of the tree's outputs draws Ib from the tail
-    replica of one vb set."""
+    replica of one vb set.
+
+    The agnd replicas sense t, the node that the vb loops take as their reference. Sensing agnd, they
+    let the block latch with the core on agnd at ss and sf, 0 C: the core sank more than the buffer
+    sources, agnd sat near vss, the clamps saw room and left t at the centre, and the vb loops, set
+    for an input at t, kept the core's sources too weak to lift agnd.
+    """
     outputs = tree_ports(table)
     cell = Cell("vdta_bias", (*VB_PORTS, "agnd", "centre", SUPPLY, "vss"))
     cell.items += [Instance("xreference", "bias_reference", ("pg", "d1", "d2", "rt", SUPPLY, "vss")),
@@ -375,7 +381,7 @@ def block(table):
                    Instance("xstartup", "bias_startup", ("pg", "d1", SUPPLY, "vss")),
                    Instance("xtree", "bias_tree", ("pg", "nb", *outputs, SUPPLY, "vss")),
                    Instance("xcompensation", "bias_compensation", ("d1", "d2", "vss")),
-                   Instance("xground", "bias_ground", ("centre", "agnd", "t", "agnd", "agnd", "nb", SUPPLY, "vss"))]
+                   Instance("xground", "bias_ground", ("centre", "agnd", "t", "t", "agnd", "nb", SUPPLY, "vss"))]
     for index, output in enumerate(outputs):
         vb_out, vb_tail = VB_PORTS[2 * index:2 * index + 2]
         zr = f"zr{index + 1}"

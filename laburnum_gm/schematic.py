@@ -19,6 +19,7 @@ MOS_PINS = {
 PORTS = ("d", "g", "s", "vss")
 INPUT_PAIR_PORTS = ("inp", "inn", "s", "dp", "dn", "vdd", "vss")
 VDTA_PORTS = spice.CORE_PORTS
+TOP_PORTS = ("vp", "vn", "z", "xp", "xn", "agnd", "vdd", bias.SUPPLY, "vss", "centre")
 VDTA_CELLS = {"pair": ("input_pair", INPUT_PAIR_PORTS), "mirror": ("nmos_mirror", nmos_mirror.PORTS),
               "sources": ("ota_sources", ota_sources.PORTS)}
 # nets of each OTA by the port names of its cells; the second output of the first OTA returns to agnd
@@ -185,6 +186,19 @@ def vdta_schematic(kit=tech.KIT):
     return "\n".join(lines) + "\n"
 
 
+def vdta_top_schematic(kit=tech.KIT):
+    """The core on its own bias block. vdd feeds the core alone and vdd_bias the block, so that iq leaves
+    the block out; both vb sets feed their own OTA."""
+    tech.check_kit(kit)
+    wiring = {port: port for port in (*TOP_PORTS, *bias.VB_PORTS)}
+    block = bias.cell("vdta_bias")
+    lines = HEADER.splitlines()
+    lines += subcell_instance("xcore", "vdta", [wiring[port] for port in VDTA_PORTS], 0, 0)
+    lines += subcell_instance("xbias", "vdta_bias", [wiring[port] for port in block.ports], 300, 0)
+    lines += port_pins(TOP_PORTS)
+    return "\n".join(lines) + "\n"
+
+
 def bias_schematic(cell):
     """One cell of the bias block from its description in bias.py: kit devices and instances of its cells."""
     lines = HEADER.splitlines()
@@ -221,6 +235,9 @@ def write(name, out_dir):
     elif name == "vdta":
         design.load("vdta")
         text, ports = vdta_schematic(), VDTA_PORTS
+    elif name == "vdta_top":
+        design.load("vdta")
+        text, ports = vdta_top_schematic(), TOP_PORTS
     elif name in bias.CELLS:
         cell = bias.cell(name)
         text, ports = bias_schematic(cell), cell.ports
@@ -236,7 +253,7 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--out", default="build/xschem")
     arguments = parser.parse_args()
-    for name in arguments.cells or [*design.cell_names(), *bias.CELLS]:
+    for name in arguments.cells or [*design.cell_names(), *bias.CELLS, "vdta_top"]:
         print(write(name, arguments.out))
 
 

@@ -1,7 +1,9 @@
+import os
 import re
 import shutil
 import subprocess
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +12,14 @@ import pytest
 from laburnum_gm import build, design, tech
 
 ROOT = Path(__file__).resolve().parent.parent
+BIAS_CELLS = ROOT / "build" / "spice" / "vdta_bias.spice"
+CORE_CELLS = ROOT / "build" / "spice" / "vdta.spice"
+POINTS = ["tt_27"] + [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 60)]
+SLOW_POINTS = ("ss_0", "sf_0")
+BIAS_BENCHES = ("bias", "bias_startup", "loop", "ground", "vb")
+WITH_CORE = ("ground", "vb")
+# one ngspice run a core: sharing cores stretched the slowest bias runs past the run time-out on two
+JOBS = max(1, min(4, len(os.sched_getaffinity(0))))
 
 
 def region(layout, cell, name):
@@ -125,3 +135,53 @@ def wiring_capacitance(netlist):
 def vdta_netlist(tmp_path_factory):
     """The core as signoff extracts it, with the wiring between its rows."""
     return extracted("vdta", tmp_path_factory.mktemp("vdta"))
+
+
+# BENCHES AT THE CORNER POINTS
+def once(values):
+    return {name: printed[0] for name, printed in values.items()}
+
+
+def at_points(folder, jobs, probes=()):
+    """Figures of (point, bench, cells) jobs, JOBS ngspice runs at a time, by point and bench.
+
+    The cold points of the slow pfet, whose operating points take ten times the Newton iterations of
+    the others, start first, so that the pool does not end on them alone.
+    """
+    from test_benches import run_bench
+
+    def run(job):
+        point, name, cells = job
+        return once(run_bench(name, folder / point / name, point, cells=cells, probes=probes))
+
+    ordered = sorted(jobs, key=lambda job: job[0] not in SLOW_POINTS)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(run, ordered))
+    figures = defaultdict(dict)
+    for (point, name, _), values in zip(ordered, results):
+        figures[point][name] = values
+    return figures
+
+
+@pytest.fixture(scope="session")
+def ground_cells(tmp_path_factory):
+    """The core and the bias block in one netlist, for the benches that place both."""
+    for path in (CORE_CELLS, BIAS_CELLS):
+        assert path.is_file(), f"{path} is missing: run make netlists"
+    path = tmp_path_factory.mktemp("cells") / "core_and_bias.spice"
+    path.write_text(CORE_CELLS.read_text() + BIAS_CELLS.read_text())
+    return path
+
+
+@pytest.fixture(scope="session")
+def corners(tmp_path_factory, ground_cells):
+    """The bias block's benches at every point, the core on it where a bench places both."""
+    jobs = [(point, name, ground_cells if name in WITH_CORE else BIAS_CELLS) for point in POINTS for name in BIAS_BENCHES]
+    return at_points(tmp_path_factory.mktemp("corners"), jobs)
+
+
+@pytest.fixture(scope="session")
+def replicas(tmp_path_factory):
+    """The dc bench of the core on the bench replicas at every point, on the schematic."""
+    figures = at_points(tmp_path_factory.mktemp("replicas"), [(point, "dc", CORE_CELLS) for point in POINTS])
+    return {point: figures[point]["dc"] for point in POINTS}

@@ -35,6 +35,15 @@ def operating_point(chosen, sense=False):
     return lines
 
 
+def inlined(body):
+    """A deck's text with each include of benches/ replaced by that file's text, as signoff places it."""
+    def text(match):
+        path = ROOT / match.group(1)
+        assert path.is_file(), f"{match.group(1)} is missing"
+        return inlined(path.read_text())
+    return re.sub(r"^\.include (benches/\S+)$", text, body, flags=re.M)
+
+
 def run_bench(name, folder, point="tt_27", probes=(), change=None, cells=None):
     """One bench deck at one point with the model header of the sizing study and the built netlist
     of the schematic, or the cells given, and probe lines run after its own. Values printed twice
@@ -42,8 +51,7 @@ def run_bench(name, folder, point="tt_27", probes=(), change=None, cells=None):
     header = spice.read_header(ROOT / "build" / "models" / f"{point}.spice")
     cells = cells or ROOT / "build" / "spice" / "vdta.spice"
     assert cells.is_file(), f"{cells} is missing: run make netlists"
-    body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include benches/replica_bias.inc", (ROOT / "benches" / "replica_bias.inc").read_text())
+    body = inlined((ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1])
     body = body.replace(".include build/", f".include {ROOT}/build/")
     if change:
         body = change(body)
@@ -53,7 +61,8 @@ def run_bench(name, folder, point="tt_27", probes=(), change=None, cells=None):
     # the HSPICE compatibility of signoff's runs, without which some operating points take minutes
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (folder / "run.sp").write_text(f"{name} bench at {point}\n{header}\n.include {cells}\n{body}")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    # a guard against a hung run only; the slowest bias run takes about 6 minutes on a core of its own
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode or re.search(r"^Error", run.stdout + run.stderr, re.M):
         raise RuntimeError(f"ngspice failed, see {folder / 'run.log'}")

@@ -1,19 +1,13 @@
 import importlib.util
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
 from laburnum_gm import bias, resistor, sizing, tech
+from conftest import BIAS_CELLS as CELLS, POINTS, once
 from test_benches import ROOT, run_bench
 
-CELLS = ROOT / "build" / "spice" / "vdta_bias.spice"
-CORE = ROOT / "build" / "spice" / "vdta.spice"
-POINTS = ["tt_27"] + [f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in (0, 60)]
-BENCHES = ("bias", "startup", "loop", "ground", "vb")
-WITH_CORE = ("ground", "vb")
-JOBS = 4
 LOOP_INSTANCES = {"xreference": "bias_reference", "xamplifier": "bias_amplifier", "xstartup": "bias_startup",
                   "xtree": "bias_tree"}
 STEP = 1e-9                        # current step into ao, A
@@ -35,13 +29,13 @@ VB_STEP = 0.1e-9                   # current step into each vb node in the vb be
 BODY_SHIFT = 1.0                   # vb with the core's wells on it against vb without them, mV
 RAIL = 180.0                       # the bias bench's reach for vb and the nodes its loops sense, mV from the centre
 CLAMPED = {"fs_0": None,           # a clamped point and the miss that it is kept as, or None
-           "sf_0": "laburnum:miss:agnd_clamp_sf_0 the tail clamp leaves agnd 6.0 mV above the replicas' -134.2 mV",
-           "fs_60": "laburnum:miss:agnd_clamp_fs_60 the pair clamp leaves agnd 5.0 mV above the replicas' +110.6 mV"}
-SLOW_GROUND = {"tt_0": "laburnum:miss:agnd_settle_tt_0 agnd settles 7.3 ms after the ramp, 6.6 ms after iref",
-               "ss_0": "laburnum:miss:agnd_settle_ss_0 agnd settles 8.3 ms after the ramp, 7.1 ms after iref",
-               "ss_60": "laburnum:miss:agnd_settle_ss_60 agnd settles 9.7 ms after the ramp, 9.1 ms after iref",
-               "sf_0": "laburnum:miss:agnd_settle_sf_0 agnd settles 6.7 ms after the ramp, 5.2 ms after iref",
-               "fs_0": "laburnum:miss:agnd_settle_fs_0 agnd settles 8.4 ms after the ramp, 7.6 ms after iref"}
+           "sf_0": "laburnum:miss:agnd_clamp_sf_0 the tail clamp leaves agnd 6.1 mV above the replicas' -134.2 mV",
+           "fs_60": "laburnum:miss:agnd_clamp_fs_60 the pair clamp leaves agnd 4.8 mV above the replicas' +110.6 mV"}
+SLOW_GROUND = {"tt_0": "laburnum:miss:agnd_settle_tt_0 agnd settles 7.7 ms after the ramp, 7.1 ms after iref",
+               "ss_0": "laburnum:miss:agnd_settle_ss_0 agnd settles 7.1 ms after the ramp, 5.9 ms after iref",
+               "ss_60": "laburnum:miss:agnd_settle_ss_60 agnd settles 12.1 ms after the ramp, 11.5 ms after iref",
+               "ff_60": "laburnum:miss:agnd_settle_ff_60 agnd settles 7.8 ms after the ramp, 7.5 ms after iref",
+               "fs_0": "laburnum:miss:agnd_settle_fs_0 agnd settles 9.4 ms after the ramp, 8.6 ms after iref"}
 
 
 def marked(points, misses):
@@ -53,16 +47,6 @@ def marked(points, misses):
 @pytest.fixture(scope="module")
 def table():
     return bias.load()
-
-
-@pytest.fixture(scope="module")
-def ground_cells(tmp_path_factory):
-    """The core and the bias block in one netlist, for the ground bench, which places both."""
-    for path in (CORE, CELLS):
-        assert path.is_file(), f"{path} is missing: run make netlists"
-    path = tmp_path_factory.mktemp("cells") / "core_and_bias.spice"
-    path.write_text(CORE.read_text() + CELLS.read_text())
-    return path
 
 
 def device_names(table):
@@ -89,10 +73,6 @@ def probe_lines(names, devices, quantities):
 
 def device_probes(table, devices, quantities):
     return probe_lines(device_names(table), devices, quantities)
-
-
-def once(values):
-    return {name: printed[0] for name, printed in values.items()}
 
 
 # REFERENCE CURRENT
@@ -323,7 +303,7 @@ def startup_band(fraction):
 
 @pytest.fixture(scope="module")
 def startup_tt(tmp_path_factory):
-    return transient("startup", tmp_path_factory.mktemp("startup"))
+    return transient("bias_startup", tmp_path_factory.mktemp("startup"))
 
 
 @pytest.fixture(scope="module")
@@ -341,7 +321,7 @@ def test_start_up_settles_when_iref_last_enters_the_band(startup_tt):
 
 def test_narrower_band_settles_later(startup_tt, tmp_path):
     values, time, current = startup_tt
-    narrow = once(run_bench("startup", tmp_path, cells=CELLS, change=startup_band(BAND / 10)))
+    narrow = once(run_bench("bias_startup", tmp_path, cells=CELLS, change=startup_band(BAND / 10)))
     settled = (settling(time, current, values["iref_op"] * 1e-9, BAND / 10) - RAMP) * 1e3
     assert narrow["iref_settle"] > values["iref_settle"]
     assert settled == pytest.approx(narrow["iref_settle"], abs=0.02)
@@ -349,7 +329,7 @@ def test_narrower_band_settles_later(startup_tt, tmp_path):
 
 def test_run_that_ends_outside_the_band_prints_no_settling(tmp_path):
     # a band far under the solver's tolerance, which the last point of the run cannot meet
-    values = once(run_bench("startup", tmp_path, cells=CELLS, change=startup_band(1e-9)))
+    values = once(run_bench("bias_startup", tmp_path, cells=CELLS, change=startup_band(1e-9)))
     assert "iref_end_na" in values and "iref_settle" not in values
     assert "agnd_settle" in values and "block_settle" not in values
 
@@ -371,25 +351,6 @@ def test_supply_step_settles_when_iref_last_enters_the_band(supply_step_tt):
         f"settles {settled:.3f} ms after the step from the waveform, {values['step_settle_ms']:.3f} ms in the bench"
 
 
-# CORNER POINTS
-@pytest.fixture(scope="module")
-def corners(tmp_path_factory, ground_cells):
-    folder = tmp_path_factory.mktemp("corners")
-
-    def run(job):
-        point, name = job
-        cells = ground_cells if name in WITH_CORE else CELLS
-        return once(run_bench(name, folder / point / name, point, cells=cells))
-
-    jobs = [(point, name) for point in POINTS for name in BENCHES]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(run, jobs))
-    figures = {point: {} for point in POINTS}
-    for (point, name), values in zip(jobs, results):
-        figures[point][name] = values
-    return figures
-
-
 @pytest.mark.parametrize("point", POINTS)
 def test_phase_margin(corners, point):
     assert corners[point]["loop"]["phase_margin"] >= 45
@@ -397,7 +358,7 @@ def test_phase_margin(corners, point):
 
 @pytest.mark.parametrize("point", POINTS)
 def test_startup_settles(corners, point):
-    values = corners[point]["startup"]
+    values = corners[point]["bias_startup"]
     assert "iref_settle" in values, f"iref ends outside the 5 % band at {point}"
     assert values["iref_settle"] <= 5
     assert values["iref_end_na"] == pytest.approx(values["iref_op"], rel=1e-3)
@@ -421,21 +382,12 @@ def test_ground_loops_have_45_degrees(corners, point):
 
 @pytest.mark.parametrize("point", marked(POINTS, SLOW_GROUND))
 def test_agnd_settles_after_iref(corners, point):
-    values = corners[point]["startup"]
+    values = corners[point]["bias_startup"]
     assert "agnd_settle" in values, f"agnd ends {values['agnd_end_mv'] - values['agnd_op']:.2f} mV off at {point}"
     assert values["agnd_settle"] <= values["iref_settle"] + GROUND_SETTLE
 
 
-# ANALOG GROUND AND VB AGAINST THE REPLICAS
-@pytest.fixture(scope="module")
-def replicas(tmp_path_factory):
-    """agnd and vb1 to vb4 of the bench replicas at every point, from the dc bench on the schematic core."""
-    folder = tmp_path_factory.mktemp("replicas")
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = pool.map(lambda point: once(run_bench("dc", folder / point, point)), POINTS)
-    return dict(zip(POINTS, results))
-
-
+# CORNER POINTS AND THE REPLICAS
 @pytest.mark.parametrize("point", marked(["tt_27", *CLAMPED], CLAMPED))
 def test_agnd_is_the_replicas_clamp(corners, replicas, point):
     replica = replicas[point]["analog_ground"]
@@ -473,7 +425,7 @@ def test_vb_nodes_sink_the_core_body_current(corners, point):
 @pytest.mark.parametrize("point", POINTS)
 def test_block_settles_within_15_ms(corners, point):
     # agnd is the last to settle at tt, 0 C and vb1 at fs, 0 C, so the bench's greatest is taken both ways
-    values = corners[point]["startup"]
+    values = corners[point]["bias_startup"]
     for node in VB_NODES:
         assert f"{node}_settle" in values, f"{node} ends outside 1 mV of its operating point at {point}"
     assert values["block_settle"] <= BLOCK_SETTLE
@@ -515,14 +467,9 @@ def test_clamp_loop_gain_is_transconductance_over_miller_capacitor(clamp_sf_0, t
 
 # OPENED LOOP
 def opened_clamp(tmp_path):
-    """The block's netlist with the replicas' gates on vdd_bias in place of agnd, which opens the clamp's loop.
-
-    The buffer's own loop is no place to open it: with its feedback on centre or on vss, the tail
-    clamp still closes a loop through the buffer and catches agnd 11 to 16 mV above the centre at
-    tt, 27 C.
-    """
-    return rewired_block(tmp_path, r"^xground centre agnd t agnd agnd ", "xground centre agnd t vdd_bias agnd ",
-                         "xground on agnd")
+    """The block's netlist with the replicas' gates on vdd_bias in place of t, which opens the clamp's loop."""
+    return rewired_block(tmp_path, r"^xground centre agnd t t agnd ", "xground centre agnd t vdd_bias agnd ",
+                         "xground on t")
 
 
 def rewired_block(tmp_path, pattern, replacement, what):
@@ -577,7 +524,7 @@ def test_agnd_past_150_mv_voids_the_bench(bias_tt, tmp_path, reading, voided):
 @pytest.fixture(scope="module")
 def ground_startup_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ground_startup")
-    values = once(run_bench("startup", folder, cells=CELLS, probes=["wrdata agnd.txt v(agnd)", "wrdata vb1.txt v(vb1)"]))
+    values = once(run_bench("bias_startup", folder, cells=CELLS, probes=["wrdata agnd.txt v(agnd)", "wrdata vb1.txt v(vb1)"]))
     time, ground = np.loadtxt(folder / "agnd.txt", unpack=True)
     return values, time, ground, np.loadtxt(folder / "vb1.txt", unpack=True)
 
@@ -592,7 +539,7 @@ def test_agnd_settles_when_it_last_enters_1_mv(ground_startup_tt):
 def test_output_impedance_is_the_dc_shift_per_current(corners):
     # the ground bench's small-signal Z at 1 Hz with the core, against 2 nA drawn at dc without it
     impedance = corners["tt_27"]["ground"]["z_1hz_mohm"]
-    shift = corners["tt_27"]["startup"]["sink_2na_mv"] / 2
+    shift = corners["tt_27"]["bias_startup"]["sink_2na_mv"] / 2
     assert 1 / 1.5 < impedance / shift < 1.5, f"{impedance:.3f} MOhm at 1 Hz, {shift:.3f} mV/nA at dc"
 
 

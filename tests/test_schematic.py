@@ -161,3 +161,19 @@ def test_pins_sit_where_the_kit_symbol_has_them(polarity, device):
         assert found, pin
         left, bottom, right, top = (float(value) for value in found.groups())
         assert left <= x <= right and bottom <= y <= top, pin
+
+
+def test_vdta_top_joins_the_core_to_its_bias_block():
+    netlist = (ROOT / "build" / "spice" / "vdta_top.spice").read_text()
+    top = re.search(r"^\.subckt vdta_top ([^\n]*)\n(.*?)^\.ends", netlist, re.M | re.S)
+    assert top, "build/spice/vdta_top.spice has no vdta_top: run make netlists"
+    assert top.group(1).split() == list(schematic.TOP_PORTS)
+    instances = {line.split()[0]: line.split()[1:] for line in top.group(2).splitlines() if line.startswith("x")}
+    assert instances == {
+        "xcore": ["vp", "vn", "z", "xp", "xn", "agnd", "vdd", "vss", "vb1", "vb2", "vb3", "vb4", "vdta"],
+        "xbias": ["vb1", "vb2", "vb3", "vb4", "agnd", "centre", "vdd_bias", "vss", "vdta_bias"]}
+
+
+def test_vdta_top_symbol_has_its_ports():
+    pins = re.findall(r"^B 5 .*name=(\w+) dir=inout", (ROOT / "build" / "xschem" / "vdta_top.sym").read_text(), re.M)
+    assert pins == list(schematic.TOP_PORTS)

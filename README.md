@@ -2,7 +2,7 @@
 
 laburnum-gm is a Python library of SKY130 layout primitives for analog circuits that run from a 0.4 V supply. It draws MOS finger arrays, well and substrate taps, DTMOS gate-to-body ties and guard rings with `klayout.db`, and writes a matching xschem schematic for every cell by a separate code path, so that LVS compares two independent descriptions. The library is proved on the DTMOS VDTA of Uygur and Kuntman ("DTMOS based 0.4V Ultra Low Voltage Low Power VDTA Design and Its Application to EEG Data Processing", Section 3) with its own nanoamp bias generator and its EEG band-pass filter (same paper, Section 4).
 
-Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the substrate nfet and the DTMOS nfet (nfet_01v8_lvt in an isolated p-well on deep n-well, its gate tied to the p-well), well and substrate taps, p+ guard rings and n+ well rings, the ABBA common-centroid pair, the common-centroid mirror row and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), the VDTA's input pair `input_pair` (M4 and M5 of one OTA, `doc/input_pair.rst`), its nfet mirror `nmos_mirror` (M6 to M9), the DTMOS nfet `dtmos_nfet` at the size of a mirror unit (`doc/nmos_mirror.rst`) and the sources `ota_sources` (M1, M2 and M3 of one OTA, `doc/vdta.rst`) pass the kit's DRC, LVS and extraction in the sign-off run. The whole core `vdta` (both OTAs, M1 to M18) places those cells as its floorplan gives them, joined by met2 and met3 wires in matched pairs, and passes DRC, LVS against its hierarchical xschem schematic and extraction too. The sign-off run holds its dc and ac benches and its area row on the extracted core at every corner point. The bias block `vdta_bias` holds, on the schematic so far, the ΔVGS/R reference with its loop amplifier, start-up and Ib tree, the agnd generator with its replicas, clamp and buffer, and the vb loops that make vb1 to vb4 (`doc/bias.rst`), as xschem schematics on the cells `bias_reference`, `bias_resistor`, `bias_amplifier`, `bias_startup`, `bias_tree`, `bias_compensation`, `bias_ground_sense`, `bias_tail_clamp`, `bias_pair_clamp`, `bias_centre`, `bias_ground_buffer`, `bias_ground`, `bias_vb_replica`, `bias_vb_tail_amplifier`, `bias_vb_output_amplifier` and `bias_vb`.
+Today the library holds the DTMOS pfet (pfet_01v8_lvt with its gate tied to its own n-well), the substrate nfet and the DTMOS nfet (nfet_01v8_lvt in an isolated p-well on deep n-well, its gate tied to the p-well), well and substrate taps, p+ guard rings and n+ well rings, the ABBA common-centroid pair, the common-centroid mirror row and the strap router. Two stand-alone DTMOS cells, `dtmos_pfet_w5_l2` (the published 5/2 um source) and `dtmos_pfet_w20_l8` (a widened 20/8 um source), the VDTA's input pair `input_pair` (M4 and M5 of one OTA, `doc/input_pair.rst`), its nfet mirror `nmos_mirror` (M6 to M9), the DTMOS nfet `dtmos_nfet` at the size of a mirror unit (`doc/nmos_mirror.rst`) and the sources `ota_sources` (M1, M2 and M3 of one OTA, `doc/vdta.rst`) pass the kit's DRC, LVS and extraction in the sign-off run. The whole core `vdta` (both OTAs, M1 to M18) places those cells as its floorplan gives them, joined by met2 and met3 wires in matched pairs, and passes DRC, LVS against its hierarchical xschem schematic and extraction too. The sign-off run holds its dc and ac benches and its area row on the extracted core at every corner point. The bias block `vdta_bias` holds, on the schematic so far, the ΔVGS/R reference with its loop amplifier, start-up and Ib tree, the agnd generator with its replicas, clamp and buffer, and the vb loops that make vb1 to vb4 (`doc/bias.rst`), as xschem schematics on the cells `bias_reference`, `bias_resistor`, `bias_amplifier`, `bias_startup`, `bias_tree`, `bias_compensation`, `bias_ground_sense`, `bias_tail_clamp`, `bias_pair_clamp`, `bias_centre`, `bias_ground_buffer`, `bias_ground`, `bias_vb_replica`, `bias_vb_tail_amplifier`, `bias_vb_output_amplifier` and `bias_vb`. `vdta_top` joins the core to its own bias block, on the schematic, as the cell that a user places (`doc/vdta.rst`, The core on its own bias).
 
 ## Use
 
@@ -31,7 +31,7 @@ Today's verdict is `SIGNOFF OPEN`. Every open item, from signoff's rows (`vdta:`
 | ota_sources | pass | pass | pass |
 | vdta | pass | pass | pass |
 
-The benches are plain ngspice decks in `benches/`. `dc.sp` prints iq and `ac.sp` prints gm1, gm2, their −3 dB frequencies and their DC checks, on the extracted `vdta`. `bias.sp` prints the reference current of `vdta_bias` for the bias stretch rows, agnd and vb1 to vb4, `startup.sp` (the bench `bias_startup`) the start-up times of iref, agnd and vb1 to vb4 and agnd's current range, `loop.sp` the reference's loop gain and phase margin, `ground.sp` the loops of the agnd generator with the core on agnd, and `vb.sp` the four vb loops with the core on vb1 to vb4. `tests/test_bias.py` runs them at every corner point. Until vdta_top is laid out, the dc and ac benches take agnd and vb1 to vb4 from the replica circuits of the window study, placed in `benches/replica_bias.inc` and held by ideal loops there. signoff refuses a pending row that nothing fails under, so the rows they bias left `signoff/pending` once the core met them after extraction. The rows of `vdta_bias` and `vdta_top` there say that the figures rest on these replicas.
+The benches are plain ngspice decks in `benches/`. `dc.sp` prints iq and `ac.sp` prints gm1, gm2, their −3 dB frequencies and their DC checks, on the extracted `vdta`. `top_dc.sp` and `top_ac.sp` print the same figures on `vdta_top`, and `startup.sp` the settling of the core's current after a supply ramp of `vdta_top` for the startup row, on the schematic until `vdta_top` is laid out. `bias.sp` prints the reference current of `vdta_bias` for the bias stretch rows, agnd and vb1 to vb4, `bias_startup.sp` the start-up times of iref, agnd and vb1 to vb4 and agnd's current range, `loop.sp` the reference's loop gain and phase margin, `ground.sp` the loops of the agnd generator with the core on agnd, and `vb.sp` the four vb loops with the core on vb1 to vb4. `tests/test_bias.py` runs them at every corner point, and `tests/test_top.py` runs the top dc bench at every corner point and the others at tt, 27 °C. Until vdta_top is laid out, the dc and ac benches take agnd and vb1 to vb4 from the replica circuits of the window study, placed in `benches/replica_bias.inc` and held by ideal loops there. signoff refuses a pending row that nothing fails under, so the rows they bias left `signoff/pending` once the core met them after extraction. The rows of `vdta_bias` and `vdta_top` there say that the figures rest on these replicas.
 
 Three faults are planted in a copy of the project on every run:
 
@@ -67,7 +67,7 @@ The check prints one line per cell, the verdict first, and fails on a cell witho
 | `floorplan.py` | the rows of the core placed by the cells' drawn boxes on one axis, with the core's area and the share left for wiring |
 | `netlist.py` | the core's netlist flattened and read back as M1 to M18, with a device table |
 | `layout_check.py` | the guard rings and gate-to-body ties of every cell, counted against its netlist |
-| `schematic.py` | xschem schematic and symbol of each cell, of the core on its cells, and of the bias block on its cells |
+| `schematic.py` | xschem schematic and symbol of each cell, of the core on its cells, of the bias block on its cells, and of `vdta_top` on the core and the bias block |
 | `bias.py` | the cells of `vdta_bias` as device lists from `design/bias.toml`, which it reads and checks |
 | `resistor.py` | the segment length of a resistor drawn as equal straight xhigh_po segments |
 | `spice.py` | SPICE netlists of one OTA and of the two-OTA core at the sizes of `design/vdta.toml`, and the model header check |
