@@ -216,7 +216,7 @@ The agnd generator adds 11.5 to 22.7 nA, and 35.7 nA at fs, 60 °C, where the DT
 Loops
 ~~~~~
 
-``signoff sim signoff/vdta.toml ground --schematic --at temp=0,27,60`` places the block's cells with the replicas' gates (sense) and the buffer's inverting input (fb) apart from agnd, and opens each loop in turn by Middlebrook's double injection, with the other loop closed. The core sits on agnd with its inputs on agnd and its outputs on agnd through 1 MΩ, and takes vb1 to vb4 from the vb loops, so agnd carries the gate and well of the second OTA's agnd input and the first OTA's second output, and t carries the vb loops' input devices. Where agnd sits at the centre, both clamps are off and their loop gain stays under 1, so the table gives no crossing. The buffer's loop is measured with the clamp's loop closed, which at a clamped point holds agnd at low frequency and leaves the buffer's return ratio small there.
+``signoff sim signoff/vdta.toml ground --schematic --at temp=0,27,60`` places the block's cells with the replicas' gates (sense) apart from t and the buffer's inverting input (fb) apart from agnd, and opens each loop in turn by Middlebrook's double injection, with the other loop closed. The core sits on agnd with its inputs on agnd and its outputs on agnd through 1 MΩ, and takes vb1 to vb4 from the vb loops, so agnd carries the gate and well of the second OTA's agnd input and the first OTA's second output, and t carries the vb loops' input devices. Where agnd sits at the centre, both clamps are off and their loop gain stays under 1, so the table gives no crossing. The buffer's loop is measured with the clamp's loop closed. The replicas read t, so the clamp's loop runs from t through a replica and a clamp amplifier back to t, and the buffer's loop lies outside it.
 
 .. csv-table::
    :header: "point", "clamp gain at 1 Hz", "clamp unity (Hz)", "clamp margin (°)", "buffer gain at 1 Hz", "buffer unity (Hz)", "buffer margin (°)", "step peak (mV)", "step settle (ms)"
@@ -471,11 +471,12 @@ Benches
    :header: "deck", "signoff bench", "figures"
 
    "benches/bias.sp", "bias", "iref, ratio, ib1, ib2, r_mohm, gate_mv, gate_to_vdd_mv, drain_error_mv, i_amplifier, i_block, startup_leak_pa, agnd, agnd_tail_mv, agnd_pair_mv, tail_limit_mv, pair_limit_mv, centre_pa, vb_highest_mv, vb_lowest_mv, vb1 to vb4, tail1_error_mv, tail2_error_mv, output1_error_mv, output2_error_mv"
-   "benches/startup.sp", "bias_startup", "iref_op, agnd_op, vb1_op, sink_2na_mv, sink_4na_mv, source_2na_mv, source_4na_mv, iref_end_na, iref_settle, agnd_end_mv, agnd_settle, vb1_end_mv to vb4_end_mv, vb1_settle to vb4_settle, block_settle"
+   "benches/bias_startup.sp", "bias_startup", "iref_op, agnd_op, vb1_op, sink_2na_mv, sink_4na_mv, source_2na_mv, source_4na_mv, iref_end_na, iref_settle, agnd_end_mv, agnd_settle, vb1_end_mv to vb4_end_mv, vb1_settle to vb4_settle, block_settle"
+   "benches/startup.sp", "startup", "iq_op, iq_end_na, settle, on vdta_top"
    "benches/loop.sp", "loop", "iref_op, loop_gain_1hz, ugf_khz, phase_margin, iref_step_pct, step_peak_pct, step_settle_ms"
    "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
    "benches/vb.sp", "vb", "vb1 to vb4, body1_na to body4_na, and for tail1, output1, tail2 and output2 the gain_1hz, ugf_hz and pm, and for vb1 to vb4 the step_peak_mv and step_settle_ms"
 
-The bias bench runs in the sign-off run for its two stretch rows. The start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms, vb1 to vb4 to within 3 mV of the bench replicas, and each vb with the core's wells on it to within 1 mV of its value without them there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current and stays pending until vdta_top exists, which is why the start-up bench is named bias_startup in ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
+The bias bench runs in the sign-off run for its two stretch rows. The block's start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms, vb1 to vb4 to within 3 mV of the bench replicas, and each vb with the core's wells on it to within 1 mV of its value without them there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current, which ``benches/startup.sp`` gives on ``vdta_top`` (The block with the core), so the block's own start-up bench is ``benches/bias_startup.sp``, the bench bias_startup of ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
 
 The benches take the operating point from a nodeset near the running state, because the zero-current state is a solution of the dc equations too. The start-up bench shows the block leaving that state on its own.

@@ -60,9 +60,14 @@ def test_iq_difference_is_that_of_vb(top, replicas, point):
 
 
 @pytest.mark.parametrize("point", POINTS)
-def test_block_current_is_apart_from_iq(top, point):
+def test_iq_is_the_core_sources_alone(top, point):
+    # vdd feeds the output and tail units of both OTAs and nothing of the bias block
+    ota = design.load("vdta")["ota"]
     values = top[point]
-    assert 10 < values["iq"] < 25 and values["i_block"] > values["iq"]
+    units = 2 * ota["output_units"] * abs(values["m1_0_id"]) + ota["tail_units"] * abs(values["m3_0_id"])
+    assert values["iq"] == pytest.approx(2 * units * 1e9, rel=0.03), \
+        f"iq {values['iq']:.3f} nA, the source units {2 * units * 1e9:.3f} nA at {point}"
+    assert values["i_block"] > 0
 
 
 def test_iq_is_both_otas_at_one_plus_b_tails(top, tmp_path):
