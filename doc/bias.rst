@@ -191,25 +191,25 @@ agnd against the replicas
 .. csv-table::
    :header: "point", "clamp", "agnd", "replicas", "difference", "tail", "tail margin", "pair", "pair margin", "block", "added"
 
-   tt_0, tail, −28.54, −31.42, 2.88, 94.5, 95.7, 136.4, 98.1, 25.13, 13.38
-   tt_27, centre, 0.45, 0.00, 0.45, 115.0, 103.7, 153.9, 106.4, 29.11, 16.09
-   tt_60, centre, −0.28, 0.00, −0.28, 175.4, 113.7, 138.8, 114.2, 33.52, 18.79
-   ss_0, tail, −89.61, −94.58, 4.97, 93.5, 95.0, 118.3, 93.3, 23.12, 11.53
-   ss_27, tail, −48.06, −51.37, 3.31, 101.5, 103.1, 148.6, 104.4, 27.84, 14.97
-   ss_60, centre, −0.57, 0.00, −0.57, 114.6, 113.1, 181.9, 116.6, 32.21, 17.76
+   tt_0, tail, −28.52, −31.42, 2.90, 94.5, 95.7, 136.4, 98.1, 25.13, 13.38
+   tt_27, centre, 0.46, 0.00, 0.46, 115.0, 103.7, 153.9, 106.4, 29.11, 16.09
+   tt_60, centre, −0.27, 0.00, −0.27, 175.3, 113.7, 138.9, 114.2, 33.52, 18.79
+   ss_0, tail, −89.54, −94.58, 5.04, 93.5, 95.0, 118.3, 93.3, 23.12, 11.53
+   ss_27, tail, −48.04, −51.37, 3.33, 101.4, 103.1, 148.6, 104.4, 27.84, 14.97
+   ss_60, centre, −0.45, 0.00, −0.45, 114.5, 113.1, 182.0, 116.6, 32.21, 17.76
    ff_0, centre, 0.67, 0.00, 0.67, 127.5, 96.5, 122.0, 98.2, 26.52, 14.60
-   ff_27, centre, 0.50, 0.00, 0.50, 176.8, 104.4, 110.4, 104.0, 30.37, 17.02
-   ff_60, pair, 18.86, 16.55, 2.31, 216.2, 114.7, 113.2, 110.8, 39.27, 22.70
-   sf_0, tail, −128.25, −134.24, 5.99, 92.7, 94.9, 167.9, 91.9, 24.91, 13.19
-   sf_27, tail, −87.63, −91.49, 3.86, 101.1, 103.1, 197.6, 102.1, 28.39, 15.42
-   sf_60, tail, −36.17, −39.13, 2.95, 110.8, 113.2, 233.4, 115.1, 31.85, 17.37
-   fs_0, pair, 69.23, 68.61, 0.62, 104.8, 96.6, 96.2, 97.0, 28.08, 16.16
-   fs_27, pair, 88.50, 87.36, 1.14, 133.7, 104.8, 103.5, 103.3, 34.53, 20.26
-   fs_60, pair, 115.53, 110.56, 4.97, 152.9, 116.9, 114.6, 112.7, 58.04, 35.70
+   ff_27, centre, 0.50, 0.00, 0.50, 176.7, 104.4, 110.5, 104.0, 30.37, 17.02
+   ff_60, pair, 18.52, 16.55, 1.97, 216.2, 114.7, 113.3, 110.7, 39.27, 22.70
+   sf_0, tail, −128.18, −134.24, 6.06, 92.7, 94.9, 167.9, 91.9, 24.91, 13.19
+   sf_27, tail, −87.60, −91.49, 3.89, 101.1, 103.1, 197.5, 102.1, 28.39, 15.42
+   sf_60, tail, −36.70, −39.13, 2.42, 110.8, 113.2, 233.4, 115.1, 31.85, 17.37
+   fs_0, pair, 69.21, 68.61, 0.60, 104.7, 96.6, 96.2, 97.0, 28.08, 16.16
+   fs_27, pair, 88.43, 87.36, 1.06, 133.7, 104.8, 103.5, 103.3, 34.53, 20.26
+   fs_60, pair, 115.38, 110.56, 4.82, 152.9, 116.9, 114.6, 112.7, 58.04, 35.70
 
-At the centre agnd stays within 0.67 mV of 0 V. Where a clamp acts, agnd lies 0.62 to 5.99 mV above the replicas' value. At five points that is more than 3 mV: ss, 0 °C (4.97 mV), ss, 27 °C (3.31 mV), sf, 27 °C (3.86 mV) and sf, 0 °C (5.99 mV) on the tail side, and fs, 60 °C (4.97 mV) on the pair side. The tail's VSD falls and the pair's rises one for one with agnd, so at those points the core's tail keeps its margin less the difference, 90.6 mV against 95.6 mV at sf, 0 °C. At fs, 60 °C the pair keeps its margin plus the difference and M1 loses it, 26.7 mV short of 3·UT + 25 mV where the window study had it 21.7 mV short. The difference has three parts at sf, 0 °C. The tail clamp holds p 2.3 mV above qh, the tail margin is 0.7 mV under the study's, and the replica's VSG4 is 3.1 mV under the bench replicas'. Its input device carries 0.861 nA against the bench's 0.965 nA. The tree's Ib is 2.4 % under the bench's ideal Ib, its sink under MVR keeps 95 % of Ib/2 at 90 mV, and MRT, one margin below vdd_bias, carries 4 % less than MVR at its VSG (the bias bench at sf, 0 °C with probes on them, a run that is not kept). ``tests/test_bias.py`` holds agnd within 3 mV of the replicas at tt, 27 °C and fs, 0 °C and keeps sf, 0 °C and fs, 60 °C as listed misses.
+The table comes from the run with the replicas on t (The block with the core, below), which moved agnd by 0.53 mV or less from the run before. At the centre agnd stays within 0.67 mV of 0 V. Where a clamp acts, agnd lies 0.60 to 6.06 mV above the replicas' value. At five points that is more than 3 mV: ss, 0 °C (5.04 mV), ss, 27 °C (3.33 mV), sf, 27 °C (3.89 mV) and sf, 0 °C (6.06 mV) on the tail side, and fs, 60 °C (4.82 mV) on the pair side. The tail's VSD falls and the pair's rises one for one with agnd, so at those points the core's tail keeps its margin less the difference, 90.5 mV against 95.6 mV at sf, 0 °C. At fs, 60 °C the pair keeps its margin plus the difference and M1 loses it, 26.5 mV short of 3·UT + 25 mV where the window study had it 21.7 mV short. The difference has three parts at sf, 0 °C. The tail clamp holds p 2.3 mV above qh, the tail margin is 0.7 mV under the study's, and the replica's VSG4 is 3.1 mV under the bench replicas'. Its input device carries 0.861 nA against the bench's 0.965 nA. The tree's Ib is 2.4 % under the bench's ideal Ib, its sink under MVR keeps 95 % of Ib/2 at 90 mV, and MRT, one margin below vdd_bias, carries 4 % less than MVR at its VSG (the bias bench at sf, 0 °C with probes on them, a run that is not kept). ``tests/test_bias.py`` holds agnd within 3 mV of the replicas at tt, 27 °C and fs, 0 °C and keeps sf, 0 °C and fs, 60 °C as listed misses.
 
-In the same run the bias bench drew 30 mismatch samples at tt. agnd has σ = 5.87 mV at 0 °C, where the tail clamp acts, and 2.47 and 2.67 mV at 27 and 60 °C, where it sits at the centre.
+In the same run the bias bench drew 30 mismatch samples at tt. agnd has σ = 6.05 mV at 0 °C, where the tail clamp acts, and 2.57 and 2.68 mV at 27 and 60 °C, where it sits at the centre.
 
 The agnd generator adds 11.5 to 22.7 nA, and 35.7 nA at fs, 60 °C, where the DTMOS loads of the tail clamp and the centre follower sit at zero VSG and carry the lvt pfet's floor current.
 
@@ -221,23 +221,23 @@ Loops
 .. csv-table::
    :header: "point", "clamp gain at 1 Hz", "clamp unity (Hz)", "clamp margin (°)", "buffer gain at 1 Hz", "buffer unity (Hz)", "buffer margin (°)", "step peak (mV)", "step settle (ms)"
 
-   tt_0, 54.9, 103, 75.6, 0.0182, 990, 58.9, 7.89, 3.53
-   tt_27, 0.004, —, —, 196, 878, 62.4, 7.69, 0.50
-   tt_60, 0.005, —, —, 125, 862, 66.4, 7.40, 0.52
-   ss_0, 185.8, 171, 64.1, 0.00538, 966, 51.5, 7.94, 2.69
-   ss_27, 83.9, 130, 73.4, 0.0119, 1020, 58.0, 7.96, 3.23
-   ss_60, 0.310, —, —, 3.22, 851, 61.4, 8.10, 0.52
-   ff_0, 0.001, —, —, 494, 864, 65.1, 7.51, 0.52
-   ff_27, 0.056, —, —, 17, 859, 66.8, 7.27, 0.58
-   ff_60, 19.0, 45, 82.7, 0.0523, 941, 65.9, 6.62, 1.64
-   sf_0, 230.3, 204, 66.6, 0.00433, 912, 60.2, 7.40, 2.33
-   sf_27, 191.3, 196, 69.8, 0.00522, 1081, 56.0, 7.94, 2.42
-   sf_60, 53.3, 117, 79.5, 0.0186, 863, 63.9, 8.99, 3.28
-   fs_0, 80.8, 97, 64.7, 0.0124, 863, 57.9, 7.51, 3.89
-   fs_27, 121.2, 129, 59.7, 0.00823, 909, 58.7, 6.81, 3.33
-   fs_60, 91.5, 131, 66.2, 0.0109, 1259, 67.7, 4.16, 2.33
+   tt_0, 54.9, 108, 80.6, 857, 848, 66.3, 7.89, 0.52
+   tt_27, 0.00442, —, —, 737, 860, 67.1, 7.68, 0.51
+   tt_60, 0.00475, —, —, 296, 857, 68.8, 7.42, 0.53
+   ss_0, 185.9, 199, 68.1, 656, 788, 66.5, 7.94, 0.54
+   ss_27, 83.9, 141, 78.9, 811, 837, 65.9, 7.95, 0.51
+   ss_60, 0.33, —, —, 719, 834, 66.1, 8.10, 0.51
+   ff_0, 0.000818, —, —, 611, 850, 68.6, 7.51, 0.55
+   ff_27, 0.0552, —, —, 390, 869, 69.2, 7.28, 0.54
+   ff_60, 18.6, 45, 84.5, 162, 936, 70.4, 6.64, 0.49
+   sf_0, 230.5, 243, 71.5, 293, 684, 70.5, 7.41, 0.69
+   sf_27, 191.3, 236, 74.0, 577, 791, 67.3, 7.94, 0.56
+   sf_60, 55.0, 127, 81.8, 210, 702, 69.4, 8.97, 0.65
+   fs_0, 80.7, 101, 68.7, 535, 840, 68.3, 7.51, 0.55
+   fs_27, 121.0, 137, 63.8, 296, 879, 69.6, 6.81, 0.52
+   fs_60, 91.6, 134, 69.8, 159, 1294, 71.6, 4.17, 0.34
 
-The clamp's loop keeps 59.7° (fs, 27 °C) or more and the buffer's 51.5° (ss, 0 °C) or more. The clamp crosses unity at 45 to 204 Hz and the buffer at 851 to 1259 Hz. The vb loops' input devices on t, about 1820 um² of DTMOS gate, raised the clamp's least margin from 53.9° and lowered the buffer's from 55.5° in the run before the vb loops were drawn, which had the extracted core at 12 points and the schematic core at sf, 0 °C, sf, 27 °C and ss, 0 °C. The extracted run takes more than 45 minutes at the cold points and has not been repeated with the vb loops.
+The clamp's loop keeps 63.8° (fs, 27 °C) or more and the buffer's 65.9° (ss, 27 °C) or more. The clamp crosses unity at 45 to 243 Hz and the buffer at 684 to 1294 Hz. With the replicas on agnd the two loops nested, and the least margins were 59.7° and 51.5° in the run of the vb loops step. The extracted run takes more than 45 minutes at the cold points and has not been repeated with the vb loops.
 
 The step is 1 nA into agnd in 10 us. agnd first rises by the charge over the node's capacitance, until the buffer catches up at its unity-gain frequency, and then settles to within 0.1 mV of its final value.
 
@@ -249,49 +249,49 @@ The filter hangs 1.006 nF and 0.282 nF on agnd, whose impedances at 1, 8.54 and 
 .. csv-table::
    :header: "point", "Z at 1 Hz (MΩ)", "Z at 8.54 Hz (MΩ)", "Z at 30.45 Hz (MΩ)", "2 nA in (mV)", "4 nA in (mV)", "2 nA out (mV)", "4 nA out (mV)"
 
-   tt_0, 0.004, 0.018, 0.118, 0.005, 0.009, −0.008, −239.90
-   tt_27, 0.204, 0.228, 0.416, 0.336, 0.585, −0.568, −8.27
-   tt_60, 0.420, 0.431, 0.541, 0.644, 1.078, −1.397, −18.20
-   ss_0, 0.001, 0.011, 0.072, 0.001, 0.002, −0.001, −207.96
-   ss_27, 0.002, 0.014, 0.093, 0.003, 0.006, −0.005, −0.62
-   ss_60, 0.214, 0.249, 0.480, 0.313, 0.509, −0.707, −14.90
-   ff_0, 0.226, 0.247, 0.422, 0.385, 0.690, −0.600, −228.48
-   ff_27, 0.301, 0.316, 0.462, 0.521, 0.948, −0.792, −4.91
-   ff_60, 0.033, 0.123, 0.410, 0.048, 0.083, −0.096, −0.54
-   sf_0, 0.001, 0.008, 0.058, 0.001, 0.001, −0.001, −134.48
-   sf_27, 0.001, 0.010, 0.060, 0.001, 0.002, −0.002, −107.94
-   sf_60, 0.031, 0.117, 0.417, 0.029, 0.041, −0.163, −156.30
-   fs_0, 0.004, 0.028, 0.143, 0.004, 0.008, −0.005, −303.60
-   fs_27, 0.002, 0.018, 0.092, 0.002, 0.004, −0.003, −0.01
-   fs_60, 0.002, 0.012, 0.049, 0.002, 0.005, −0.004, −0.01
+   tt_0, 0.197, 0.224, 0.430, 0.328, 0.580, −0.532, −239.88
+   tt_27, 0.205, 0.228, 0.415, 0.337, 0.587, −0.571, −8.30
+   tt_60, 0.422, 0.433, 0.541, 0.647, 1.083, −1.404, −18.44
+   ss_0, 0.238, 0.264, 0.475, 0.409, 0.741, −0.623, −207.93
+   ss_27, 0.201, 0.229, 0.437, 0.335, 0.590, −0.544, −23.09
+   ss_60, 0.280, 0.300, 0.481, 0.425, 0.710, −0.879, −15.73
+   ff_0, 0.226, 0.247, 0.421, 0.386, 0.690, −0.600, −228.38
+   ff_27, 0.317, 0.330, 0.457, 0.548, 0.992, −0.845, −8.06
+   ff_60, 0.667, 0.671, 0.719, 1.018, 1.691, −2.274, −18.36
+   sf_0, 0.186, 0.220, 0.463, 0.290, 0.497, −0.540, −134.46
+   sf_27, 0.244, 0.269, 0.472, 0.365, 0.604, −0.803, −108.49
+   sf_60, 1.689, 1.695, 1.758, 1.819, 2.607, −8.344, −156.24
+   fs_0, 0.312, 0.327, 0.475, 0.563, 1.054, −0.753, −303.57
+   fs_27, 0.286, 0.299, 0.417, 0.521, 0.976, −0.680, −2.29
+   fs_60, 0.186, 0.189, 0.221, 0.347, 0.653, −0.422, −1.01
 
-At 8.54 Hz the buffer's impedance is at most 0.43 MΩ (tt, 60 °C), 2.3 % of the 18.53 MΩ of 1.006 nF, and at 30.45 Hz at most 0.54 MΩ (tt, 60 °C), 2.9 % of the 18.53 MΩ of 0.282 nF. It is lowest where a clamp acts, because the clamp's loop adds its gain below its unity-gain frequency. agnd takes 4 nA in for at most 1.08 mV (tt, 60 °C), and 2 nA out for at most 1.40 mV (tt, 60 °C), so about 1.4 nA out at that point and 2 nA or more at every other. At 4 nA out it leaves its range at nine points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. By arithmetic the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
+At 8.54 Hz the buffer's impedance is at most 1.70 MΩ (sf, 60 °C), 9.1 % of the 18.53 MΩ of 1.006 nF, and 0.67 MΩ or less at every other point. At 30.45 Hz it is at most 1.76 MΩ (sf, 60 °C), 9.5 % of the 18.53 MΩ of 0.282 nF. The clamps hold t, so agnd sees the buffer alone at every point. While the replicas read agnd, the clamp's loop ran through the buffer and added its gain below its unity-gain frequency at the clamped points, where Z at 8.54 Hz was 0.123 MΩ or less, 0.117 MΩ at sf, 60 °C. agnd takes 4 nA in for at most 2.61 mV (sf, 60 °C), and 2 nA out for at most 8.34 mV (sf, 60 °C) and 2.27 mV or less at every other point. At 4 nA out it moves by more than 10 mV at ten points, because the second stage sources about 2·Ib (3.58 nA at sf, 0 °C, from the probed run above) and its sink must keep some of it. sf, 60 °C is the buffer's weak point, and a core whose inputs swing 25 mV returns about 1.4 nA into agnd there. By arithmetic the first OTA's second output returns gm1·25 mV, about 1.4 nA, with 25 mV on the inputs.
 
 Start-up
 ~~~~~~~~
 
-``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` prints agnd_settle, the time after the ramp until agnd stays within 1 mV of its operating point. The table comes from the run with the vb loops drawn, which moved agnd_settle by 0.12 ms or less at 14 points and by 0.96 ms, to 3.88 ms, at fs, 60 °C. 1 mV is tighter than 5 % of agnd wherever agnd is more than 20 mV from the centre. At the six points within 20 mV of it, 5 % of agnd is less than 1 mV, down to 14 µV at tt, 60 °C, and the bench reads 1 mV there too, a looser band than 5 %.
+``signoff sim signoff/vdta.toml bias_startup --schematic --at temp=0,27,60`` prints agnd_settle, the time after the ramp until agnd stays within 1 mV of its operating point. The table comes from the run with the replicas on t. 1 mV is tighter than 5 % of agnd wherever agnd is more than 20 mV from the centre. At the six points within 20 mV of it, 5 % of agnd is less than 1 mV, down to 14 µV at tt, 60 °C, and the bench reads 1 mV there too, a looser band than 5 %.
 
 .. csv-table::
    :header: "point", "iref_settle (ms)", "agnd_settle (ms)", "after iref (ms)"
 
-   tt_0, 0.69, 7.30, 6.62
-   tt_27, 0.56, 3.14, 2.58
-   tt_60, 0.43, 5.31, 4.88
-   ss_0, 1.21, 8.33, 7.12
-   ss_27, 0.72, 5.94, 5.22
-   ss_60, 0.59, 9.69, 9.10
-   ff_0, 0.54, 2.12, 1.58
-   ff_27, 0.43, 11.47, 11.04
-   ff_60, 0.33, 4.69, 4.36
-   sf_0, 1.54, 6.70, 5.16
-   sf_27, 1.08, 4.92, 3.84
-   sf_60, 0.71, 4.95, 4.24
-   fs_0, 0.84, 8.44, 7.60
-   fs_27, 0.64, 6.82, 6.18
-   fs_60, 0.48, 3.88, 3.40
+   tt_0, 0.68, 7.74, 7.06
+   tt_27, 0.55, 4.21, 3.66
+   tt_60, 0.44, 1.92, 1.48
+   ss_0, 1.22, 7.08, 5.86
+   ss_27, 0.72, 6.56, 5.84
+   ss_60, 0.59, 12.09, 11.50
+   ff_0, 0.55, 2.49, 1.94
+   ff_27, 0.44, 8.66, 8.22
+   ff_60, 0.32, 7.80, 7.48
+   sf_0, 1.54, 5.78, 4.24
+   sf_27, 1.08, 4.20, 3.12
+   sf_60, 0.72, 4.20, 3.48
+   fs_0, 0.83, 9.42, 8.59
+   fs_27, 0.65, 5.43, 4.78
+   fs_60, 0.47, 3.51, 3.04
 
-agnd settles 2.12 ms (ff, 0 °C) to 11.47 ms (ff, 27 °C) after the ramp. It comes within 5 ms of iref at seven of the 15 points. At tt, 0 °C, ss, 0 °C, ss, 60 °C, sf, 0 °C and fs, 0 °C, which ``tests/test_bias.py`` checks, it misses by 0.16 to 4.10 ms and stays a listed miss, and at ss, 27 °C, ff, 27 °C and fs, 27 °C, which it does not, by 0.22 to 6.04 ms. Where agnd sits at the centre, the slow part is the last millivolt, while the idle clamp amplifiers slew their outputs to the rails through 2 pF with Ib/8 and their pulls leak into t on the way. Every point is inside the 20 ms of the startup row, which reads the core's current once vdta_top exists.
+agnd settles 1.92 ms (tt, 60 °C) to 12.09 ms (ss, 60 °C) after the ramp. It comes within 5 ms of iref at eight of the 15 points. At tt, 0 °C, ss, 0 °C, ss, 60 °C, ff, 60 °C and fs, 0 °C, which ``tests/test_bias.py`` checks, it misses by 0.86 to 6.50 ms and stays a listed miss, and at ss, 27 °C and ff, 27 °C, which it does not, by 0.84 and 3.22 ms. With the replicas on t, sf, 0 °C came within the 5 ms and ff, 60 °C went past it. Where agnd sits at the centre, the slow part is the last millivolt, while the idle clamp amplifiers slew their outputs to the rails through 2 pF with Ib/8 and their pulls leak into t on the way. Every point is inside the 20 ms of the startup row, which reads the core's current once vdta_top exists.
 
 We tried other forms on the way, in decks that are not kept in the repository. Clamp amplifiers with DTMOS loads on both clamps, at equal strength with the centre follower, ran the limit cycle above. The same amplifiers with 1 pF Miller capacitors at Ib/8 settled 1 to 3 ms sooner, but the pair clamp kept only 26° at fs, 27 °C and the tail clamp 31° at sf, 0 °C. Sources of one tail unit left the nb sinks 44 mV at sf, 0 °C and the replicas 11 % under Ib/2.
 
@@ -341,21 +341,21 @@ vb against the replicas
 .. csv-table::
    :header: "point", "vb1", "replicas", "vb2", "replicas", "vb1 difference", "vb2 difference", "qt − p", "zr − t", "block"
 
-   tt_0, −54.20, −54.40, −55.31, −55.50, 0.20, 0.19, −7.5, −0.80, 41.0
-   tt_27, −13.33, −13.55, −12.93, −13.15, 0.22, 0.22, −3.7, −0.46, 46.8
+   tt_0, −54.20, −54.40, −55.31, −55.50, 0.20, 0.18, −7.5, −0.80, 41.0
+   tt_27, −13.33, −13.55, −12.93, −13.15, 0.23, 0.22, −3.7, −0.46, 46.8
    tt_60, 36.58, 36.00, 38.92, 38.30, 0.58, 0.62, 1.3, 0.88, 53.4
    ss_0, −113.28, −113.92, −115.97, −116.62, 0.64, 0.65, −13.6, −1.21, 38.5
    ss_27, −73.52, −74.01, −74.64, −75.13, 0.50, 0.49, −9.4, −1.16, 45.2
-   ss_60, −25.00, −25.59, −24.16, −24.73, 0.60, 0.57, −9.2, −2.30, 52.1
+   ss_60, −25.00, −25.59, −24.16, −24.73, 0.59, 0.57, −9.2, −2.31, 52.1
    ff_0, 6.89, 6.81, 7.17, 7.09, 0.07, 0.08, −2.2, 0.18, 42.6
    ff_27, 49.08, 48.68, 50.52, 50.08, 0.40, 0.44, 2.5, 1.51, 48.2
-   ff_60, 98.06, 97.58, 102.36, 101.72, 0.48, 0.64, 12.8, 3.33, 60.8
-   sf_0, −151.46, −152.28, −154.96, −155.85, 0.82, 0.89, −56.9, −3.47, 40.4
+   ff_60, 98.07, 97.58, 102.36, 101.72, 0.49, 0.64, 12.8, 3.34, 60.8
+   sf_0, −151.46, −152.28, −154.96, −155.85, 0.82, 0.89, −57.0, −3.47, 40.4
    sf_27, −113.27, −113.74, −114.36, −114.81, 0.47, 0.45, −30.7, −2.20, 46.1
-   sf_60, −66.86, −67.61, −64.19, −64.90, 0.75, 0.71, −32.4, −5.78, 52.4
+   sf_60, −66.86, −67.61, −64.18, −64.90, 0.76, 0.72, −32.2, −5.76, 52.4
    fs_0, 51.87, 51.31, 52.45, 51.89, 0.56, 0.56, −2.0, −0.60, 43.9
    fs_27, 93.68, 93.20, 95.76, 95.25, 0.48, 0.52, 4.6, 0.25, 53.0
-   fs_60, 141.35, 143.01, 146.05, 147.26, −1.66, −1.21, 62.2, 3.71, 85.0
+   fs_60, 141.36, 143.01, 146.05, 147.26, −1.65, −1.21, 62.2, 3.73, 85.0
 
 vb1 and vb2 lie within 0.9 mV of the replicas at 14 points and within 1.7 mV at fs, 60 °C, where vb1 is 1.66 mV and vb2 1.21 mV low. vb3 and vb4 equal vb1 and vb2 to 0.01 mV. At the slope of N7, about 2.9 % of a source's current per mV of its vb at tt, 27 °C, vb2 at fs, 60 °C gives the core's tail about 3.5 % more current and gm than the replicas, and vb1 gives its output sources about 4.8 % more. The errors of the two amplifiers reach −56.9 mV (qt − p, sf, 0 °C) and +62.2 mV (fs, 60 °C), where the base sink and the diode's need are furthest apart, but the tail units are saturated there, so qt's error moves vb2 by less than 1 mV. At tt, 27 °C the tree's Ib is 0.5 % under the bench's ideal Ib, which by n·UT·ln of the ratio accounts for 0.18 mV of the 0.22 mV.
 
@@ -399,23 +399,23 @@ Start-up
 .. csv-table::
    :header: "point", "iref_settle (ms)", "agnd_settle (ms)", "vb1_settle (ms)", "vb2_settle (ms)", "block_settle (ms)"
 
-   tt_0, 0.69, 7.30, 6.56, 3.02, 7.30
-   tt_27, 0.56, 3.14, 2.34, 2.26, 3.14
-   tt_60, 0.43, 5.31, 2.17, 1.81, 5.31
-   ss_0, 1.21, 8.33, 7.75, 7.49, 8.33
-   ss_27, 0.72, 5.94, 6.02, 5.42, 6.02
-   ss_60, 0.59, 9.69, 2.47, 2.41, 9.69
-   ff_0, 0.54, 2.12, 2.34, 2.26, 2.34
-   ff_27, 0.43, 11.47, 2.41, 1.89, 11.47
-   ff_60, 0.33, 4.69, 2.01, 1.77, 4.69
-   sf_0, 1.54, 6.70, 6.94, 5.20, 6.94
-   sf_27, 1.08, 4.92, 4.24, 3.50, 4.92
-   sf_60, 0.71, 4.95, 2.93, 3.37, 4.95
-   fs_0, 0.84, 8.44, 8.68, 7.98, 8.68
-   fs_27, 0.64, 6.82, 5.64, 5.42, 6.82
-   fs_60, 0.48, 3.88, 4.00, 3.92, 4.00
+   tt_0, 0.68, 7.74, 6.34, 2.98, 7.74
+   tt_27, 0.55, 4.21, 2.33, 2.25, 4.21
+   tt_60, 0.44, 1.92, 2.18, 1.76, 2.18
+   ss_0, 1.22, 7.08, 7.08, 6.16, 7.08
+   ss_27, 0.72, 6.56, 6.02, 5.18, 6.56
+   ss_60, 0.59, 12.09, 2.49, 2.41, 12.09
+   ff_0, 0.55, 2.49, 2.29, 2.23, 2.49
+   ff_27, 0.44, 8.66, 2.38, 1.80, 8.66
+   ff_60, 0.32, 7.80, 1.92, 1.68, 7.80
+   sf_0, 1.54, 5.78, 5.96, 5.30, 5.96
+   sf_27, 1.08, 4.20, 4.02, 3.64, 4.20
+   sf_60, 0.72, 4.20, 3.18, 3.42, 4.20
+   fs_0, 0.83, 9.42, 8.94, 8.00, 9.42
+   fs_27, 0.65, 5.43, 5.93, 5.59, 5.93
+   fs_60, 0.47, 3.51, 4.25, 4.07, 4.25
 
-The whole block settles within 11.47 ms (ff, 27 °C, where agnd is the last), inside 15 ms at every point. vb1 to vb4 settle 1.77 to 8.68 ms after the ramp, the last being vb1 at fs, 0 °C. They take t as their reference, so at the clamped points they settle with agnd, and at ss, 60 °C and ff, 27 °C, where agnd's last millivolt at the centre is slow, they are done within 2.5 ms. No precharge was needed, because each vb node follows its diode as soon as the tree runs.
+The whole block settles within 12.09 ms (ss, 60 °C, where agnd is the last), inside 15 ms at every point. vb1 to vb4 settle 1.68 to 8.94 ms after the ramp, the last being vb3 at fs, 0 °C. They take t as their reference, so at the clamped points they settle with t, and at ss, 60 °C and ff, 27 °C, where agnd's last millivolt at the centre is slow, they are done within 2.5 ms. No precharge was needed, because each vb node follows its diode as soon as the tree runs.
 
 Current and supply
 ~~~~~~~~~~~~~~~~~~
@@ -477,6 +477,6 @@ Benches
    "benches/ground.sp", "ground", "agnd, clamp_gain_1hz, clamp_ugf_hz, clamp_pm, buffer_gain_1hz, buffer_ugf_hz, buffer_pm, z_1hz_mohm, z_8p54hz_mohm, z_30p45hz_mohm, step_peak_mv, step_settle_ms"
    "benches/vb.sp", "vb", "vb1 to vb4, body1_na to body4_na, and for tail1, output1, tail2 and output2 the gain_1hz, ugf_hz and pm, and for vb1 to vb4 the step_peak_mv and step_settle_ms"
 
-The bias bench runs in the sign-off run for its two stretch rows. The block's start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms, vb1 to vb4 to within 3 mV of the bench replicas, and each vb with the core's wells on it to within 1 mV of its value without them there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 229.7 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current, which ``benches/startup.sp`` gives on ``vdta_top`` (The block with the core), so the block's own start-up bench is ``benches/bias_startup.sp``, the bench bias_startup of ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
+The bias bench runs in the sign-off run for its two stretch rows. The block's start-up, loop, ground and vb benches have no row, so the sign-off run leaves them out. ``tests/test_bias.py`` runs them at every corner point and holds every phase margin to 45°, iref's settling to 5 ms after the ramp, agnd's to 5 ms after iref, the whole block's to 15 ms, vb1 to vb4 to within 3 mV of the bench replicas, and each vb with the core's wells on it to within 1 mV of its value without them there. The bias bench voids its run, with the message that a loop of the generator is open, when agnd ends more than 150 mV from the centre, past any clamp's reach, and the tests show that with a copy of the block whose replicas read vdd_bias in place of agnd. They also compare agnd with the bench replicas (Analog ground) and the tail clamp's loop gain at 1 Hz at sf, 0 °C with its transconductance over 2π·f·CH (321.9 against 230.5 in the ground bench on the schematic core). At tt, 27 °C it compares iref with UT·ln(K)/R and with the ideal-loop study, the loop gain at 1 Hz with the product of the amplifier's and the plant's small-signal gains (114.0 against 109.1), the unity-gain frequency and phase margin with a small-signal model of the loop (2.62 kHz and 65.4° against 2.52 kHz and 60.6°), and the slope of pg after a 1 nA step into ao with the step over the node's capacitance (2.920 against 2.882 mV/us). It also recomputes iref_settle and the supply step's figures from the waveforms. For the vb loops it compares, at tt, 27 °C, each loop's gain at 1 Hz with its amplifier's transconductance over the conductance of the vb node times the plant's gain (30.2 against 29.1 for the tail loop and 31.5 against 31.6 for the output loop), each loop's unity-gain frequency with that gain times the sensed node's conductance over 2π·f times CQ or CZ (555 against 529 Hz and 468 against 471 Hz), the peak of the vb2 step with the step over that conductance (4.91 against 4.48 mV), and the slope of vb2 after a 1 nA step into it with the step over the node's capacitance, 0.278 pF from the operating point (3.60 against 3.55 mV/us). It recomputes vb1_settle from the waveform. The bias bench voids its run when a vb, or a node that a vb loop senses, ends within 20 mV of a rail, and the tests show that with a copy of the block whose first tail amplifier reads vdd_bias in place of qt. qt then falls to 196 mV below the centre, because vb_tail's diode keeps vb2 itself inside the supply. The startup row of the specification reads the VDTA's own current, which ``benches/startup.sp`` gives on ``vdta_top`` (The block with the core), so the block's own start-up bench is ``benches/bias_startup.sp``, the bench bias_startup of ``signoff/vdta.toml``. Its iref_settle is printed only when the run ends within 5 % of the operating point.
 
 The benches take the operating point from a nodeset near the running state, because the zero-current state is a solution of the dc equations too. The start-up bench shows the block leaving that state on its own.

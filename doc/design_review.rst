@@ -172,12 +172,12 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - An amplifier that drives a bias node directly must keep its unity gain near 10 Hz behind plants of gain 15 to 70 and poles of 0.8 to 8 kHz, and then slews at about 4 V/s, so the reference gate and vb would take 25 to 40 ms from discharged nodes.
      - high
      - Every loop-driven node is low-impedance: the amplifier's output current feeds a diode of the unit that the loop sets, and the sensed drains carry the low poles. The start-up precharges the reference gate and every vb node.
-     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. agnd: the ground bench gives the clamp and buffer loops 59.7° and 51.5° or more with the core on agnd and on its own vb loops, and agnd settles within 1 mV 2.1 to 11.5 ms after the ramp, more than 5 ms after iref at eight of 15 points (``doc/bias.rst``, Analog ground; listed misses). vb: the vb bench (``signoff sim signoff/vdta.toml vb``) gives the four vb loops 81.1° or more with the core on vb1 to vb4, each vb node is a diode of a unit, and the start-up bench settles vb1 to vb4 within 1 mV 1.77 to 8.68 ms after the ramp, and the whole block within 11.47 ms (``doc/bias.rst``, vb loops). No precharge was needed, because each node follows its diode once the tree runs.
+     - Reference: the loop bench on ``vdta_bias`` gives 59.1° of phase margin or more at every point, and the start-up bench settles in 1.55 ms or less after the ramp (``doc/bias.rst``), with MSU pulling the gate to vss until the MN1 side catches up. agnd: the ground bench gives the clamp and buffer loops 63.8° and 65.9° or more with the core on agnd and on its own vb loops, and agnd settles within 1 mV 1.9 to 12.1 ms after the ramp, more than 5 ms after iref at seven of 15 points (``doc/bias.rst``, Analog ground; listed misses). vb: the vb bench (``signoff sim signoff/vdta.toml vb``) gives the four vb loops 81.1° or more with the core on vb1 to vb4, each vb node is a diode of a unit, and the start-up bench settles vb1 to vb4 within 1 mV 1.68 to 8.94 ms after the ramp, and the whole block within 12.09 ms (``doc/bias.rst``, vb loops). No precharge was needed, because each node follows its diode once the tree runs.
    * - N2
      - The sensed nodes sit 161.1 mV (reference drains) and 95.6 mV (replica common source) below vdd at sf, 0 °C, so a DTMOS pfet input cannot work, and a single-stage nfet OTA whose output is an input drain cannot bring the gate within 70.6 mV of vss.
      - medium
      - A symmetric current-mirror OTA with nfet inputs, whose DTMOS mirrors are sized at sf, 0 °C.
-     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd clamp amplifiers read replica nodes 92.7 mV below vdd_bias (tail) and at M7's drain (pair), and pull agnd to −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C (bias bench). The vb loops' tail amplifier, a symmetric current-mirror OTA with nfet inputs on p and qt, brings vb_tail to 45.0 mV above vss at sf, 0 °C and 54.0 mV below vdd_bias at fs, 60 °C, and vb1 to vb4 lie within 1.7 mV of the bench replicas at every point (bias bench, ``doc/bias.rst``).
+     - The reference's amplifier (``bias_amplifier``) brings the gate to 47.4 mV above vss at sf, 0 °C and 49.7 mV below vdd_bias at fs, 60 °C in the bias bench. The agnd clamp amplifiers read replica nodes 92.7 mV below vdd_bias (tail) and at M7's drain (pair), and pull agnd to −128.18 mV at sf, 0 °C and +115.38 mV at fs, 60 °C (bias bench). The vb loops' tail amplifier, a symmetric current-mirror OTA with nfet inputs on p and qt, brings vb_tail to 45.0 mV above vss at sf, 0 °C and 54.0 mV below vdd_bias at fs, 60 °C, and vb1 to vb4 lie within 1.7 mV of the bench replicas at every point (bias bench, ``doc/bias.rst``).
    * - N3
      - The plan quoted the gate's distance from the rails as 27 and 29 mV, which included a 20 mV guard.
      - low
@@ -187,7 +187,7 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - With only a tail and one input device, the agnd replica leaves M4 with 0.5 mV at fs, 60 °C.
      - medium
      - The agnd replica holds a tail unit, an input device and the M7 diode at Ib/2.
-     - ``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60`` beside the dc bench's replicas (``doc/bias.rst``, Analog ground): agnd at −128.25 mV at sf, 0 °C and +115.53 mV at fs, 60 °C, within 0.67 mV of the centre where no clamp acts, and 0.62 to 5.99 mV above the replicas where one does, the difference carried to the tail and pair margins there. The agnd of vdta_top comes with vdta_top.
+     - ``signoff sim signoff/vdta.toml bias --schematic --at temp=0,27,60`` beside the dc bench's replicas (``doc/bias.rst``, Analog ground): agnd at −128.18 mV at sf, 0 °C and +115.38 mV at fs, 60 °C, within 0.67 mV of the centre where no clamp acts, and 0.60 to 6.06 mV above the replicas where one does, the difference carried to the tail and pair margins there. The top dc bench gives vdta_top's agnd within 0.02 mV of these, and 0.25 mV lower at sf, 60 °C, where the buffer's impedance is highest (``doc/vdta.rst``, The core on its own bias).
    * - N5
      - The clamp's centre of 0 V is a bench ground that a block fed from vdd and vss alone does not have.
      - medium
