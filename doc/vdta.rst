@@ -261,11 +261,11 @@ Three decks place the cell, with every output held at agnd through a 0 V source.
 
 The ac table gives the replicas' figure in parentheses. Every row holds at every point with margin: gm1 49.96 to 59.07 nA/V, gm2 48.03 to 59.07 nA/V, iq 14.26 to 20.71 nA, both DC checks at 0.28 % or less and both bandwidths at 3.81 kHz or more. The bias block draws 38.5 to 60.8 nA beside the core, and 85.0 nA at fs, 60 °C.
 
-iq, gm1 and gm2 lie within 2 % of the replicas at eleven of the 15 points. At ss, 0 °C, sf, 0 °C, sf, 60 °C and fs, 60 °C iq differs by −2.11, −2.86, −3.00 and +3.70 %, and gm by up to −2.17 % at sf, 0 °C (gm2 into xn), −2.46 % at sf, 60 °C and +3.56 % at fs, 60 °C. The cause is the difference of vb1 and vb2 against the replicas, which the bias bench gives in ``doc/bias.rst`` (vb against the replicas). A source's current follows its vb by the slope (gm + gmbs)/id of the DTMOS unit, about 2.9 % per mV at tt, 27 °C, so vb1 and vb2 0.86 and 0.90 mV above the replicas at sf, 0 °C take 2.73 % off iq, against the 2.86 % simulated, and 1.65 and 1.21 mV below them at fs, 60 °C add 4.12 %, against 3.70 %. ``tests/test_top.py`` holds the difference of iq to that of vb1 and vb2 within 0.5 percentage points at the eleven points of the tests, and gm1 and gm2 at tt, 27 °C within 2 % of the replicas. agnd itself sits up to 6.04 mV above the replicas' clamp (sf, 0 °C), which moves the sources' VSD and hardly their current.
+iq, gm1 and gm2 lie within 2 % of the replicas at eleven of the 15 points. At ss, 0 °C, sf, 0 °C, sf, 60 °C and fs, 60 °C iq differs by −2.11, −2.86, −3.00 and +3.70 %, and gm by up to −2.17 % at sf, 0 °C (gm2 into xn), −2.46 % at sf, 60 °C and +3.56 % at fs, 60 °C. The cause is the difference of vb1 and vb2 against the replicas, which the bias bench gives in ``doc/bias.rst`` (vb against the replicas). A source's current follows its vb by the slope (gm + gmbs)/id of the DTMOS unit, about 2.9 % per mV at tt, 27 °C, so vb1 and vb2 0.86 and 0.90 mV above the replicas at sf, 0 °C take 2.73 % off iq, against the 2.86 % simulated, and 1.65 and 1.21 mV below them at fs, 60 °C add 4.12 %, against 3.70 %. ``tests/test_top.py`` holds the difference of iq to that of vb1 and vb2 within 0.5 percentage points at the eleven points of the tests, iq to the channel and source-junction currents of the core's output and tail units within 1 % there, so that vdd feeds the core alone, and gm1 and gm2 at tt, 27 °C within 2 % of the replicas. agnd itself sits up to 6.04 mV above the replicas' clamp (sf, 0 °C), which moves the sources' VSD and hardly their current.
 
 The bandwidths move for another reason. f3db_gm1 falls by 2.5 to 5.7 %, but at fs, 60 °C, where gm is 3.6 % up and the bandwidth 1.0 % up, and f3db_gm2 falls by 2.6 to 9.3 % into xp and rises by 3.7 to 8.3 % into xn. The buffer drives agnd, and its impedance rises above its unity-gain frequency of about 1 kHz (``doc/bias.rst``, Loops). The current of the drive returns through it, so agnd, and with it the common mode of the second OTA, moves at the kHz of the pole, and the common source turns that into equal currents out of xp and xn, as the tail's conductance does at dc (Against the window study above). A copy of the top ac bench at tt, 27 °C with 1 uF from agnd to ground gave 4.19 kHz for gm1 and 4.19 and 4.22 kHz for gm2 into xp and xn, against 4.24, 4.24 and 4.22 kHz on the replicas. That copy is not kept. The mean of the two gm2 bandwidths lies 0.1 to 2.5 % under the replicas', and 2.9 % over them at fs, 60 °C, about as far as gm itself.
 
-The top benches take a nodeset of the block's own nodes and of nodes that hardly move with the corner: the core's drains and common sources, the reference's resistor node, the tree's node nb, the start-up node x and the tree's outputs. With the bias bench's nodeset alone, Newton stopped at sf, 27 °C on a false solution with pg at 0.32 V and d2 at 0.83 V, beyond vdd_bias, and a core current of 0.56 nA. Each operating point still takes about 2 600 to 12 000 Newton iterations, and about 52 000 to 58 000 at ss and sf at 0 and 27 °C, 25 to 38 s on the schematic. The top ac bench solves seven of them. Starting each point near its own answer is the next step of the work.
+The top benches take a nodeset of the block's own nodes and of nodes that hardly move with the corner: the core's drains and common sources, the reference's resistor node, the tree's node nb, the start-up node x and the tree's outputs. With the bias bench's nodeset alone, Newton stopped at sf, 27 °C on a false solution with pg at 0.32 V and d2 at 0.83 V, beyond vdd_bias, and a core current of 0.56 nA. Each operating point still takes about 600 to 12 000 Newton iterations, and about 52 000 to 58 000 at ss and sf at 0 and 27 °C, 25 to 38 s each on the schematic. The top ac bench solves seven of them. Starting each point near its own answer is the next step of the work.
 
 Next
 ----

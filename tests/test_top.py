@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import POINTS, at_points, once
-from laburnum_gm import design, sizing
+from laburnum_gm import design
 from test_benches import ROOT, run_bench
 from test_bias import last_entry
 
@@ -20,10 +20,10 @@ OPERATING_READING = "let level = v($node)*1e3"
 
 
 def source_probes(units=("m1_0", "m3_0")):
-    """id, gm and gmbs of one output unit and one tail unit of the first OTA."""
+    """id, the source junction's current ibs, gm and gmbs of one output unit and one tail unit of the first OTA."""
     lines = []
     for unit in units:
-        for quantity in ("id", "gm", "gmbs"):
+        for quantity in ("id", "ibs", "gm", "gmbs"):
             key = f"{unit}_{quantity}"
             lines += [f"let {key} = {SOURCE.format(unit=unit)}[{quantity}]", f"echo {key} = $&{key}"]
     return lines
@@ -61,11 +61,13 @@ def test_iq_difference_is_that_of_vb(top, replicas, point):
 
 @pytest.mark.parametrize("point", POINTS)
 def test_iq_is_the_core_sources_alone(top, point):
-    # vdd feeds the output and tail units of both OTAs and nothing of the bias block
+    # vdd feeds the channels and the forward-biased source junctions of both OTAs' output and tail
+    # units, and nothing of the bias block; the junctions carry 3 % of iq at sf, 60 C
     ota = design.load("vdta")["ota"]
     values = top[point]
-    units = 2 * ota["output_units"] * abs(values["m1_0_id"]) + ota["tail_units"] * abs(values["m3_0_id"])
-    assert values["iq"] == pytest.approx(2 * units * 1e9, rel=0.03), \
+    unit = lambda name: abs(values[f"{name}_id"]) + abs(values[f"{name}_ibs"])
+    units = 2 * ota["output_units"] * unit("m1_0") + ota["tail_units"] * unit("m3_0")
+    assert values["iq"] == pytest.approx(2 * units * 1e9, rel=0.01), \
         f"iq {values['iq']:.3f} nA, the source units {2 * units * 1e9:.3f} nA at {point}"
     assert values["i_block"] > 0
 
