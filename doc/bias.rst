@@ -432,7 +432,7 @@ The block with the core
 Latch with the core on agnd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first runs of that bench, with the agnd replicas reading agnd as the bias bench had them, ended at ss, 0 °C and sf, 0 °C in a second dc state, with the core at 11.0 and 6.3 nA against its 14.6 and 14.3 nA. At sf, 0 °C agnd sat at −184.1 mV, 16 mV above vss, where the mirror outputs of the core are in triode. The core's outputs sank 0.9 nA each from agnd, more than the buffer's 2·Ib of source could return, so the buffer's first stage lay against vss. The replicas read that low agnd, saw 147 mV across their tail, and left t at the centre, 0.5 mV. The vb loops take t as their reference, so they set vb1 for an input at the centre, where the replica's tail has 4 mV across it, and vb1 came to −106.7 mV against −151.4 mV. The core's output sources, 45 mV short of their VSG, stayed too weak to lift agnd. The bias bench has no core to sink from agnd, so it never showed the state.
+The first runs of that bench, with the agnd replicas reading agnd as the bias bench had them, ended at ss, 0 °C and sf, 0 °C in a second dc state, with the core at 11.0 and 6.3 nA against its 14.6 and 14.3 nA. At sf, 0 °C agnd sat at −184.1 mV, 16 mV above vss, where the mirror outputs of the core are in triode. The core's outputs z, xp and xn sank 0.9 nA each from agnd, and with the core's own agnd port that was more than the buffer's 2·Ib of source could return, so the buffer's first stage lay against vss. The replicas read that low agnd, saw 147 mV across their tail, and left t at the centre, 0.5 mV. The vb loops take t as their reference, so they set vb1 for an input at the centre, where the replica's tail has 4 mV across it, and vb1 came to −106.7 mV against −151.4 mV. The core's output sources, 45 mV short of their VSG, stayed too weak to lift agnd. The bias bench has no core to sink from agnd, so it never showed the state.
 
 The replicas now read t, the vb loops' own reference, through the port sense of ``bias_ground``, and the buffer alone follows t into agnd. The clamp then sets t from the replicas whatever agnd does, the vb loops follow t, and the core's sources return what its mirrors sink. With that change the same bench settles at all 15 points. The clamp's loop no longer runs through the buffer, so agnd now carries the buffer's offset from t at the clamped points too, as it did at the centre.
 
@@ -462,7 +462,7 @@ From ``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp
 
 The core settles 1.59 to 8.20 ms after the ramp, the last at fs, 0 °C, against the 20 ms of the row. Its current is within 5 % once vb1 to vb4 are within n·UT·ln(1.05) of their operating points, 1.7 mV at tt, 27 °C with the slope (gm + gmbs)/id of a source unit. The reference starts first, 0.56 ms after the ramp there, and then the slower vb loop closes the rest at its own time constant, 1/(2π·471 Hz) = 0.34 ms, from at most half the supply, which takes ln(200 mV/1.7 mV) = 4.8 time constants. That gives about 2.2 ms against the 2.14 ms simulated. ``tests/test_top.py`` holds this estimate within a factor of 2 of the bench at tt, 27 °C, with the reference's start read from the same run's iref and the loop's unity-gain frequency from the vb bench. It also recomputes settle from the waveform, and shows that a narrower band settles later and that a band the run cannot reach prints no settle.
 
-Removing the start-up switch MSU from a copy of ``build/spice/vdta_top.spice`` (``tests/test_top.py``) leaves iref at 28 pA at tt, 27 °C, and the core at 0.72 nA, 4.2 % of its 17.25 nA, with vb1 at +82.8 mV, so the bench prints no settle. The [[fault]] that removes it comes with the layout of ``vdta_top``.
+Removing the start-up switch MSU from a copy of ``build/spice/vdta_top.spice`` (``tests/test_top.py``) leaves the core at 0.72 nA at tt, 27 °C, 4.2 % of its 17.25 nA, so the bench prints no settle. A probe of the same copy, in a run that is not kept, read iref at 28 pA and vb1 at +82.8 mV. The [[fault]] that removes it comes with the layout of ``vdta_top``.
 
 Benches
 -------

@@ -219,7 +219,7 @@ The core on its own bias
 
 The vb loops hold their replicas against vdd_bias, while the core's sources copy vb against vdd, so the two supplies must be joined at one point outside the cell (``doc/bias.rst``, Current and supply).
 
-Three decks place the cell, with every output held at agnd through a 0 V source. ``benches/vdta_top.inc`` holds the sources, the cell and a nodeset near the running state, and voids a run whose operating point leaves a node of the reference, agnd, t or a vb more than 180 mV from the centre, past the reach of every loop, where Newton has stopped on a false solution. ``benches/top_dc.sp`` (signoff bench ``top_dc``) prints iq from vdd and i_block from vdd_bias. ``benches/top_ac.sp`` (``top_ac``) runs the ac bench's figures, which ``benches/ac_figures.inc`` holds for both decks. ``benches/startup.sp`` (``startup``) is the start-up bench of the specification's row (``doc/bias.rst``, Start-up of vdta_top). The figures below come from ``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp=0,27,60``, beside the core on the bench replicas from ``signoff sim signoff/vdta.toml dc ac --schematic --at temp=0,27,60``. Both are schematics. The spec's dc and ac rows stay on the extracted core with the replicas until vdta_top is laid out.
+Three decks place the cell, with every output held at agnd through a 0 V source. ``benches/vdta_top.inc`` holds the sources, the cell and a nodeset near the running state, and voids a run whose operating point leaves a node of the reference, agnd, t or a vb more than 180 mV from the centre, past the reach of every loop, where Newton has stopped on a false solution. ``benches/top_dc.sp`` (signoff bench ``top_dc``) prints iq from vdd and i_block from vdd_bias. ``benches/top_ac.sp`` (``top_ac``) runs the ac bench's figures, which ``benches/ac_figures.inc`` holds for both decks. ``benches/startup.sp`` (``startup``) is the start-up bench of the specification's row (``doc/bias.rst``, The block with the core). The figures below come from ``signoff sim signoff/vdta.toml top_dc top_ac startup --schematic --at temp=0,27,60``, beside the core on the bench replicas from ``signoff sim signoff/vdta.toml dc ac --schematic --at temp=0,27,60``. Both are schematics. The spec's dc and ac rows stay on the extracted core with the replicas until vdta_top is laid out.
 
 .. csv-table::
    :header: "point", "iq (nA)", "replicas", "difference (%)", "vb1 − replicas (mV)", "vb2 − replicas (mV)", "agnd (mV)", "replicas", "i_block (nA)"

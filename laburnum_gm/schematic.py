@@ -187,14 +187,12 @@ def vdta_schematic(kit=tech.KIT):
 
 
 def vdta_top_schematic(kit=tech.KIT):
-    """The core on its own bias block. vdd feeds the core alone and vdd_bias the block, so that iq leaves
-    the block out; both vb sets feed their own OTA."""
+    """The core on its own bias block, each net named as the ports of both cells name it. vdd feeds the
+    core alone and vdd_bias the block, so that iq leaves the block out; each vb set feeds its own OTA."""
     tech.check_kit(kit)
-    wiring = {port: port for port in (*TOP_PORTS, *bias.VB_PORTS)}
-    block = bias.cell("vdta_bias")
     lines = HEADER.splitlines()
-    lines += subcell_instance("xcore", "vdta", [wiring[port] for port in VDTA_PORTS], 0, 0)
-    lines += subcell_instance("xbias", "vdta_bias", [wiring[port] for port in block.ports], 300, 0)
+    lines += subcell_instance("xcore", "vdta", list(VDTA_PORTS), 0, 0)
+    lines += subcell_instance("xbias", "vdta_bias", list(bias.cell("vdta_bias").ports), 300, 0)
     lines += port_pins(TOP_PORTS)
     return "\n".join(lines) + "\n"
 
