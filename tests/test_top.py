@@ -6,7 +6,7 @@ import pytest
 from conftest import POINTS, at_points, once
 from laburnum_gm import design
 from test_benches import ROOT, run_bench
-from test_bias import last_entry
+from test_bias import last_entry, startup_band
 
 TOP = ROOT / "build" / "spice" / "vdta_top.spice"
 BIAS = ROOT / "build" / "spice" / "vdta_bias.spice"
@@ -164,16 +164,6 @@ def test_node_past_180_mv_voids_the_bench(nodes_tt, tmp_path, reading, voided):
 
 
 # START-UP
-def startup_band(fraction):
-    """The start-up bench with its settling band changed to fraction."""
-    def change(body):
-        for test in ("error gt 0.05", "< 0.05"):
-            assert body.count(test) == 1, f"the start-up bench has no single '{test}'"
-            body = body.replace(test, test.replace("0.05", f"{fraction:g}"))
-        return body
-    return change
-
-
 WAVEFORMS = ("v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.vb3)", "v(xdut.vb4)")
 
 
