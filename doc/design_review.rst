@@ -84,7 +84,7 @@ First review
      - About 752 ngspice processes, of which model loading alone takes 25 to 33 minutes on two cores.
      - medium to high
      - The plan carries a time table, the EEG records share one deck per point, the Monte Carlo deck is an operating point only, and each step records its CI time.
-     - The CI log of every step. The VDTA schematic step adds the dc and ac benches, 21 ngspice runs (10 of dc, 11 of ac with the tt, 27 °C stretch rows), and its clean-clone CI ran ``make test`` in 139 s on eight cores, of which signoff's spec check took 6 s. The floorplan step adds the ``ota_sources`` cell to drc, lvs and pex and ``make floorplan`` to the build, and its clean-clone CI ran ``make test`` in 134 s. The core layout step runs the 21 dc and ac runs on the extracted core, whose wiring adds some 24 000 resistors. A first sign-off run with the benches as they were ran for ten minutes on four cores before it was stopped, with the dc run at tt, 0 °C past nine minutes, and the benches' solver options and held replica bias (``doc/vdta.rst``, Benches) bring each run to 4 to 63 s. ``signoff run signoff/vdta.toml -j 2`` then took 3 minutes 3 s, of which the spec check took 160 s, and the clean-clone CIs of the step ran ``make test`` in 171 to 215 s on eight cores, with 79 to 107 s in the spec check. The bias reference step adds the bias bench to the sign-off run (10 corner points and 30 mismatch samples at tt, operating points of the schematic) and 40 ngspice runs of the bias, start-up and loop benches to ``tests/test_bias.py``, which takes about 13 s on eight cores. Its clean-clone CI ran ``.ci/run`` in 180 s, of which pytest took 61 s and the spec check 80 s. The agnd step adds the ground bench at the 11 points and a few single runs to ``tests/test_bias.py``, and the ground bench at sf, 0 °C and ss, 0 °C takes two to six minutes each, where the other points take under a minute. Its clean-clone CI of 0771527 ran ``.ci/run`` in 572 s, of which pytest took 403 s and the spec check 108 s. The vb step adds the vb bench at the 11 points, with the core on vb1 to vb4, and puts the vb loops into the ground bench. The vb bench takes about 30 s at tt, 27 °C and about 5 minutes at sf, 0 °C and ss, 0 °C on the schematic core. The clean-clone CI of 591ec41 ran ``.ci/run`` in 1044 s, of which pytest took 889 s and the spec check 94 s. The main branch of that step, held to two cores with taskset, failed in ``tests/test_bias.py``: four ngspice runs shared two cores, and the slowest bias runs ran past the harness's 600 s time-out. The vdta_top step runs one ngspice process a core, starts the cold slow-pfet points first and keeps the time-out as a guard against a hung run. It adds the top dc bench at the 11 points, the top ac and start-up benches and single runs at tt, 27 °C to ``tests/test_top.py``, and the startup row at ten points on the schematic to the sign-off run. Its clean clone of 81bbdbf, held to two cores, ran ``.ci/run`` in 26 min 1 s, of which pytest took 1239 s and the spec check 253 s.
+     - The CI log of every step. The VDTA schematic step adds the dc and ac benches, 21 ngspice runs (10 of dc, 11 of ac with the tt, 27 °C stretch rows), and its clean-clone CI ran ``make test`` in 139 s on eight cores, of which signoff's spec check took 6 s. The floorplan step adds the ``ota_sources`` cell to drc, lvs and pex and ``make floorplan`` to the build, and its clean-clone CI ran ``make test`` in 134 s. The core layout step runs the 21 dc and ac runs on the extracted core, whose wiring adds some 24 000 resistors. A first sign-off run with the benches as they were ran for ten minutes on four cores before it was stopped, with the dc run at tt, 0 °C past nine minutes, and the benches' solver options and held replica bias (``doc/vdta.rst``, Benches) bring each run to 4 to 63 s. ``signoff run signoff/vdta.toml -j 2`` then took 3 minutes 3 s, of which the spec check took 160 s, and the clean-clone CIs of the step ran ``make test`` in 171 to 215 s on eight cores, with 79 to 107 s in the spec check. The bias reference step adds the bias bench to the sign-off run (10 corner points and 30 mismatch samples at tt, operating points of the schematic) and 40 ngspice runs of the bias, start-up and loop benches to ``tests/test_bias.py``, which takes about 13 s on eight cores. Its clean-clone CI ran ``.ci/run`` in 180 s, of which pytest took 61 s and the spec check 80 s. The agnd step adds the ground bench at the 11 points and a few single runs to ``tests/test_bias.py``, and the ground bench at sf, 0 °C and ss, 0 °C takes two to six minutes each, where the other points take under a minute. Its clean-clone CI of 0771527 ran ``.ci/run`` in 572 s, of which pytest took 403 s and the spec check 108 s. The vb step adds the vb bench at the 11 points, with the core on vb1 to vb4, and puts the vb loops into the ground bench. The vb bench takes about 30 s at tt, 27 °C and about 5 minutes at sf, 0 °C and ss, 0 °C on the schematic core. The clean-clone CI of 591ec41 ran ``.ci/run`` in 1044 s, of which pytest took 889 s and the spec check 94 s. The main branch of that step, held to two cores with taskset, failed in ``tests/test_bias.py``: four ngspice runs shared two cores, and the slowest bias runs ran past the harness's 600 s time-out. The vdta_top step runs one ngspice process a core, starts the cold slow-pfet points first and keeps the time-out as a guard against a hung run. It adds the top dc bench at the 11 points, the top ac and start-up benches and single runs at tt, 27 °C to ``tests/test_top.py``, and the startup row at ten points on the schematic to the sign-off run. Its clean clone of 81bbdbf, held to two cores, ran ``.ci/run`` in 26 min 1 s, of which pytest took 1239 s and the spec check 253 s. The clean clone of 2c87741 on eight cores ran it in 18 min 23 s, of which pytest took 923 s and the spec check 95 s.
    * - F1
      - With AS, AD, PS and PD at zero the DTMOS body current is about 700 times too large at 0 °C and has the wrong temperature coefficient. One OTA at sf, 0 °C showed 5.8 nA into vb and −41 mV of offset.
      - high
