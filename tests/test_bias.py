@@ -496,9 +496,9 @@ def test_opened_clamp_loop_throws_agnd_out_and_voids_the_bench(tmp_path):
 
 
 def shifted(line, offset):
-    """The bias bench with offset mV added to the reading of line before its reach is judged."""
+    """A bench with offset mV added to the reading of line before its reach is judged."""
     def change(body):
-        assert body.count(line) == 1, f"the bias bench has no single '{line}'"
+        assert body.count(line) == 1, f"the bench has no single '{line}'"
         return body.replace(line, f"{line} + {offset}")
     return change
 

@@ -6,7 +6,7 @@ import pytest
 from conftest import POINTS, at_points, once
 from laburnum_gm import design
 from test_benches import ROOT, run_bench
-from test_bias import last_entry, startup_band
+from test_bias import last_entry, shifted, startup_band
 
 TOP = ROOT / "build" / "spice" / "vdta_top.spice"
 BIAS = ROOT / "build" / "spice" / "vdta_bias.spice"
@@ -131,13 +131,6 @@ def test_supply_drop_moves_iq_by_the_source_slope(supply_tt):
 
 
 # FALSE OPERATING POINT
-def shifted(offset):
-    def change(body):
-        assert body.count(OPERATING_READING) == 1, f"the top benches have no single '{OPERATING_READING}'"
-        return body.replace(OPERATING_READING, f"{OPERATING_READING} + {offset}")
-    return change
-
-
 @pytest.fixture(scope="module")
 def nodes_tt(tmp_path_factory):
     """The block's nodes that the top benches read against their reach, at tt, 27 C, in mV."""
@@ -157,37 +150,35 @@ def test_node_past_180_mv_voids_the_bench(nodes_tt, tmp_path, reading, voided):
     offset = reading - (max(nodes_tt) if reading > 0 else min(nodes_tt))
     if voided:
         with pytest.raises(RuntimeError, match="ngspice failed"):
-            run_bench("top_dc", tmp_path, cells=TOP, change=shifted(offset))
+            run_bench("top_dc", tmp_path, cells=TOP, change=shifted(OPERATING_READING, offset))
         assert "so the operating point is false" in (tmp_path / "run.log").read_text()
     else:
-        assert "iq" in once(run_bench("top_dc", tmp_path, cells=TOP, change=shifted(offset)))
+        assert "iq" in once(run_bench("top_dc", tmp_path, cells=TOP, change=shifted(OPERATING_READING, offset)))
 
 
 # START-UP
-WAVEFORMS = ("v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.vb3)", "v(xdut.vb4)")
+IREF = "@m.xdut.xbias.xreference.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
-def with_waveforms(body):
-    """The start-up bench saving vb1 to vb4 and iref beside the core's current."""
-    iref = "@m.xdut.xbias.xreference.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]"
+def with_iref(body):
+    """The start-up bench saving iref beside the core's current."""
     assert body.count("save i(vdd) v(agnd)") == 1, "the start-up bench has no single save line"
-    return body.replace("save i(vdd) v(agnd)", f"save i(vdd) v(agnd) {' '.join(WAVEFORMS)} {iref}")
+    return body.replace("save i(vdd) v(agnd)", f"save i(vdd) v(agnd) {IREF}")
 
 
 @pytest.fixture(scope="module")
 def startup_tt(tmp_path_factory):
+    """The start-up bench's figures, with time, the core's current and iref from its transient."""
     folder = tmp_path_factory.mktemp("startup")
-    iref = "@m.xdut.xbias.xreference.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]"
-    probes = [f"wrdata waves.txt iq {' '.join(WAVEFORMS)} {iref}", *source_probes()]
-    values = once(run_bench("startup", folder, cells=TOP, change=with_waveforms, probes=probes))
-    columns = np.loadtxt(folder / "waves.txt")
-    return values, columns[:, 0], columns[:, 1::2]
+    probes = [f"wrdata waves.txt iq {IREF}", *source_probes()]
+    values = once(run_bench("startup", folder, cells=TOP, change=with_iref, probes=probes))
+    time, current, _, iref = np.loadtxt(folder / "waves.txt", unpack=True)
+    return values, time, current, iref
 
 
 def test_settle_is_when_iq_last_enters_the_band(startup_tt):
     # the bench takes the last sample outside the band, up to one 20 us step before the crossing
-    values, time, waves = startup_tt
-    current = waves[:, 0]
+    values, time, current, _ = startup_tt
     settled = (last_entry(time, np.abs(current / (values["iq_op"] * 1e-9) - 1) - BAND) - RAMP) * 1e3
     assert settled == pytest.approx(values["settle"], abs=0.02), \
         f"settles {settled:.3f} ms after the ramp from the waveform, {values['settle']:.3f} ms in the bench"
@@ -195,7 +186,7 @@ def test_settle_is_when_iq_last_enters_the_band(startup_tt):
 
 
 def test_narrower_band_settles_later(startup_tt, tmp_path):
-    values, _, _ = startup_tt
+    values = startup_tt[0]
     narrow = once(run_bench("startup", tmp_path, cells=TOP, change=startup_band(BAND / 10)))
     assert narrow["settle"] > values["settle"]
 
@@ -210,8 +201,7 @@ def test_settle_is_the_reference_then_the_vb_loops(startup_tt, corners):
     # The core's current is within 5 % once vb1 to vb4 are within n UT ln(1.05) of their operating
     # points. After the reference has started, the slower vb loop closes that from at most half the
     # supply at its own time constant.
-    values, time, waves = startup_tt
-    iref = waves[:, 5]
+    values, time, _, iref = startup_tt
     started = last_entry(time, np.abs(iref / iref[-1] - 1) - BAND) - RAMP
     loops = corners["tt_27"]["vb"]
     constant = 1 / (2 * np.pi * min(loops["tail1_ugf_hz"], loops["output1_ugf_hz"]))
