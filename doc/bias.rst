@@ -153,7 +153,7 @@ Analog ground
 
 agnd is the ground that the core's signals and the filter's capacitors refer to. It must follow the corner, because the input pair's VSG moves by about 0.35 V between sf, 0 °C and fs, 60 °C (``doc/sizing.rst``, Window study). The generator applies the study's clamp: agnd sits at the centre unless a replica of the core's tail or input pair would have less than 3·UT + 25 mV across it, and then it moves just far enough to give them that (design review N4).
 
-The centre is the split supply's 0 V, taken at the port centre, which feeds one gate of the centre follower and nothing else (N5). A midpoint made on chip would be a divider from vdd_bias to vss. Two 19 MΩ strings of the reference's resistor would draw 10.5 nA and double its area, and a divider of diodes moves with the corner, which is what the clamp exists to absorb. The filter's electrodes sit on the split supply's 0 V anyway, so the port costs the application nothing. The bias bench reads 0 pA into centre at every point.
+The centre is the split supply's 0 V, taken at the port centre, which feeds one gate of the centre follower and nothing else (N5). A midpoint made on chip would be a divider from vdd_bias to vss. Two 19 MΩ strings of the reference's resistor would draw 10.5 nA and double its area, and a divider of diodes moves with the corner, which is what the clamp exists to absorb. The application has the split supply's 0 V anyway, so the port costs it nothing. The signal, the filter's electrodes included, is referred to agnd and not to centre. With vp and vn at centre, gm1 fails its row at ss, sf and fs at 0 °C and at fs at 60 °C (N8). The bias bench reads 0 pA into centre at every point.
 
 Circuit
 ~~~~~~~

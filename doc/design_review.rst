@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3, a review of the landed cells against the area row added A1, and a review of the bias generator's plan added N1 to N7. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
+The plan was read for three kinds of fault: ordinary operation (O), limits and mode changes (L) and budgets (B). Short single-device and one-OTA runs after the review added three more findings (F1 to F3), and the single-device runs of the second review a fourth (F4). A second reading of the plan added the cases R1 to R3, a review of the landed cells against the area row added A1, a review of the bias generator's plan added N1 to N7, and the later review of the whole bias schematic added N8. Every finding has a fix in the plan or a named step of the work, and each names the test or run that covers it. Where that test does not exist yet, the table says "not yet run".
 
 First review
 ------------
@@ -203,3 +203,8 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - low
      - The vb loops sense the same supply as the sources that copy them, or vdta_top joins the supplies at one point, and the dc bench shows the sensitivity once.
      - The vb loops sense vdd_bias, so vdta_top must join the two supplies at one point (``doc/bias.rst``, Current and supply). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and above vdd_bias moved the core's current by 2.9 % per mV. The top dc bench on ``vdta_top`` at tt, 27 °C with vdd_bias 1 mV above and below vdd moves vb1 with vdd_bias and the core's current by −2.87 % per mV, against −2.88 % from the slope (gm + gmbs)/id of a source unit (``tests/test_top.py``, ``doc/bias.rst``, Current and supply). The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).
+   * - N8
+     - The bias note put the electrodes on centre, where gm1 fails at ss, sf and fs, 0 °C and fs, 60 °C.
+     - low
+     - The notes refer vp and vn to agnd.
+     - No bench holds the inputs away from agnd.

@@ -24,7 +24,7 @@ Schematic
 .. csv-table::
    :header: "port", "direction", "meaning"
 
-   "vp, vn", "in", "inputs of the first OTA, gates and bodies of M4 and M5"
+   "vp, vn", "in", "inputs of the first OTA, referred to agnd, gates and bodies of M4 and M5"
    "z", "out", "output of the first OTA and input of the second"
    "xp, xn", "out", "+gm2·(v(z) − v(agnd)) and −gm2·(v(z) − v(agnd))"
    "agnd", "in", "analog ground, also the return of the first OTA's second output"
@@ -208,7 +208,7 @@ The core on its own bias
 .. csv-table::
    :header: "port", "direction", "meaning"
 
-   "vp, vn", "in", "inputs of the first OTA"
+   "vp, vn", "in", "inputs of the first OTA, referred to agnd"
    "z", "out", "output of the first OTA and input of the second"
    "xp, xn", "out", "+gm2·(v(z) − v(agnd)) and −gm2·(v(z) − v(agnd))"
    "agnd", "out", "analog ground, made by the bias block"
@@ -216,6 +216,8 @@ The core on its own bias
    "vdd_bias", "supply", "+0.2 V, the bias block alone"
    "vss", "supply", "−0.2 V, also the substrate"
    "centre", "in", "the split supply's 0 V, which feeds one gate of the bias block and nothing else"
+
+gm1 fails its row with the inputs at centre, and at some corners with them 100 mV above or below agnd.
 
 The vb loops hold their replicas against vdd_bias, while the core's sources copy vb against vdd, so the two supplies must be joined at one point outside the cell (``doc/bias.rst``, Current and supply).
 
