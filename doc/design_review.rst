@@ -204,7 +204,7 @@ One reviewer read the plan of the bias generator before any of it was drawn, wit
      - The vb loops sense the same supply as the sources that copy them, or vdta_top joins the supplies at one point, and the dc bench shows the sensitivity once.
      - The vb loops sense vdd_bias, so vdta_top must join the two supplies at one point (``doc/bias.rst``, Current and supply). A copy of the vb bench at tt, 27 °C with vdd 1 mV below and above vdd_bias moved the core's current by 2.9 % per mV. The top dc bench on ``vdta_top`` at tt, 27 °C with vdd_bias 1 mV above and below vdd moves vb1 with vdd_bias and the core's current by −2.87 % per mV, against −2.88 % from the slope (gm + gmbs)/id of a source unit (``tests/test_top.py``, ``doc/bias.rst``, Current and supply). The reference alone moves iref by 0.13 % or less for 10 mV of vdd_bias (loop bench).
    * - N8
-     - The bias note put the electrodes on centre, where gm1 fails at ss, sf and fs, 0 °C and fs, 60 °C.
+     - The bias note put the electrodes on centre, where gm1 fails its row at four points (``doc/bias.rst``, Analog ground).
      - low
      - The notes refer vp and vn to agnd.
      - No bench holds the inputs away from agnd.
